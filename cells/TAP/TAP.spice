@@ -1,0 +1,3 @@
+* TAP    well and substrate tie, schematic
+.subckt TAP VDD VSS
+.ends TAP

@@ -1,0 +1,121 @@
+Design Review
+=============
+
+The findings below come from the design review of the architecture plan (R1 to R10) and from a second
+review of the plan (S1 and S2). Each row names the test or run that covers the finding or, where that
+part is not built yet, the row of ``signoff/pending`` that stands for it.
+
+1. Findings
+-----------
+
+The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_WIR short, and
+``signoff run signoff/fulcrum.toml`` judges their DRC, LVS, extraction, LEF and abutment.
+
+.. list-table:: Findings and their tests
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - In state 11 with CLK high, FF2's first-stage nMOS drains Q1b through P_WIR. At minimum length Q1b
+       falls below 0.7 VDD in about 50 ps (tt), and a P_WIR long enough to hold it charges FF2's
+       first-stage node too slowly for 3 GHz. The hold is worst at ff and sf, which CI does not run.
+     - High
+     - P_WIR is swept on the extracted cell at all five process corners first, and Q1b gets a keeper
+       unless one size meets the hold and speed rows everywhere. ``make corners`` adds ff, sf and fs.
+     - Not built yet. Pending rows ``own:pwir_sweep``, ``fulcrum:spec:div3_wn_q1b_hold``,
+       ``fulcrum:spec:div3_wn_fmax_*`` and ``fulcrum:spec:div3_wn_sequence``.
+   * - R2
+     - The logic check holds each vector 6 ns by default, and in 6 ns of CLK high Q1b decays to about
+       0.6 V, which fails a correct cell. A 2.5 ns clock slew in the characteriser does the same.
+     - High
+     - The E-TSPC dividers are checked with ``step_ns = 0.5`` and ``start``. Their clock slew axis stops
+       at 0.3 ns and no clock phase lasts over 0.5 ns. The start rows also begin from state nodes at VDD/2.
+     - The ``[[cell]]`` entry of DIV3_WN sets both now, and the logic check waits for Liberty. Pending
+       rows ``fulcrum:logic:*``, ``fulcrum:arcs:*`` and ``fulcrum:spec:div3_wn_start``.
+   * - R3
+     - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
+       73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
+     - High
+     - Constraint tables are scalar or 2 by 2, bisected in at most 7 steps to 1 ps. CI runs one
+       critical-charge case a hardened cell and variant and one QA run over all pairs, and each stage
+       prints its time.
+     - Not built yet. Pending row ``own:ci_budget``.
+   * - R4
+     - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,
+       and a full ``make`` crashed in the characteriser, which is no catch.
+     - High
+     - Only the layout source is patched, and the build remakes only the GDS and LEF of DIV3_WN.
+     - Covered by the sign-off fault check on ``tests/faults/pwir_short.patch``, which patches
+       ``cells/DIV3_WN/DIV3_WN.py`` alone with ``fails = "lvs"``. The entry judged in simulation waits
+       for the sequence bench, pending row ``fulcrum:spec:div3_wn_sequence``.
+   * - R5
+     - The generators wrote into ``views/``, and the rebuilt check then compared a view with itself, or
+       with a ``build/`` file that nothing wrote. A stale view passed.
+     - Medium
+     - Generated views are written under ``build/views/`` and copied for commit by ``make views``.
+       ``[[rebuilt]]`` pairs each committed view with its built twin.
+     - Covered by the sign-off rebuilt check of ``views/lef/*.lef`` against ``build/views/lef/*.lef``.
+       Liberty and Verilog pairs are added when those views are first built.
+   * - R6
+     - Q1b and FF2's first-stage node are both state nodes and are the source and drain of P_WIR,
+       0.13 um apart against the 1.00 um rule. A pass gate fails the same way.
+     - Medium
+     - The rule applies between diffusions of different transistors. Both terminals of one transistor
+       joining two state nodes are exempt, and the QA deck lists each exemption.
+     - The exemption of P_WIR is written under ``exempt`` in ``cells/DIV3_WN/DIV3_WN.toml``. The QA deck
+       is not built yet, pending row ``own:qa_deck``.
+   * - R7
+     - The PFD dead-zone row read near 0 ps for any PFD meeting the reset-pulse row and missed mismatched
+       REF and FB paths. The TAP and FILL leakage row read 0 A for any layout.
+     - Medium
+     - pfd_transfer bounds UP width minus DN width against phase errors of 5, 10, 20 and 50 ps of both
+       signs. The TAP and FILL row becomes tap_fill_short and claims only to find a rail short.
+     - Not built yet. Pending rows ``fulcrum:spec:pfd_transfer`` and ``fulcrum:spec:tap_fill_short``.
+   * - R8
+     - Y of DIV3_WN is high for one input period in three (333 ps at 3 GHz), the half-period of a 1.5 GHz
+       TFF_R. Any skew on Y breaks the divide-by-12 at f_rated, and no row checked it.
+     - Medium
+     - tff_r_fmax rises to 1.9 GHz typical and 0.95 GHz slow. The new row div12_ratio checks the
+       divide-by-12 at f_floor and f_rated.
+     - Not built yet. Pending rows ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
+   * - R9
+     - Because the capacitors of an extracted netlist leave out device capacitance (1.58 fF against
+       7.10 fF on a kit flip-flop), the hand estimate of critical charge came out two to six times low.
+     - Medium
+     - C is taken from an ``.ac`` run of the extracted netlist at the hold point and the margin from a
+       DC sweep of the reading stage. Estimate and bisection must agree within 30%.
+     - Not built yet. Pending row ``own:qcrit``.
+   * - R10
+     - Each E-TSPC flip-flop inverts, so the next state is Q1b = not Q2b and Q2b = (not Q2b) or Q1b.
+       Read as (Q1b, Q2b) the cycle is 11, 01, 00, and a bench asking for 10 fails a correct cell.
+     - Medium
+     - The sequence row asks for the three states of the reference cycle, and the bench and datasheet
+       state the order of the pair. The equations are run in Icarus before sizing.
+     - Covered by the Icarus testbench ``tests/div3_wn_tb.v`` (run by ``tests/test_models.py``) of the
+       equations in DIV3_WN State Sequence, section 2. Read as (Q2b, Q1b) the pair steps 11, 10, 00, and
+       the illegal state 01 reaches 11 in one clock. The cell waits for pending row
+       ``fulcrum:spec:div3_wn_sequence``.
+   * - S1
+     - The chain of three DIV23 in the block (by 2, 2 and 3) clocks its third stage at 0.125 GHz with
+       the VCO at f_floor and at 0.375 GHz at the slow f_rated. DIV23 keeps state on dynamic nodes and
+       is specified only from 0.5 GHz, and no row simulates the chain.
+     - High
+     - One DIV23 dividing by 3 heads the chain and static TFF_R stages follow (3 x 2 x 2 = 12), with a
+       ratio bench at f_floor and f_rated. The rule enters the block description when that is written.
+     - Not built yet. Pending row ``own:chain_ratio``.
+   * - S2
+     - The divider rows use ideal 20 ps clock edges, but INV_X4 or BUF_X2 driving several routed clock
+       pins gives edges several times slower, worst at the slow corner. E-TSPC stages can race on a slow
+       edge, and Liberty would accept a 0.3 ns clock slew against a 167 ps half-period at 3 GHz.
+     - Medium
+     - The divider benches drive CLK through the clock buffer of the block and its routed load. The
+       max_transition of CLK in Liberty becomes the slowest edge proven at f_rated, below the 0.3 ns of R2.
+     - Not built yet. Pending row ``own:clock_edge``.
+
+R4, R5 and R10 are covered now. R2 and R6 are set in the DIV3_WN entries but wait for their checks, and
+R1, R3, R7, R8, R9, S1 and S2 are not built yet.

@@ -1,0 +1,88 @@
+# fulcrum_rh
+
+fulcrum_rh is a radiation-hardened standard-cell library for the feedback path
+of a clock-synthesis PLL in IHP SG13G2, on a 1.2 V rail with `sg13_lv_nmos`
+and `sg13_lv_pmos` devices only. It holds guard-ringed E-TSPC dividers, a
+static toggle flip-flop and a three-state phase-frequency detector, with the
+plain row cells that a routed block needs around them. The cells sit in rows
+of their own, 5.04 um high on a 0.48 um site (`FulcrumSite`), and do not abut
+the kit's `sg13g2_stdcell`. The row template is described in
+`doc/template.rst`.
+
+## 1. Cells
+
+The cells drawn so far are listed below. Every other cell of the library is a
+row of `signoff/pending`.
+
+| Cell    | Function                                               | Ports  | Hardened |
+|---------|--------------------------------------------------------|--------|----------|
+| DIV3_WN | E-TSPC divide-by-3 with the wired NAND through P_WIR   | CLK, Y | yes      |
+| INV_X1  | inverter, the sizing load of every circuit             | A, Y   | no       |
+| TAP     | well and substrate tie, also the row end cap           | none   | no       |
+
+Every cell also has VDD and VSS. Each cell folder `cells/CELL/` holds the
+hand-written schematic (`CELL.spice`), description (`CELL.toml`: ports,
+function, state nodes), layout source (`CELL.py`, on klayout.db) and
+functional model (`CELL.v`). The state sequence of DIV3_WN is derived in
+`doc/div3_wn_states.rst`.
+
+## 2. Building and checking
+
+Two commands build and check the library on a fresh machine of the project's
+kind, from the repository's root:
+
+    make          # every view from source: GDS, LEF, extracted netlists
+    make check    # unit tests, the build, then signoff run signoff/fulcrum.toml
+
+`.ci/run` installs what the checks use and calls `make check`, printing the
+time of each stage. `make views` copies the LEF views from `build/views/` to
+`views/` for commit.
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine. It judges DRC, abutment, LVS, extraction, LEF, originality, logic,
+Liberty, the specification rows and the planted faults, and its last line is
+the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is a row of `signoff/pending`, which CI prints.
+
+The kit must be under `$PDK_ROOT/ihp-sg13g2`. ngspice needs `PDK=ihp-sg13g2`,
+which the Makefile and `.ci/run` set, because the machine's default names
+another kit.
+
+## 3. Layout generator
+
+The layout sources draw on klayout.db with the kit's layer names. The c4m
+flexcell generator (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2
+0.1.3) was tried first with `make c4m-trial`, which draws its inverter and
+runs the kit's KLayout DRC without the density rules. Its results are below.
+
+| Canvas          | Pitch (um) | Rails (um) | Size (um)   | Kit DRC                                                  |
+|-----------------|------------|------------|-------------|----------------------------------------------------------|
+| native          | 0.80       | 1.12       | 1.60 x 5.31 | clean                                                    |
+| row, kit rails  | 0.48       | 1.12       | 1.44 x 5.04 | clean                                                    |
+| row, 0.86 rails | 0.48       | 0.86       | 1.44 x 5.04 | Cnt.g1, Cnt.g2, Gat.d, pSD.d, pSD.e, pSD.f, pSD.j        |
+| row, 0.62 rails | 0.48       | 0.62       | 1.44 x 5.04 | Act.c, Cnt.b, Cnt.f, Cnt.g1, Cnt.g2, Cnt.j, LU.a, pSD.c, pSD.i |
+
+The trial disagrees in part with the plan, which expected the 0.48 um canvas to
+fail in every setting. The inverter is clean on the row with the kit's 1.12 um
+rails, but those rails cover pin tracks 2 and 10 by Metal1 spacing. It fails
+on the library's 0.62 um rails, because the generator then stretches the
+transistors into the rail tap strips, and the canvas offers no setting for
+contact placement. The generator also draws no guard ring and keeps no spacing
+between state nodes, so klayout.db is used for every cell.
+
+## 4. Repository
+
+The folders below hold the project.
+
+| Folder      | Contents                                                          |
+|-------------|-------------------------------------------------------------------|
+| `cells/`    | one folder a cell, with the hand-written sources                  |
+| `fulcrum/`  | Python package: template, layout primitives, LEF writer           |
+| `signoff/`  | sign-off configuration, locked limits and the pending list        |
+| `views/`    | committed LEF, written by `make views` from `build/views/`        |
+| `doc/`      | template, state derivation and the design review table            |
+| `flow/`     | the c4m generator trial                                           |
+| `tests/`    | unit tests, the Icarus testbench and the planted faults           |
+
+`signoff/fulcrum.limits.toml` is the locked specification. It is copied from
+the project's lock and never edited.
