@@ -35,8 +35,9 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - High
      - The E-TSPC dividers are checked with ``step_ns = 0.5`` and ``start``. Their clock slew axis stops
        at 0.3 ns and no clock phase lasts over 0.5 ns. The start rows also begin from state nodes at VDD/2.
-     - The ``[[cell]]`` entry of DIV3_WN sets both now, and the logic check waits for Liberty. Pending
-       rows ``fulcrum:logic:*``, ``fulcrum:arcs:*`` and ``fulcrum:spec:div3_wn_start``.
+     - The ``[[cell]]`` entry of DIV3_WN sets both now. The logic check passes at both CI corners
+       against the Verilog model. Against Liberty it waits for the characteriser, pending rows
+       ``fulcrum:liberty``, ``fulcrum:arcs`` and ``fulcrum:spec:div3_wn_start``.
    * - R3
      - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
        73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
@@ -83,6 +84,8 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - tff_r_fmax rises to 1.9 GHz typical and 0.95 GHz slow. The new row div12_ratio checks the
        divide-by-12 at f_floor and f_rated.
      - Not built yet. Pending rows ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
+       Note that Y of DIV3_WN as drawn is high for half an input period, not one, because its output
+       stage rises while CLK is low (DIV3_WN State Sequence). Pending row ``own:div3_wn_output_duty``.
    * - R9
      - Because the capacitors of an extracted netlist leave out device capacitance (1.58 fF against
        7.10 fF on a kit flip-flop), the hand estimate of critical charge came out two to six times low.

@@ -17,8 +17,8 @@ The cell has the ports listed below.
 ======  =========  ===================================================
 Port    Direction  Function
 ======  =========  ===================================================
-CLK     input      divider input, sampled on the rising edge
-Y       output     inverse of Q2b, high for one CLK period in three
+CLK     input      divider input
+Y       output     inverse of Q2b, high for half a CLK period in three
 VDD     supply     1.2 V (not in the Verilog model)
 VSS     supply     ground (not in the Verilog model)
 ======  =========  ===================================================
@@ -26,8 +26,24 @@ VSS     supply     ground (not in the Verilog model)
 2. State Equations
 ------------------
 
-Each E-TSPC flip-flop has three inverting stages. At a rising CLK edge it
-therefore stores the inverse of the value at its input.
+Each E-TSPC flip-flop has three stages, named X, Z and Q in the schematic
+(X1, Z1 and Q1b in FF1, X2, Z2 and Q2b in FF2). A transistor-level simulation
+of the schematic shows the stages acting in the two CLK phases as listed
+below.
+
+==========  =======================  =================================
+Stage       CLK high                 CLK low
+==========  =======================  =================================
+First (X)   discharged               can only rise (P11, P21 or P_WIR)
+Second (Z)  holds                    follows X inverted
+Output (Q)  drives the inverse of Z  can only rise
+==========  =======================  =================================
+
+Q1b and Q2b can therefore rise while CLK is still low, before the rising edge
+at which the state table places the change. The state must be read at the end
+of the CLK-high phase, when both output stages are driven. Read that way, the
+state obeys the equations below, in which a primed value is read one clock
+later.
 
 FF1 is fed from Q2b, which gives
 
@@ -35,19 +51,19 @@ FF1 is fed from Q2b, which gives
 
    Q1b' = \overline{Q2b}
 
-The first stage of FF2 is an inverter driven by Q2b. Its output node X is tied
-to Q1b through P_WIR. X is pulled high when Q2b is 0 (through the inverter)
-or when Q1b is 1 (through P_WIR), which is the NAND of Q2b and the inverse of
-Q1b:
+The first stage of FF2 is pulled up by P21, whose gate is Q2b, and its node X2
+is tied to Q1b through P_WIR. While CLK is low, X2 rises when Q2b is 0
+(through P21) or when Q1b is 1 (through P_WIR), which is the NAND of Q2b and
+the inverse of Q1b:
 
 .. math::
 
-   X = \overline{Q2b} + Q1b = \overline{Q2b \cdot \overline{Q1b}}
+   X2 = \overline{Q2b} + Q1b = \overline{Q2b \cdot \overline{Q1b}}
 
 The conventional divider of the paper builds the same NAND as a gate in the
 first stage of FF2 and needs an inverter on Q1b. The wired form removes that
 inverter. The two remaining stages of FF2 are an even number of inversions,
-so FF2 stores X unchanged:
+so FF2 stores X2 unchanged:
 
 .. math::
 
@@ -59,22 +75,24 @@ The output inverter gives
 
    Y = \overline{Q2b}
 
-P_WIR passes a 1 from Q1b to X at full level but passes a 0 from X back to
-Q1b only down to about the pMOS threshold. When Q1b and Q2b are both 1, Q1b is
-held only on its own capacitance while the clocked transistor N1 pulls X low.
-P_WIR keeps this discharge from erasing the stored 1 on Q1b. The functional
-model does not represent this degraded level, which must be checked on the
-transistor netlist.
+P_WIR passes a 1 from Q1b to X2 at full level but passes a 0 from X2 back to
+Q1b only down to about the pMOS threshold. In state 11, Q1b loads X2 in both
+CLK phases. While CLK is high, P13 holds Q1b up against N13, and against N21
+through P_WIR as N21 discharges X2. While CLK is low, Q1b is held only on its
+own capacitance and shares its charge with X2. The functional model does not
+represent the degraded level of Q1b, which must be checked on the transistor
+netlist.
 
 3. State Table
 --------------
 
 Every state is written as the pair (Q2b, Q1b) in this document, in the cell
-model and in the testbench. The next states for all four present states are
-given below. Y is shown for the present state.
+model and in the testbench, and is read at the end of the CLK-high phase. The
+next states for all four present states are given below. X2 is shown for the
+CLK-low phase that follows the present state, and Y for the present state.
 
 ============  ===  ==========  ===  ========
-Present       X    Next        Y    Class
+Present       X2   Next        Y    Class
 ============  ===  ==========  ===  ========
 11            1    10          0    legal
 10            0    00          0    legal
@@ -85,9 +103,15 @@ Present       X    Next        Y    Class
 4. Normal Operation
 -------------------
 
-The legal states form the cycle 11, 10, 00 and back to 11. Y is high only in
-state 00, so Y has a period of exactly three CLK periods and is high for one
-of them.
+The legal states form the cycle 11, 10, 00 and back to 11. Q1b falls at the
+rising edge that enters state 10, and Q2b at the rising edge that enters
+state 00. Both bits then rise in the CLK-low phase that follows state 00,
+before the rising edge that the table assigns to state 11.
+
+Y goes high at the rising edge that enters state 00 and low again soon after
+the next falling edge, when Q2b rises. Y therefore has a period of exactly
+three CLK periods and is high for half a CLK period in each, not for a whole
+period.
 
 Read as (Q1b, Q2b), the same cycle is 11, 01, 00. Section 1 of the paper
 lists the cycle as 11, 10, 00 and names the signals in the order Q1b, Q2b.
@@ -100,17 +124,24 @@ the same state function as DIV3_WN.
 5. Illegal State and Power-Up
 -----------------------------
 
-State 01 goes to 11 in one clock and then follows the normal cycle. No reset
-is therefore needed.
+State 01 goes to 11 in one clock, as Q2b rises in the CLK-low phase that
+follows it, and then follows the normal cycle. No reset is therefore needed.
 
 The functional model starts both state bits at 1 (state 11), because the
 sign-off logic check starts the transistor netlist with Q1b and Q2b at VDD.
-The model holds the registers listed below.
+The stage nodes start at the values they take in the CLK-low phase of state
+11. The model settles its loop twice in each CLK-low phase, because an output
+that rises in that phase can raise a first stage in the same phase. It holds
+the registers listed below.
 
 ========  ===========  ==============================
 Register  Initial      Circuit node
 ========  ===========  ==============================
+x1        0            X1, first stage of FF1
+z1        1            Z1, second stage of FF1
 q1b       1            Q1b, output of FF1
+x2        1            X2, first stage of FF2
+z2        0            Z2, second stage of FF2
 q2b       1            Q2b, output of FF2
 ========  ===========  ==============================
 
@@ -119,23 +150,61 @@ q2b       1            Q2b, output of FF2
 
 The model ``cells/DIV3_WN/DIV3_WN.v`` was simulated with Icarus Verilog by the
 testbench ``tests/div3_wn_tb.v``, run from the repository root with the
-following command::
+following commands::
 
-   python3 -m pytest tests/test_models.py
+   iverilog -g2012 -o /tmp/tb.vvp tests/div3_wn_tb.v cells/DIV3_WN/DIV3_WN.v && vvp /tmp/tb.vvp
+   python3 -m pytest -q tests/test_models.py
 
-From power-up the testbench printed the state sequence 11, 10, 00, 11, 10,
-00, 11 over six clocks, with Y at 0, 0, 1, 0, 0, 1, 0. With each present
-state forced in turn, it printed the next states listed below, which match
-the state table of section 3.
+The testbench reads the state at the end of each CLK-high phase. A present
+state is forced at the end of a CLK-high phase, with the second stages set to
+match. Y is read at the end of both phases over twelve clocks. The testbench
+printed the following::
 
-============  ==========
-Present       Next
-============  ==========
-00            11
-01            11
-10            00
-11            10
-============  ==========
+   state 0 11 Y=0
+   state 1 10 Y=0
+   state 2 00 Y=1
+   state 3 11 Y=0
+   state 4 10 Y=0
+   state 5 00 Y=1
+   state 6 11 Y=0
+   next 00 -> 11
+   next 01 -> 11
+   next 10 -> 00
+   next 11 -> 10
+   Y 100100100100
+   Y while CLK is low 000000000000
+   PASS  power-up state 11
+   PASS  cycle 11 -> 10 -> 00 -> 11 as (Q2b, Q1b)
+   PASS  Y low again before the falling edge ends
+   PASS  next of 11 is 10
+   PASS  next of 10 is 00
+   PASS  next of 00 is 11
+   PASS  illegal 01 goes to 11 in one clock
+   PASS  Y period 3 clocks
+   PASS  Y high in 1 CLK-high phase of 3
+   9 passed, 0 failed
 
-Over twelve clocks from state 11, Y read 010010010010. All eight testbench
-checks passed (8 passed, 0 failed), and all 13 pytest tests passed.
+The next states match the state table of section 3, and Y is high at the end
+of one CLK-high phase in three and low at the end of every CLK-low phase. The
+pytest run printed the following::
+
+   .............                                                            [100%]
+   13 passed in 0.14s
+
+7. Logic Check Against the Netlist
+----------------------------------
+
+The sign-off logic check, run with the command below, compared Y of the
+model with Y of the extracted transistor netlist. Both started in state 11,
+and CLK changed every 0.5 ns (1 GHz)::
+
+   signoff run signoff/fulcrum.toml --only logic
+
+The results at the two CI corners are given below.
+
+================  ==============
+Corner            Result
+================  ==============
+typ_1p20V_25C     24 steps agree
+slow_1p08V_125C   24 steps agree
+================  ==============

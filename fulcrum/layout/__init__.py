@@ -18,11 +18,8 @@ CONT_SPACE = 0.18              # Cnt.b
 CONT_ACT   = 0.07              # Cnt.c
 CONT_POLY  = 0.07              # Cnt.d
 CONT_GATE  = 0.11              # Cnt.f
-PAD_ACT    = 0.14              # Cnt.e
 POLY_END   = 0.18              # Gat.c
 M1_END     = 0.05              # M1.c1
-M1_MIN     = 0.16              # M1.a
-M1_RAIL    = 0.22              # M1.e beside a rail
 VIA1       = 0.19              # V1.a
 VIA1_M1    = 0.05              # V1.c1, endcaps to the sides
 VIA1_M1_Y  = 0.01              # V1.c above and below
@@ -30,8 +27,6 @@ VIA1_M2    = 0.05              # M2.c1, used on every side
 PSD_GATE   = 0.30              # pSD.i
 PSD_PACT   = 0.18              # pSD.c
 PSD_NACT   = 0.03              # pSD.d1
-
-MOS_MODEL = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 
 def um(value):
@@ -56,7 +51,6 @@ class CellLayout:
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.pins = []
-        self.devices = []
 
     # drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -222,7 +216,6 @@ class CellLayout:
                 else:
                     low = row - half
             self.box("GatPoly", centre - length / 2, low, centre + length / 2, high)
-            self.devices.append((kind, net, length, w))
         return centres
 
     def contact_column(self, x, low, high, net):
