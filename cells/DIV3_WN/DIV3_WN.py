@@ -124,37 +124,35 @@ def draw():
     # ------------------------------------------------------------------------
     # Gate links
     # ------------------------------------------------------------------------
-    pad = lambda centres, index, shift: centres[index] + shift
-
     # X1 and X2 into the second stages, level A
-    for drain, gate in ((n1[0], pad(n1, 3, -0.18)), (n3[0], pad(n3, 3, -0.18))):
+    for drain, gate in ((n1[0], n1.pads[3]), (n3[0], n3.pads[3])):
         strap(cell, gate, ROW_N_IN, 2.05)
         link(cell, ROW_N_IN, drain, gate)
 
     # Z1 and Z2 into the output stages, level B
-    for drain, gate in ((n1[4], pad(p2, 1, -0.15)), (n3[4], pad(p5, 1, -0.15))):
+    for drain, gate in ((n1[4], p2.pads[1]), (n3[4], p5.pads[1])):
         strap(cell, gate, LEVEL_B, ROW_P_IN)
         link(cell, LEVEL_B, drain, gate)
 
     # P_WIR gate to the VSS source of the second NMOS pair
-    pwir = pad(p3, 1, -0.15)
+    pwir = p3.pads[1]
     strap(cell, pwir, LEVEL_B, ROW_P_IN)
     strap(cell, n3[2], 1.20, LEVEL_B)
     link(cell, LEVEL_B, pwir, n3[2])
 
     # Q2B to P11, P21 and the output inverter, level C
-    q2b_gates = [pad(p1, 1, 0.15), pad(p3, 3, 0.15)]
+    q2b_gates = [p1.pads[1], p3.pads[3]]
     for x in q2b_gates:
         strap(cell, x, LEVEL_C, ROW_P_IN)
-    out_gate = pad(p6, 1, -0.18)
+    out_gate = p6.pads[1]
     strap(cell, out_gate, ROW_N_IN, ROW_P_IN)
     cell.box("Metal2", q2b_gates[0], LEVEL_C - 0.10, out_gate, LEVEL_C + 0.10)
     for x in q2b_gates + [n4[2], out_gate]:
         cell.via1(x, LEVEL_C)
 
     # CLK: outer rows on Metal2, joined by a spine at the left
-    n_clk = [pad(n1, 1, -0.135), pad(n2, 1, 0.15), pad(n3, 1, -0.15), pad(n4, 1, 0.15)]
-    p_clk = [pad(p1, 3, 0.15), pad(p4, 1, -0.18)]
+    n_clk = [n1.pads[1], n2.pads[1], n3.pads[1], n4.pads[1]]
+    p_clk = [p1.pads[3], p4.pads[1]]
     for row, xs in ((ROW_N_OUT, n_clk), (ROW_P_OUT, p_clk)):
         for x in xs:
             cell.via1(x, row)

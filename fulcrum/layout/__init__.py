@@ -34,6 +34,14 @@ def um(value):
     return int(round(round(value / tp.GRID) * tp.GRID * 1000))
 
 
+class Centres(list):
+    """Part centres of a finger stack, with the pad x of each padded gate."""
+
+    def __init__(self):
+        super().__init__()
+        self.pads = {}
+
+
 # ----------------------------------------------------------------------------
 # Cell canvas
 # ----------------------------------------------------------------------------
@@ -166,11 +174,12 @@ class CellLayout:
         only) and shift the pad's offset from the gate centre.  window bounds
         the contacts of non-rail diffusions; pad_rows gives the pad centre for
         each side.  Returns the x centre of each part (contact column for a
-        diffusion, gate centre for a gate).
+        diffusion, gate centre for a gate), with the x of each gate's pad in
+        its pads dictionary, keyed by part index.
         """
         if len(parts) % 2 == 0:
             raise ValueError(f"{self.name}: a stack must end with a diffusion")
-        centres = []
+        centres = Centres()
         cursor = x
         for part in parts:
             centres.append(cursor + part[1] / 2)
@@ -210,6 +219,7 @@ class CellLayout:
             if side is not None:
                 row = pad_rows[side]
                 self.gate_contact(centre + shift, row)
+                centres.pads[index] = centre + shift
                 half = CONT / 2 + CONT_POLY
                 if side == "top":
                     high = row + half
