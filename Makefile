@@ -14,7 +14,7 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/views/lef/%.lef) build/views/lef/fulcrum_site.lef
 LAYOUT  := fulcrum/layout/__init__.py fulcrum/layout/layers.py fulcrum/template.py
 
-.PHONY: all gds lef extract views cell test check signoff c4m-trial clean
+.PHONY: all gds lef extract views cell test check signoff corners sizing kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -72,6 +72,30 @@ check:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory all)
 	$(call timed,signoff run,signoff run $(SIGNOFF))
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+
+EXTRA_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
+
+corners: all
+	signoff sim signoff/corners.toml div3_wn
+	mkdir -p doc/cells
+	$(PYTHON) -m fulcrum.corner_table build/signoff/fulcrum.sim.div3_wn/spec/div3_wn \
+		$(EXTRA_CORNERS) --out doc/cells/DIV3_WN_corners.rst
+
+# the three forms with Y from Q2b as the reference document has it, then the
+# chosen form again from its result with Y from Q1b
+sizing: all
+	$(PYTHON) -m fulcrum.sizing --out build/sizing/forms.json
+	$(PYTHON) -m fulcrum.sizing --forms series --output q1b --start-from build/sizing/forms.json \
+		--folder build/sizing/q1b --out build/sizing/series_q1b.json
+	$(PYTHON) -m fulcrum.sizing --out build/sizing/forms.json --also build/sizing/series_q1b.json \
+		--tables doc/cells/DIV3_WN_forms.rst
+
+kit-compare:
+	$(PYTHON) -m fulcrum.kit_compare --corners $(EXTRA_CORNERS) --out doc/cells/DIV3_WN_kit.rst
 
 c4m-trial:
 	$(PYTHON) flow/c4m_trial.py build/c4m_trial

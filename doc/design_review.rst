@@ -1,8 +1,9 @@
 Design Review
 =============
 
-The findings below come from the design review of the architecture plan (R1 to R10) and from a second
-review of the plan (S1 and S2). Each row names the test or run that covers the finding or, where that
+The findings below come from the design review of the architecture plan (R1 to R10), from a second
+review of the plan (S1 and S2) and from the review of the changed plan after the first drawing (R11 to
+R13; R14 and R15 belong to cells not drawn yet). Each row names the test or run that covers the finding or, where that
 part is not built yet, the row of ``signoff/pending`` that stands for it.
 
 1. Findings
@@ -27,17 +28,21 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - High
      - P_WIR is swept on the extracted cell at all five process corners first, and Q1b gets a keeper
        unless one size meets the hold and speed rows everywhere. ``make corners`` adds ff, sf and fs.
-     - Not built yet. Pending rows ``own:pwir_sweep``, ``fulcrum:spec:div3_wn_q1b_hold``,
-       ``fulcrum:spec:div3_wn_fmax_*`` and ``fulcrum:spec:div3_wn_sequence``.
+     - Replaced by the form study of R12, which settles the hold with the output stage rather than with
+       P_WIR. P_WIR stays at 0.30 um by 0.13 um and was not swept. Covered by the spec rows
+       div3_wn_q1b_hold (0.820 typical, 0.811 slow), div3_wn_fmax_* and div3_wn_sequence in ``signoff
+       run signoff/fulcrum.toml``, and by ``make corners`` (least hold 0.807 VDD at fs).
    * - R2
      - The logic check holds each vector 6 ns by default, and in 6 ns of CLK high Q1b decays to about
        0.6 V, which fails a correct cell. A 2.5 ns clock slew in the characteriser does the same.
      - High
      - The E-TSPC dividers are checked with ``step_ns = 0.5`` and ``start``. Their clock slew axis stops
        at 0.3 ns and no clock phase lasts over 0.5 ns. The start rows also begin from state nodes at VDD/2.
-     - The ``[[cell]]`` entry of DIV3_WN sets both now. The logic check passes at both CI corners
-       against the Verilog model. Against Liberty it waits for the characteriser, pending rows
-       ``fulcrum:liberty``, ``fulcrum:arcs`` and ``fulcrum:spec:div3_wn_start``.
+     - The ``[[cell]]`` entry of DIV3_WN sets both now, and its start fixes every stage node, because a
+       floating first stage settled either way and shifted the cycle once the widths shrank. The logic
+       check passes at both CI corners against the Verilog model. Against Liberty it waits for the
+       characteriser, pending rows ``fulcrum:liberty`` and ``fulcrum:arcs``. The start row passes
+       (1 output cycle at both CI corners) from the four states and from the state nodes at VDD/2.
    * - R3
      - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
        73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
@@ -52,8 +57,9 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - High
      - Only the layout source is patched, and the build remakes only the GDS and LEF of DIV3_WN.
      - Covered by the sign-off fault check on ``tests/faults/pwir_short.patch``, which patches
-       ``cells/DIV3_WN/DIV3_WN.py`` alone with ``fails = "lvs"``. The entry judged in simulation waits
-       for the sequence bench, pending row ``fulcrum:spec:div3_wn_sequence``.
+       ``cells/DIV3_WN/DIV3_WN.py`` alone. Its entries fail lvs and spec:div3_wn_q1b_hold as required.
+       The entries on spec:div3_wn_sequence and spec:div3_wn_fmax_typ miss it (R13), pending rows
+       ``fulcrum:faults:pwir_short_sequence`` and ``fulcrum:faults:pwir_short_fmax``.
    * - R5
      - The generators wrote into ``views/``, and the rebuilt check then compared a view with itself, or
        with a ``build/`` file that nothing wrote. A stale view passed.
@@ -84,8 +90,8 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - tff_r_fmax rises to 1.9 GHz typical and 0.95 GHz slow. The new row div12_ratio checks the
        divide-by-12 at f_floor and f_rated.
      - Not built yet. Pending rows ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
-       Note that Y of DIV3_WN as drawn is high for half an input period, not one, because its output
-       stage rises while CLK is low (DIV3_WN State Sequence). Pending row ``own:div3_wn_output_duty``.
+       Y of DIV3_WN now comes from Q1b and is high for 1.58 to 1.65 input periods at f_rated
+       (``make corners``), so the pulse that TFF_R must take is longer than R8 assumed.
    * - R9
      - Because the capacitors of an extracted netlist leave out device capacitance (1.58 fF against
        7.10 fF on a kit flip-flop), the hand estimate of critical charge came out two to six times low.
@@ -100,9 +106,8 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - The sequence row asks for the three states of the reference cycle, and the bench and datasheet
        state the order of the pair. The equations are run in Icarus before sizing.
      - Covered by the Icarus testbench ``tests/div3_wn_tb.v`` (run by ``tests/test_models.py``) of the
-       equations in DIV3_WN State Sequence, section 2. Read as (Q2b, Q1b) the pair steps 11, 10, 00, and
-       the illegal state 01 reaches 11 in one clock. The cell waits for pending row
-       ``fulcrum:spec:div3_wn_sequence``.
+       equations in DIV3_WN State Sequence, section 2, and by the spec row div3_wn_sequence, whose bench
+       reads the pair as (Q2b, Q1b) and passes at both CI corners.
    * - S1
      - The chain of three DIV23 in the block (by 2, 2 and 3) clocks its third stage at 0.125 GHz with
        the VCO at f_floor and at 0.375 GHz at the slow f_rated. DIV23 keeps state on dynamic nodes and
@@ -119,6 +124,36 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - The divider benches drive CLK through the clock buffer of the block and its routed load. The
        max_transition of CLK in Liberty becomes the slowest edge proven at f_rated, below the 0.3 ns of R2.
      - Not built yet. Pending row ``own:clock_edge``.
+   * - R11
+     - The two-transistor output stage rises while CLK is low, so Y of the first DIV3_WN was high for
+       only 0.54 to 0.72 of an input period, shorter than the half-period of the 1.9 GHz TFF_R row.
+     - High
+     - The own row tff_r_min_pulse bounds TFF_R's shortest clock pulse, and div12_ratio checks the pair.
+     - Y now comes from Q1b, high for 1.58 to 1.65 input periods at f_rated at all five corners
+       (``y_high_periods`` of ``make corners``). The TFF_R rows wait for TFF_R, pending rows
+       ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
+   * - R12
+     - In state 11 with CLK high, FF1's ratioed output stage fights itself, so Q1b fell to 0.695 VDD at
+       fs whatever P_WIR was, and the ratioed stages drew about 120 uA at any clock.
+     - High
+     - Three forms of the output stage are sized for energy under the hold and speed rows at five
+       corners, and one is chosen on the figures.
+     - Covered by ``make sizing`` (the tables in ``doc/cells/DIV3_WN.rst``, section 4), which chose the
+       non-ratioed series stage. On the extracted cell, ``make corners`` gives a hold of 0.807 to
+       0.840 VDD and 30.7 fJ an input cycle at 3 GHz typical, against 53.9 fJ for the first drawing
+       (commit fe06180) in the same bench, run with ``signoff sim`` before the redraw.
+   * - R13
+     - With P_WIR shorted, the first DIV3_WN still divided by exactly 3. Only the state pair and the
+       level of Q1b showed the short.
+     - High
+     - The bench reads the state pair and Q1b's level, and two more fault entries judge the short by
+       spec:div3_wn_sequence and spec:div3_wn_q1b_hold. The merged net keeps the name Q1B.
+     - The hold entry catches it (0.557 VDD typical, 0.606 VDD slow, ``signoff run``), and the merged
+       net is named q1b in the fault's netlist. In the redrawn cell the merged net reads 0.56 VDD
+       (typical) in state 11, above VDD/2, so the sequence entry misses it, and so does a speed entry
+       (4.57 GHz typical with the short). Pending rows ``fulcrum:faults:pwir_short_sequence`` and
+       ``fulcrum:faults:pwir_short_fmax``.
 
-R4, R5 and R10 are covered now. R2 and R6 are set in the DIV3_WN entries but wait for their checks, and
-R1, R3, R7, R8, R9, S1 and S2 are not built yet.
+R1, R5, R10 and R12 are covered now, and R4 and R13 are covered but for the two fault entries that miss.
+R2 and R6 are set in the DIV3_WN entries but wait for their checks, R11 waits for TFF_R, and R3, R7, R8,
+R9, S1 and S2 are not built yet.

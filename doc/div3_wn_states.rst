@@ -10,7 +10,9 @@ W.-C. Lin). The cycle listing is taken from section 1 of the same paper.
 
 DIV3_WN divides CLK by 3 with two E-TSPC flip-flops, FF1 and FF2, and one
 always-on pMOS transistor (P_WIR). The flip-flop outputs are the dynamic nodes
-Q1b and Q2b, and an output inverter inside the cell buffers Q2b onto Y.
+Q1b and Q2b, and an output inverter inside the cell buffers Q1b onto Y. The
+reference document takes its output at Q2b. The choice of Q1b is explained in
+the DIV3_WN cell description (``doc/cells/DIV3_WN.rst``).
 
 The cell has the ports listed below.
 
@@ -18,7 +20,7 @@ The cell has the ports listed below.
 Port    Direction  Function
 ======  =========  ===================================================
 CLK     input      divider input
-Y       output     inverse of Q2b, high for half a CLK period in three
+Y       output     inverse of Q1b, high for about 1.5 CLK periods in three
 VDD     supply     1.2 V (not in the Verilog model)
 VSS     supply     ground (not in the Verilog model)
 ======  =========  ===================================================
@@ -73,13 +75,14 @@ The output inverter gives
 
 .. math::
 
-   Y = \overline{Q2b}
+   Y = \overline{Q1b}
 
 P_WIR passes a 1 from Q1b to X2 at full level but passes a 0 from X2 back to
 Q1b only down to about the pMOS threshold. In state 11, Q1b loads X2 in both
-CLK phases. While CLK is high, P13 holds Q1b up against N13, and against N21
-through P_WIR as N21 discharges X2. While CLK is low, Q1b is held only on its
-own capacitance and shares its charge with X2. The functional model does not
+CLK phases. While CLK is high, P13 holds Q1b up against N21 through P_WIR as
+N21 discharges X2 (the output stage's own pull-down is off, because its
+series nMOS is gated by Z1). While CLK is low, Q1b is held only on its own
+capacitance and shares its charge with X2. The functional model does not
 represent the degraded level of Q1b, which must be checked on the transistor
 netlist.
 
@@ -95,9 +98,9 @@ CLK-low phase that follows the present state, and Y for the present state.
 Present       X2   Next        Y    Class
 ============  ===  ==========  ===  ========
 11            1    10          0    legal
-10            0    00          0    legal
+10            0    00          1    legal
 00            1    11          1    legal
-01            1    11          1    illegal
+01            1    11          0    illegal
 ============  ===  ==========  ===  ========
 
 4. Normal Operation
@@ -108,10 +111,9 @@ rising edge that enters state 10, and Q2b at the rising edge that enters
 state 00. Both bits then rise in the CLK-low phase that follows state 00,
 before the rising edge that the table assigns to state 11.
 
-Y goes high at the rising edge that enters state 00 and low again soon after
-the next falling edge, when Q2b rises. Y therefore has a period of exactly
-three CLK periods and is high for half a CLK period in each, not for a whole
-period.
+Y goes high at the rising edge that enters state 10 and low again soon after
+the falling edge of state 00, when Q1b rises. Y therefore has a period of
+exactly three CLK periods and is high for about one and a half of them.
 
 Read as (Q1b, Q2b), the same cycle is 11, 01, 00. Section 1 of the paper
 lists the cycle as 11, 10, 00 and names the signals in the order Q1b, Q2b.
@@ -161,32 +163,32 @@ match. Y is read at the end of both phases over twelve clocks. The testbench
 printed the following::
 
    state 0 11 Y=0
-   state 1 10 Y=0
+   state 1 10 Y=1
    state 2 00 Y=1
    state 3 11 Y=0
-   state 4 10 Y=0
+   state 4 10 Y=1
    state 5 00 Y=1
    state 6 11 Y=0
    next 00 -> 11
    next 01 -> 11
    next 10 -> 00
    next 11 -> 10
-   Y 100100100100
-   Y while CLK is low 000000000000
+   Y 101101101101
+   Y while CLK is low 001001001001
    PASS  power-up state 11
    PASS  cycle 11 -> 10 -> 00 -> 11 as (Q2b, Q1b)
-   PASS  Y low again before the falling edge ends
+   PASS  Y high at the end of 1 CLK-low phase of 3
    PASS  next of 11 is 10
    PASS  next of 10 is 00
    PASS  next of 00 is 11
    PASS  illegal 01 goes to 11 in one clock
    PASS  Y period 3 clocks
-   PASS  Y high in 1 CLK-high phase of 3
+   PASS  Y high in 2 CLK-high phases of 3
    9 passed, 0 failed
 
-The next states match the state table of section 3, and Y is high at the end
-of one CLK-high phase in three and low at the end of every CLK-low phase. The
-pytest run printed the following::
+The next states match the state table of section 3. Y is high at the end of
+two CLK-high phases in three and at the end of the CLK-low phase of state 10
+only. The pytest run printed the following::
 
    .............                                                            [100%]
    13 passed in 0.14s

@@ -68,7 +68,7 @@ module div3_wn_tb;
         for (step = 1; step <= CYCLE_STEPS; step = step + 1) begin
             tick;
             trace[step] = sampled;
-            $display("state %0d %b Y=%b", step, sampled, ~sampled[1]);
+            $display("state %0d %b Y=%b", step, sampled, ~sampled[0]);
         end
 
         // Forced present states
@@ -89,7 +89,7 @@ module div3_wn_tb;
             $display("next %b -> %b", code[1:0], sampled);
         end
 
-        // Output over four periods, read at the end of each phase
+        // Output over four output periods, read at the end of each phase
         for (step = 0; step < Y_CLOCKS; step = step + 1) begin
             clk = 1'b1;
             #HALF_PERIOD;
@@ -106,7 +106,7 @@ module div3_wn_tb;
         check(trace[1] == 2'b10 && trace[2] == 2'b00 && trace[3] == 2'b11
               && trace[4] == 2'b10 && trace[5] == 2'b00 && trace[6] == 2'b11,
               "cycle 11 -> 10 -> 00 -> 11 as (Q2b, Q1b)");
-        check(y_low == 0, "Y low again before the falling edge ends");
+        check($countones(y_low) == Y_CLOCKS / 3, "Y high at the end of 1 CLK-low phase of 3");
         check(next_of[3] == 2'b10, "next of 11 is 10");
         check(next_of[2] == 2'b00, "next of 10 is 00");
         check(next_of[0] == 2'b11, "next of 00 is 11");
@@ -114,7 +114,7 @@ module div3_wn_tb;
         check(y_trace[Y_CLOCKS-1:3] == y_trace[Y_CLOCKS-4:0]
               && y_trace[Y_CLOCKS-1:1] != y_trace[Y_CLOCKS-2:0],
               "Y period 3 clocks");
-        check($countones(y_trace) == Y_CLOCKS / 3, "Y high in 1 CLK-high phase of 3");
+        check($countones(y_trace) == 2 * Y_CLOCKS / 3, "Y high in 2 CLK-high phases of 3");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

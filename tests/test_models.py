@@ -36,8 +36,8 @@ def parse_states(text):
         step, pair, y = int(match[1]), match[2], match[3]
         if step != len(states):
             raise ValueError(f"state {len(states)} missing before {line!r}")
-        if y == pair[0]:
-            raise ValueError(f"Y is not the inverse of Q2b: {line!r}")
+        if y == pair[1]:
+            raise ValueError(f"Y is not the inverse of Q1b: {line!r}")
         states.append(pair)
     if len(states) < MIN_STEPS:
         raise ValueError(f"{len(states)} state lines, at least {MIN_STEPS} expected")
@@ -110,24 +110,26 @@ def test_next_states(bench_output):
     assert parse_next(bench_output) == {"11": "10", "10": "00", "00": "11", "01": "11"}
 
 
-def test_y_high_one_phase_in_six(bench_output):
+def test_y_high_three_phases_in_six(bench_output):
     high = re.search(r"^Y ([01]+)$", bench_output, re.M)[1]
     low = re.search(r"^Y while CLK is low ([01]+)$", bench_output, re.M)[1]
-    assert high in {pattern * (len(high) // 3) for pattern in ("100", "010", "001")}
-    assert low == "0" * len(low)
+    assert high in {pattern * (len(high) // 3) for pattern in ("011", "101", "110")}
+    assert low in {pattern * (len(low) // 3) for pattern in ("100", "010", "001")}
+    # Y stays high through the CLK-low phase of state 10 only
+    assert all(high[k:k + 2] == "11" for k in range(len(low) - 1) if low[k] == "1")
 
 
 # ----------------------------------------------------------------------------
 # Parser self-checks
 # ----------------------------------------------------------------------------
 
-GOOD = "state 0 11 Y=0\nstate 1 10 Y=0\nstate 2 00 Y=1\nstate 3 11 Y=0\n"
+GOOD = "state 0 11 Y=0\nstate 1 10 Y=1\nstate 2 00 Y=1\nstate 3 11 Y=0\n"
 
 
 @pytest.mark.parametrize("text", [
     GOOD.replace("state 2 00", "state 2 0x"),
     GOOD.replace("state 2 00 Y=1\n", ""),
-    GOOD.replace("00 Y=1", "00 Y=0"),
+    GOOD.replace("10 Y=1", "10 Y=0"),
     GOOD.splitlines(keepends=True)[0],
     "",
 ], ids=["garbled", "missing", "wrong-y", "short", "empty"])

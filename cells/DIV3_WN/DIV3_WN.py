@@ -6,7 +6,37 @@ import sys
 
 from fulcrum.layout import CellLayout
 
-L = 0.13
+L      = 0.13
+M_DIFF = 0.18              # uncontacted diffusion of a series pair (Gat.b)
+
+# ----------------------------------------------------------------------------
+# Device widths
+# ----------------------------------------------------------------------------
+# DIV3_WN.spice holds the same widths and changes with this table.  Devices
+# drawn in one finger stack must keep one width.  As drawn, WN_OUT fits up to
+# 0.66 (the Z pads above it) and WP_OUT up to 0.90 (the top of the PMOS band).
+
+WN_OUT  = 0.35             # output stage series pairs
+WP_OUT  = 0.70             # output stage pull-ups
+
+W_MN11  = 0.46
+W_MN12  = 0.46
+W_MN13  = WN_OUT
+W_MN14  = WN_OUT
+W_MN21  = 0.46
+W_MN22  = 0.46
+W_MN23  = WN_OUT
+W_MN24  = WN_OUT
+W_MN3   = 0.50
+
+W_MP11  = 0.30
+W_MP12  = 0.30
+W_MP13  = WP_OUT
+W_MPWIR = 0.30
+W_MP21  = 0.30
+W_MP22  = 0.30
+W_MP23  = WP_OUT
+W_MP3   = 0.80
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -19,6 +49,7 @@ L = 0.13
 N_Y       = 0.87
 P_Y       = 3.66
 ROW_N_OUT = 0.65             # CLK pads below the NMOS
+LEVEL_D   = 1.20             # Metal2 between the CLK row and level A
 ROW_N_IN  = 1.75             # pads above the NMOS, Metal2 level A
 LEVEL_B   = 2.25
 LEVEL_C   = 2.75
@@ -32,6 +63,13 @@ P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
 
 CLK_X     = 0.72             # CLK spine on Metal2
 Y_ACCESS  = 9.99             # right end of the Y access bar
+
+
+def shared(*widths):
+    """Width of a finger stack, from the widths of its devices."""
+    if len(set(widths)) != 1:
+        raise ValueError(f"DIV3_WN: devices of one finger stack differ in width {widths}")
+    return widths[0]
 
 
 def nstack(cell, x, w, parts):
@@ -53,6 +91,12 @@ def link(cell, y, x1, x2):
     cell.box("Metal2", min(x1, x2), y - 0.10, max(x1, x2), y + 0.10)
 
 
+def jog(cell, x1, y1, x2, y2):
+    """Metal1 up from (x1, y1), then across to the Via1 landing at (x2, y2)."""
+    strap(cell, x1, y1, y2)
+    cell.box("Metal1", x1 - 0.08, y2 - 0.105, x2, y2 + 0.105)
+
+
 def draw():
     cell = CellLayout("DIV3_WN", sites=22, hardened=True)
     cell.frame()
@@ -61,47 +105,52 @@ def draw():
     # ------------------------------------------------------------------------
     # NMOS
     # ------------------------------------------------------------------------
+    # Same-type state-node drains stay 1.02 apart.  The output pairs take
+    # their Z gate out of the VSS diffusion, which holds Q1B and Q2B in line
+    # with their PMOS drains.
     #                   net    size   contact / net  length side  shift
-    n1 = nstack(cell, 1.10, 0.66, [
+    n1 = nstack(cell, 1.10, shared(W_MN11, W_MN12), [
         ("X1",  0.34, True), ("CLK", L, "bottom", -0.135),
         ("VSS", 0.76, True), ("X1",  L, "top",    -0.18),
         ("Z1",  0.34, True)])
-    n2 = nstack(cell, 3.01, 0.35, [
-        ("VSS", 0.68, True), ("CLK", L, "bottom", 0.15),
+    n2 = nstack(cell, 3.01, shared(W_MN13, W_MN14), [
+        ("VSS", 0.37, True), ("Z1",  L, "top",    -0.18),
+        ("M1",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q1B", 0.34, True)])
-    n3 = nstack(cell, 5.22, 0.66, [
+    n3 = nstack(cell, 5.22, shared(W_MN21, W_MN22), [
         ("X2",  0.34, True), ("CLK", L, "bottom", -0.15),
         ("VSS", 0.76, True, -0.19), ("X2", L, "top", -0.18),
         ("Z2",  0.34, True)])
-    n4 = nstack(cell, 7.13, 0.35, [
-        ("VSS", 1.19, True), ("CLK", L, "bottom", 0.15),
+    n4 = nstack(cell, 7.13, shared(W_MN23, W_MN24), [
+        ("VSS", 0.88, True), ("Z2",  L, "top",    -0.18),
+        ("M2",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q2B", 0.34, True)])
-    n5 = nstack(cell, 9.00, 0.50, [
-        ("VSS", 0.34, True), ("Q2B", L, "top", -0.18),
+    n5 = nstack(cell, 9.00, W_MN3, [
+        ("VSS", 0.34, True), ("Q1B", L, "top", -0.18),
         ("Y",   0.34, True)])
 
     # ------------------------------------------------------------------------
     # PMOS
     # ------------------------------------------------------------------------
-    p1 = pstack(cell, 1.10, 0.30, [
+    p1 = pstack(cell, 1.10, shared(W_MP11, W_MP12), [
         ("X1",  0.34, True), ("Q2B", L, "bottom", 0.15),
         ("VDD", 0.76, True), ("CLK", L, "top",    0.15),
         ("Z1",  0.34, True)])
-    p2 = pstack(cell, 3.01, 0.90, [
+    p2 = pstack(cell, 3.01, W_MP13, [
         ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
         ("Q1B", 0.34, True)])
-    p3 = pstack(cell, 4.37, 0.30, [
+    p3 = pstack(cell, 4.37, shared(W_MPWIR, W_MP21), [
         ("Q1B", 0.68, True), ("VSS", L, "bottom", -0.15),   # P_WIR
         ("X2",  0.38, True), ("Q2B", L, "bottom", 0.15),
         ("VDD", 0.34, True)])
-    p4 = pstack(cell, 6.62, 0.30, [
+    p4 = pstack(cell, 6.62, W_MP22, [
         ("Z2",  0.34, True), ("CLK", L, "top",    -0.18),
         ("VDD", 0.34, True)])
-    p5 = pstack(cell, 7.64, 0.90, [
+    p5 = pstack(cell, 7.64, W_MP23, [
         ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
-    p6 = pstack(cell, 9.00, 0.80, [
-        ("VDD", 0.34, True), ("Q2B", L, "bottom", -0.18),
+    p6 = pstack(cell, 9.00, W_MP3, [
+        ("VDD", 0.34, True), ("Q1B", L, "bottom", -0.18),
         ("Y",   0.34, True)])
 
     # ------------------------------------------------------------------------
@@ -115,9 +164,11 @@ def draw():
     # ------------------------------------------------------------------------
     # Drain straps
     # ------------------------------------------------------------------------
-    for net, x in (("X1", n1[0]), ("Z1", n1[4]), ("Q1B", n2[2]),
-                   ("X2", n3[0]), ("Z2", n3[4]), ("Q2B", n4[2])):
-        strap(cell, x, 1.00, 3.80)
+    # Straps run up to 3.88 because a PMOS drain column centres its contacts,
+    # so on a one-contact output pull-up (under 0.64) its Metal1 starts at 3.83.
+    for net, x in (("X1", n1[0]), ("Z1", n1[4]), ("Q1B", n2[4]),
+                   ("X2", n3[0]), ("Z2", n3[4]), ("Q2B", n4[4])):
+        strap(cell, x, 1.00, 3.88)
         cell.label(net, x, 2.00)
     cell.box("Metal1", p2[2] - 0.08, 3.72, p3[0] + 0.08, 3.88)
 
@@ -130,9 +181,11 @@ def draw():
         link(cell, ROW_N_IN, drain, gate)
 
     # Z1 and Z2 into the output stages, level B
-    for drain, gate in ((n1[4], p2.pads[1]), (n3[4], p5.pads[1])):
+    for drain, gate, series in ((n1[4], p2.pads[1], n2.pads[1]),
+                                (n3[4], p5.pads[1], n4.pads[1])):
         strap(cell, gate, LEVEL_B, ROW_P_IN)
         link(cell, LEVEL_B, drain, gate)
+        jog(cell, series, ROW_N_IN, gate, LEVEL_B)
 
     # P_WIR gate to the VSS source of the second NMOS pair
     pwir = p3.pads[1]
@@ -140,18 +193,26 @@ def draw():
     strap(cell, n3[2], 1.20, LEVEL_B)
     link(cell, LEVEL_B, pwir, n3[2])
 
-    # Q2B to P11, P21 and the output inverter, level C
+    # Q2B to P11 and P21, level C
     q2b_gates = [p1.pads[1], p3.pads[3]]
     for x in q2b_gates:
         strap(cell, x, LEVEL_C, ROW_P_IN)
-    out_gate = p6.pads[1]
-    strap(cell, out_gate, ROW_N_IN, ROW_P_IN)
-    cell.box("Metal2", q2b_gates[0], LEVEL_C - 0.10, out_gate, LEVEL_C + 0.10)
-    for x in q2b_gates + [n4[2], out_gate]:
+    cell.box("Metal2", q2b_gates[0], LEVEL_C - 0.10, n4[4], LEVEL_C + 0.10)
+    for x in q2b_gates + [n4[4]]:
         cell.via1(x, LEVEL_C)
 
+    # Q1B to the output inverter, level D
+    # The via sits on the inverter's NMOS pad and Metal2 climbs to it, because
+    # the inverter's VSS strap holds the Metal1 below that pad.
+    out_gate = p6.pads[1]
+    strap(cell, out_gate, ROW_N_IN, ROW_P_IN)
+    cell.via1(n2[4], LEVEL_D)
+    cell.via1(out_gate, ROW_N_IN)
+    cell.box("Metal2", n2[4], LEVEL_D - 0.10, out_gate + 0.10, LEVEL_D + 0.10)
+    cell.box("Metal2", out_gate - 0.10, LEVEL_D - 0.10, out_gate + 0.10, ROW_N_IN)
+
     # CLK: outer rows on Metal2, joined by a spine at the left
-    n_clk = [n1.pads[1], n2.pads[1], n3.pads[1], n4.pads[1]]
+    n_clk = [n1.pads[1], n2.pads[3], n3.pads[1], n4.pads[3]]
     p_clk = [p1.pads[3], p4.pads[1]]
     for row, xs in ((ROW_N_OUT, n_clk), (ROW_P_OUT, p_clk)):
         for x in xs:

@@ -43,8 +43,9 @@ module DIV3_WN (Y, CLK);
         end
     end
 
-    // Output inverter
-    assign Y = ~q2b;
+    // Output inverter on Q1b, high from the edge that enters state 10 until
+    // Q1b rises in the CLK-low phase of state 00
+    assign Y = ~q1b;
 
 endmodule
 

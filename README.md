@@ -24,7 +24,8 @@ Every cell also has VDD and VSS. Each cell folder `cells/CELL/` holds the
 hand-written schematic (`CELL.spice`), description (`CELL.toml`: ports,
 function, state nodes), layout source (`CELL.py`, on klayout.db) and
 functional model (`CELL.v`). The state sequence of DIV3_WN is derived in
-`doc/div3_wn_states.rst`.
+`doc/div3_wn_states.rst`, and its design, flip-flop form study, figures at
+five corners and comparison with the kit are in `doc/cells/DIV3_WN.rst`.
 
 ## 2. Building and checking
 
@@ -37,6 +38,12 @@ kind, from the repository's root:
 `.ci/run` installs what the checks use and calls `make check`, printing the
 time of each stage. `make views` copies the LEF views from `build/views/` to
 `views/` for commit.
+
+Three studies run outside CI and write generated tables into `doc/cells/`:
+
+    make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 3 min)
+    make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 30 min)
+    make kit-compare   # a divide-by-3 of kit cells, measured as DIV3_WN (about 15 min)
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine. It judges DRC, abutment, LVS, extraction, LEF, originality, logic,
@@ -74,15 +81,16 @@ between state nodes, so klayout.db is used for every cell.
 
 The folders below hold the project.
 
-| Folder      | Contents                                                          |
-|-------------|-------------------------------------------------------------------|
-| `cells/`    | one folder a cell, with the hand-written sources                  |
-| `fulcrum/`  | Python package: template, layout primitives, LEF writer           |
-| `signoff/`  | sign-off configuration, locked limits and the pending list        |
-| `views/`    | committed LEF, written by `make views` from `build/views/`        |
-| `doc/`      | template, state derivation and the design review table            |
-| `flow/`     | the c4m generator trial                                           |
-| `tests/`    | unit tests, the Icarus testbench and the planted faults           |
+| Folder     | Contents                                                           |
+|------------|--------------------------------------------------------------------|
+| `cells/`   | one folder a cell, with the hand-written sources                   |
+| `fulcrum/` | Python package: template, layout, LEF writer, bench drivers, sizer |
+| `benches/` | ngspice decks of the specification rows and the kit comparison     |
+| `signoff/` | sign-off configuration, locked limits and the pending list         |
+| `views/`   | committed LEF, written by `make views` from `build/views/`         |
+| `doc/`     | template, state derivation, cell descriptions, design review       |
+| `flow/`    | the c4m generator trial                                            |
+| `tests/`   | unit tests, the Icarus testbench and the planted faults            |
 
 `signoff/fulcrum.limits.toml` is the locked specification. It is copied from
 the project's lock and never edited.
