@@ -151,10 +151,12 @@ stack move together (MN11 with MN12, MN13 with MN14).
 
 Each candidate is simulated as the drawn cell's wiring capacitance (the
 extracted netlist's wiring elements) around devices of the candidate's sizes,
-with junctions estimated from the stack pitch. On the first drawing, this
-model gave the ratioed cell a hold of 0.722 VDD (typical) and 0.683 VDD (fs)
-against 0.722 and 0.685 from its own extraction, and 294 fJ against 293 fJ
-at f_floor.
+with junctions estimated from the stack pitch. On the first drawing (commit
+fe06180), this model gave the ratioed cell a hold of 0.722 VDD (typical) and
+0.683 VDD (fs) against 0.722 and 0.685 from the same bench on its own
+extraction (``signoff sim``), and 294 fJ against 293 fJ at f_floor. The
+output nMOS pair stays at 0.35 um or more, the least width that holds one
+drain contact inside the drawn NMOS window.
 
 ``make sizing`` runs the three forms with Y from Q2b, as the reference
 document takes it, and then the chosen form again from its result with Y
@@ -163,15 +165,16 @@ from Q1b. It gave the tables below.
 .. include:: DIV3_WN_forms.rst
 
 The series stage was chosen. With Y from Q2b it draws 30.9 fJ an input
-cycle at 3 GHz and 152.9 fJ at 0.5 GHz at the typical corner, against 53.6 fJ
-and 279.0 fJ for the ratioed stage and 55.1 fJ and 280.8 fJ with the keeper,
+cycle at 3 GHz and 152.9 fJ at 0.5 GHz at the typical corner, against 57.0 fJ
+and 297.0 fJ for the ratioed stage and 60.6 fJ and 303.0 fJ with the keeper,
 because no output stage conducts from VDD to VSS any longer. Its least hold,
 0.794 VDD at fs, is also the highest of the three. The ratioed stage reaches
-only 0.718 VDD at fs with its pull-up at the 0.90 um that the drawn stack
-takes, and the keeper costs three transistors and more energy than the
-series stage saves. The series stage costs two transistors and speed: with Y
-from Q2b its highest frequency is 3.62 GHz (typical) and 2.16 GHz (slow),
-against 4.50 and 2.63 GHz for the ratioed stage.
+only 0.686 VDD at fs, below the 0.70 limit, with its pull-up at the 0.90 um
+that the drawn stack takes. The keeper lifts that to 0.720 VDD for three
+more transistors and the highest energy of the three. The series stage costs
+two transistors and speed: with Y from Q2b its highest frequency is 3.62 GHz
+(typical) and 2.16 GHz (slow), against 4.95 and 2.82 GHz for the ratioed
+stage.
 
 The ratioed form was drawn first (commit fe06180) and the series form is
 drawn now, both on 22 sites (53.22 um2). The keeper form was not drawn. Its
@@ -188,6 +191,12 @@ energy at 3 GHz (34.0 against 30.9 fJ, section 4). Q2b no longer drives the
 output inverter, so the node that closes the loop carries only the two
 first-stage gates, while the inverter's gate adds capacitance to Q1b and so
 damps its charge share with X2.
+
+Searched again from there with Y from Q1b, the series stage ends at the
+widths that are drawn (section 1). The model then gives 31.7 fJ at 3 GHz,
+152.1 fJ at 0.5 GHz, a hold of 0.828 VDD and 4.61 GHz at the typical corner,
+against 30.7 fJ, 150.5 fJ, 0.820 VDD and 5.04 GHz from the drawn cell's own
+extraction (``make corners``, section 3).
 
 Y is then high for 1.58 to 1.65 input periods in each output period instead
 of 0.62 to 0.79 (``make corners`` and section 4). The TFF_R of the

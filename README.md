@@ -42,7 +42,7 @@ time of each stage. `make views` copies the LEF views from `build/views/` to
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
     make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 3 min)
-    make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 30 min)
+    make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 50 min)
     make kit-compare   # a divide-by-3 of kit cells, measured as DIV3_WN (about 15 min)
 
 The project needs the sign-off command `signoff`, which is installed on the
