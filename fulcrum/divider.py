@@ -56,9 +56,9 @@ def state_pairs(time, high, low, clock, count, vdd, delay=0.4):
     if times[-1] > time[-1]:
         raise JudgeError(f"state read at {times[-1]:.4g} s is past the end of the run "
                          f"({time[-1]:.4g} s)")
-    a = np.interp(times, time, high)
-    b = np.interp(times, time, low)
-    return [bit(x, vdd) + bit(y, vdd) for x, y in zip(a, b)]
+    left = np.interp(times, time, high)
+    right = np.interp(times, time, low)
+    return [bit(x, vdd) + bit(y, vdd) for x, y in zip(left, right)]
 
 
 # ----------------------------------------------------------------------------
