@@ -34,6 +34,8 @@ CORNERS = {c.name: c for c in (
     Corner("fs_1p20V_25C",    "fs",    1.20,  25,  "typ", 3.0e9),
 )}
 
+CI_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
 
 def corner(name):
     """The corner called name; an unknown name raises KeyError with the known ones."""

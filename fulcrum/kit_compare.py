@@ -43,7 +43,7 @@ CELLS     = ("sg13g2_dfrbpq_1", "sg13g2_nor2_1", LOAD)
 PROBES    = ["time", "v(clk)", "v(y)", "i(vdut)"]
 WORKERS   = 4
 
-CI_CORNERS  = ("typ_1p20V_25C", "slow_1p08V_125C")
+CI_CORNERS  = cn.CI_CORNERS
 ALL_CORNERS = tuple(cn.CORNERS)
 
 NETLIST_NOTE = {

@@ -22,6 +22,7 @@ from fulcrum import rst
 from fulcrum import spice
 
 ROOT = spice.ROOT
+LOAD = ROOT / "build" / "extracted" / "INV_X1.spice"
 
 CONTACTED = 0.34                   # drain or source length of a contacted diffusion
 SHARED    = 0.18                   # uncontacted diffusion between two series gates
@@ -31,7 +32,7 @@ PASSES    = 2
 HOLD_LIMIT   = 0.70
 HOLD_MARGIN  = 0.02                # left for the redraw's own extraction
 SPEED_MARGIN = 1.2                 # division is also demanded at 1.2 f_rated
-CI_CORNERS   = ("typ_1p20V_25C", "slow_1p08V_125C")
+CI_CORNERS   = cn.CI_CORNERS
 
 FORMS = ("ratioed", "keeper", "series")
 
@@ -89,10 +90,11 @@ def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTAC
 def devices(form, size, output="q2b"):
     """Transistor lines of DIV3_WN in one form, with Y the inverse of output."""
     lines = []
-    for ff, data in ((1, "q2b"), (2, "q2b")):
+    # both first stages take Q2b as data: FF1 directly, FF2 beside P_WIR
+    for ff in (1, 2):
         x, z, q = f"x{ff}", f"z{ff}", f"q{ff}b"
         lines += [
-            device(f"MP{ff}1", x, data, "VDD", "p", size["p1"]),
+            device(f"MP{ff}1", x, "q2b", "VDD", "p", size["p1"]),
             device(f"MN{ff}1", x, "CLK", "VSS", "n", size["n1"]),
             device(f"MP{ff}2", z, "CLK", "VDD", "p", size["p2"]),
             device(f"MN{ff}2", z, x, "VSS", "n", size["n2"]),
@@ -202,9 +204,6 @@ def corner_runs(job):
     except (spice.SpiceError, dv.JudgeError) as error:
         result["error"] = str(error)
     return result
-
-
-LOAD = ROOT / "build" / "extracted" / "INV_X1.spice"
 
 
 def score(results):
