@@ -13,12 +13,16 @@ export PYTHONDONTWRITEBYTECODE := 1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/views/lef/%.lef) build/views/lef/fulcrum_site.lef
 LAYOUT  := fulcrum/layout/__init__.py fulcrum/layout/layers.py fulcrum/template.py
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
+TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
-.PHONY: all gds lef extract views cell test check signoff corners sizing kit-compare c4m-trial clean
+.PHONY: all gds lef extract lib verilog datasheet views spec-record cell test check signoff \
+	corners sizing kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: lef extract
+all: lef extract lib verilog datasheet
 
 # ----------------------------------------------------------------------------
 # Layout and LEF
@@ -48,9 +52,33 @@ cell:
 extract: lef
 	signoff extract $(SIGNOFF)
 
-views: lef
-	mkdir -p views/lef
+# one ngspice process a corner, both corners side by side
+CHARACTERISE := $(PYTHON) -m fulcrum.characterise --corners $(CORNERS) --cells $(CELLS)
+VERILOG      := $(PYTHON) -m fulcrum.verilog --lib $(TYPICAL) --out build/views/verilog $(CELLS)
+DATASHEET    := $(PYTHON) -m fulcrum.datasheet $(LIBS:%=--lib %) \
+		--limits signoff/fulcrum.limits.toml --values views/spec/values.csv \
+		--gds build/gds --out build/views/doc $(CELLS)
+
+lib: extract
+	$(CHARACTERISE)
+
+verilog: lib
+	$(VERILOG)
+
+datasheet: lib gds
+	$(DATASHEET)
+
+views: all
+	mkdir -p views/lef views/lib views/verilog doc/cells
 	cp build/views/lef/*.lef views/lef/
+	cp $(LIBS) views/lib/
+	cp build/views/verilog/*.v views/verilog/
+	cp build/views/doc/*.rst build/views/doc/*.png doc/cells/
+
+# the spec figures of the last signoff run, for the datasheets
+spec-record:
+	$(PYTHON) -m fulcrum.spec_record build/signoff/fulcrum/spec/values.csv --config $(SIGNOFF) \
+		--out views/spec/values.csv
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -70,7 +98,9 @@ signoff: all
 
 check:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
-	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory all)
+	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory lef extract)
+	$(call timed,characterisation,$(CHARACTERISE))
+	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET))
 	$(call timed,signoff run,signoff run $(SIGNOFF))
 
 # ----------------------------------------------------------------------------

@@ -9,8 +9,9 @@ part is not built yet, the row of ``signoff/pending`` that stands for it.
 1. Findings
 -----------
 
-The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_WIR short, and
-``signoff run signoff/fulcrum.toml`` judges their DRC, LVS, extraction, LEF and abutment.
+The cells drawn so far are INV_X1, TAP and DIV3_WN, with the P_WIR short planted.
+``signoff run signoff/fulcrum.toml`` judges their DRC, LVS, extraction, LEF, abutment, logic, Liberty
+and arcs, the committed views and the specification rows.
 
 .. list-table:: Findings and their tests
    :header-rows: 1
@@ -38,11 +39,15 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - High
      - The E-TSPC dividers are checked with ``step_ns = 0.5`` and ``start``. Their clock slew axis stops
        at 0.3 ns and no clock phase lasts over 0.5 ns. The start rows also begin from state nodes at VDD/2.
-     - The ``[[cell]]`` entry of DIV3_WN sets both now, and its start fixes every stage node, because a
+     - The ``[[cell]]`` entry of DIV3_WN sets both, and its start fixes every stage node, because a
        floating first stage settled either way and shifted the cycle once the widths shrank. The logic
-       check passes at both CI corners against the Verilog model. Against Liberty it waits for the
-       characteriser, pending rows ``fulcrum:liberty`` and ``fulcrum:arcs``. The start row passes
-       (1 output cycle at both CI corners) from the four states and from the state nodes at VDD/2.
+       check of ``signoff run signoff/fulcrum.toml`` passes at both CI corners against the Verilog
+       model and the Liberty state table. The characteriser never holds a clock phase longer than
+       0.5 ns (``CLOCK_PHASE``), and the CLK slew axis of DIV3_WN stops at the slowest edge at which
+       the cell divides at f_rated, 100 ps typical and 200 ps slow (``make lib``), which is also the
+       max_transition of CLK. ``tests/test_characterise.py`` covers the clock that the runs are
+       built from. The start row passes (1 output cycle at both CI corners) from the four states and
+       from the state nodes at VDD/2.
    * - R3
      - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
        73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
@@ -50,7 +55,12 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - Constraint tables are scalar or 2 by 2, bisected in at most 7 steps to 1 ps. CI runs one
        critical-charge case a hardened cell and variant and one QA run over all pairs, and each stage
        prints its time.
-     - Not built yet. Pending row ``own:ci_budget``.
+     - Constraint searches are bisections of at most 7 steps with a 1 ps stop
+       (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
+       ``tests/test_characterise.py``). INV_X1, TAP and DIV3_WN have no constraint, so no constraint
+       table is written yet. Characterisation of both corners takes STAGE_CHAR on two cores in
+       ``.ci/run``. The QA, critical-charge and block stages are not built, pending row
+       ``own:ci_budget``.
    * - R4
      - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,
        and a full ``make`` crashed in the characteriser, which is no catch.
@@ -66,8 +76,10 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - Medium
      - Generated views are written under ``build/views/`` and copied for commit by ``make views``.
        ``[[rebuilt]]`` pairs each committed view with its built twin.
-     - Covered by the sign-off rebuilt check of ``views/lef/*.lef`` against ``build/views/lef/*.lef``.
-       Liberty and Verilog pairs are added when those views are first built.
+     - Covered by the sign-off rebuilt check, which pairs the committed LEF, Liberty, Verilog,
+       datasheets and layout pictures with their twins in ``build/views/``. One value of the committed
+       typical Liberty (the first cell_rise entry of INV_X1, 30.5 ps) was changed by hand to 33.5 ps
+       once, and ``signoff run signoff/fulcrum.toml --only rebuilt`` failed on exactly that entry.
    * - R6
      - Q1b and FF2's first-stage node are both state nodes and are the source and drain of P_WIR,
        0.13 um apart against the 1.00 um rule. A pass gate fails the same way.
@@ -123,7 +135,11 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - Medium
      - The divider benches drive CLK through the clock buffer of the block and its routed load. The
        max_transition of CLK in Liberty becomes the slowest edge proven at f_rated, below the 0.3 ns of R2.
-     - Not built yet. Pending row ``own:clock_edge``.
+     - In part. The characteriser drives CLK of DIV3_WN with ideal ramps into one INV_X1 input and
+       finds the slowest edge at which it still divides at f_rated (100 ps typical, 200 ps slow,
+       ``make lib``). That edge stops the CLK slew axis and is the max_transition of CLK, below the
+       0.3 ns of R2. The runs with the block's clock buffer and its routed load wait for the block,
+       pending row ``own:clock_edge``.
    * - R11
      - The two-transistor output stage rises while CLK is low, so Y of the first DIV3_WN was high for
        only 0.54 to 0.72 of an input period, shorter than the half-period of the 1.9 GHz TFF_R row.
@@ -138,7 +154,7 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
      - High
      - Three forms of the output stage are sized for energy under the hold and speed rows at five
        corners, and one is chosen on the figures.
-     - Covered by ``make sizing`` (the tables in ``doc/cells/DIV3_WN.rst``, section 4), which chose the
+     - Covered by ``make sizing`` (the tables in ``doc/cells/DIV3_WN_study.rst``, section 4), which chose the
        non-ratioed series stage. On the extracted cell, ``make corners`` gives a hold of 0.807 to
        0.840 VDD and 30.7 fJ an input cycle at 3 GHz typical, against 53.9 fJ for the first drawing
        (commit fe06180) in the same bench, run with ``signoff sim`` before the redraw.
@@ -154,6 +170,6 @@ The first step draws the row template, INV_X1, TAP and DIV3_WN and plants the P_
        (4.57 GHz typical with the short). Pending rows ``fulcrum:faults:pwir_short_sequence`` and
        ``fulcrum:faults:pwir_short_fmax``.
 
-R1, R5, R10 and R12 are covered now, and R4 and R13 are covered but for the two fault entries that miss.
-R2 and R6 are set in the DIV3_WN entries but wait for their checks, R11 waits for TFF_R, and R3, R7, R8,
-R9, S1 and S2 are not built yet.
+R1, R2, R5, R10 and R12 are covered now, and R4 and R13 are covered but for the two fault entries that
+miss. R3 and S2 are covered for the cells drawn so far. R6 is set in the DIV3_WN entries but waits for
+the QA deck, R11 waits for TFF_R, and R7, R8, R9 and S1 are not built yet.

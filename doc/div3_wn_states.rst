@@ -12,7 +12,7 @@ DIV3_WN divides CLK by 3 with two E-TSPC flip-flops, FF1 and FF2, and one
 always-on pMOS transistor (P_WIR). The flip-flop outputs are the dynamic nodes
 Q1b and Q2b, and an output inverter inside the cell buffers Q1b onto Y. The
 reference document takes its output at Q2b. The choice of Q1b is explained in
-the DIV3_WN cell description (``doc/cells/DIV3_WN.rst``).
+the design study of DIV3_WN (``doc/cells/DIV3_WN_study.rst``).
 
 The cell has the ports listed below.
 

@@ -2,6 +2,7 @@
 # cell.py    reader of the cell description TOML
 # ============================================================================
 
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,12 +11,31 @@ from typing import NamedTuple
 CLASSES    = ("core", "welltap", "spacer")
 DIRECTIONS = ("input", "output", "inout")
 USES       = ("signal", "clock", "power", "ground")
+ARC_TYPES  = ("combinational", "rising_edge", "falling_edge")
+SENSES     = ("positive_unate", "negative_unate", "non_unate")
+EDGES      = ("rise", "fall")
 
 
 class Port(NamedTuple):
     name:      str
     direction: str
     use:       str
+    function:  str = ""
+
+
+class Arc(NamedTuple):
+    pin:     str
+    related: str
+    type:    str
+    edges:   tuple
+    sense:   str = ""
+    at_edge: int = 0
+
+
+class StateTable(NamedTuple):
+    inputs: tuple
+    nodes:  tuple
+    rows:   tuple
 
 
 @dataclass
@@ -27,6 +47,8 @@ class Cell:
     state_nodes: list[str]
     exempt:      list[tuple[str, str]]
     ports:       list[Port]
+    arcs:        list[Arc] = None
+    statetable:  StateTable = None
 
     def port(self, name):
         """The port called name, or None."""
@@ -95,8 +117,64 @@ def load(path):
         _choice(use, USES, "use", port_where)
         if any(port.name == port_name for port in ports):
             raise ValueError(f"{where}: duplicate port '{port_name}'")
-        ports.append(Port(port_name, direction, use))
+        port_function = entry.get("function", "")
+        if port_function and direction != "output":
+            raise ValueError(f"{port_where}: only an output has a function")
+        ports.append(Port(port_name, direction, use, port_function))
     if not ports:
         raise ValueError(f"{where}: missing key 'port' (no ports described)")
 
-    return Cell(name, cls, hardened, function, state_nodes, exempt, ports)
+    statetable = _statetable(table.get("statetable"), where)
+    names = {port.name for port in ports} | set(statetable.nodes if statetable else ())
+    arcs = [_arc(entry, index, ports, where) for index, entry in enumerate(table.get("arc", []))]
+    for port in ports:
+        unknown = set(FUNCTION_NAME.findall(port.function)) - names
+        if unknown:
+            raise ValueError(f"{where} port {port.name}: function names unknown "
+                             f"{', '.join(sorted(unknown))}")
+
+    return Cell(name, cls, hardened, function, state_nodes, exempt, ports, arcs, statetable)
+
+
+FUNCTION_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def _statetable(entry, where):
+    if entry is None:
+        return None
+    where = f"{where} statetable"
+    inputs = _require(entry, "inputs", list, where)
+    nodes = _require(entry, "nodes", list, where)
+    rows = _require(entry, "rows", list, where)
+    for row in rows:
+        fields = row.split(":") if isinstance(row, str) else []
+        if len(fields) != 3 or [len(fields[0].split()), len(fields[1].split()),
+                                len(fields[2].split())] != [len(inputs), len(nodes), len(nodes)]:
+            raise ValueError(f"{where}: row {row!r} does not fit {len(inputs)} inputs "
+                             f"and {len(nodes)} nodes")
+    return StateTable(tuple(inputs), tuple(nodes), tuple(rows))
+
+
+def _arc(entry, index, ports, where):
+    where = f"{where} arc {index + 1}"
+    pin = _require(entry, "pin", str, where)
+    related = _require(entry, "related", str, where)
+    kind = _require(entry, "type", str, where)
+    edges = _require(entry, "edges", list, where)
+    _choice(kind, ARC_TYPES, "type", where)
+    for edge in edges:
+        _choice(edge, EDGES, "edge", where)
+    by_name = {port.name: port for port in ports}
+    if by_name.get(pin, Port("", "", "")).direction != "output":
+        raise ValueError(f"{where}: pin '{pin}' is not an output of the cell")
+    if by_name.get(related, Port("", "", "")).direction != "input":
+        raise ValueError(f"{where}: related pin '{related}' is not an input of the cell")
+    sense = entry.get("sense", "")
+    if kind == "combinational":
+        _choice(sense, SENSES, "sense", where)
+        at_edge = 0
+    else:
+        at_edge = _require(entry, "at_edge", int, where)
+        if at_edge < 1:
+            raise ValueError(f"{where}: at_edge counts edges from 1, not {at_edge}")
+    return Arc(pin, related, kind, tuple(edges), sense, at_edge)

@@ -153,7 +153,7 @@ def test_energy_of_a_constant_current():
     time = np.linspace(0, 5e-9, 501)
     current = np.full_like(time, -1e-3)
     energy = dv.energy_per_cycle(time, current, VDD, 1e-9, 3, 1e-9)
-    assert energy == pytest.approx(1.2e-12, rel=1e-6)
+    assert energy == pytest.approx(1.2e-12, rel=1e-6, abs=0)
 
 
 def test_energy_window_past_the_run_fails():

@@ -51,7 +51,7 @@ def test_energy_matches_the_simulator_integral(tmp_path):
     assert match, "ngspice printed no charge"
     by_simulator = -float(match[1]) * setup.vdd / (bench.RATIO * bench.MEASURED)
 
-    assert result["energy"] == pytest.approx(by_simulator, rel=0.02)
+    assert result["energy"] == pytest.approx(by_simulator, rel=0.02, abs=0)
     # a divider of some tens of fJ an input cycle at 3 GHz: catches a lost 1e-15
     assert 5e-15 < result["energy"] < 500e-15
 

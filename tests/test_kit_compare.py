@@ -123,7 +123,7 @@ def test_deck_drops_the_state_and_probes_the_kit_nodes(tmp_path):
     assert not any(line.startswith(".ic") for line in lines)
     assert "wrdata wave.txt v(clk) v(y) i(vdut)" in lines
     assert f".include {netlist.resolve()}" in lines
-    assert lines[-1] == ".end" and clock.period == pytest.approx(1e-9)
+    assert lines[-1] == ".end" and clock.period == pytest.approx(1e-9, rel=1e-9, abs=0)
     assert f"{spice.MAX_STEP:.3g}" in next(line for line in lines if line.startswith(".tran"))
 
 

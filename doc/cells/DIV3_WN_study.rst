@@ -1,0 +1,260 @@
+DIV3_WN Hardened Divide-by-3: Design Study
+============================================
+
+DIV3_WN divides its clock by 3 with two E-TSPC flip-flops and the wired NAND
+of "Low Power Divider Design Using Pass Transistor Logic Circuit Schemes"
+(section 2). It is a hardened cell: guard rings enclose both device types,
+and the drains of different state nodes are at least 1.00 um apart.
+
+1. Design
+---------
+
+Each flip-flop has three stages: a first stage (X) discharged while CLK is
+high, a second stage (Z) that follows X inverted while CLK is low, and an
+output stage (Q1b, Q2b). FF1 is fed from Q2b. The always-on pMOS P_WIR joins
+Q1b to FF2's first-stage node X2, which makes X2 the NAND of Q2b and the
+inverse of Q1b. The output inverter is driven from Q1b, so Y is the inverse
+of Q1b.
+
+The output stage of each flip-flop is non-ratioed. Its pull-down is the
+clocked nMOS in series with an nMOS gated by the second-stage node, so it
+never fights its pull-up. This departs from the reference document, whose
+E-TSPC flip-flops avoid stacked transistors (its section 1), and section 4
+below gives the figures that chose it. The cell holds 17 transistors on 22
+sites (10.56 um by 5.04 um, 53.22 um2).
+
+The cell has the ports listed below.
+
+======  =========  ==========================================================
+Port    Direction  Function
+======  =========  ==========================================================
+CLK     input      divider input, 0.5 GHz to the highest frequency of section 3
+Y       output     CLK divided by 3, high for about 1.6 input periods in 3
+VDD     supply     1.2 V
+VSS     supply     ground
+======  =========  ==========================================================
+
+The devices are listed below, as in ``cells/DIV3_WN/DIV3_WN.spice``. Every
+length is 0.13 um.
+
+=======  ====  ==========================  ==========  ==========
+Device   Type  Drain, gate, source         Width (um)  Stage
+=======  ====  ==========================  ==========  ==========
+MP11     p     X1, Q2B, VDD                0.30        FF1 first
+MN11     n     X1, CLK, VSS                0.46        FF1 first
+MP12     p     Z1, CLK, VDD                0.30        FF1 second
+MN12     n     Z1, X1, VSS                 0.46        FF1 second
+MP13     p     Q1B, Z1, VDD                0.70        FF1 output
+MN13     n     Q1B, CLK, M1                0.35        FF1 output
+MN14     n     M1, Z1, VSS                 0.35        FF1 output
+MP21     p     X2, Q2B, VDD                0.30        FF2 first
+MPWIR    p     X2, VSS, Q1B                0.30        P_WIR
+MN21     n     X2, CLK, VSS                0.46        FF2 first
+MP22     p     Z2, CLK, VDD                0.30        FF2 second
+MN22     n     Z2, X2, VSS                 0.46        FF2 second
+MP23     p     Q2B, Z2, VDD                0.70        FF2 output
+MN23     n     Q2B, CLK, M2                0.35        FF2 output
+MN24     n     M2, Z2, VSS                 0.35        FF2 output
+MP3      p     Y, Q1B, VDD                 0.80        output
+MN3      n     Y, Q1B, VSS                 0.50        output
+=======  ====  ==========================  ==========  ==========
+
+The state sequence is derived in ``doc/div3_wn_states.rst``. Read as
+(Q2b, Q1b) 0.4 input periods after each rising CLK edge, the state steps 11,
+10, 00, and the illegal state 01 reaches 11 in one clock.
+
+2. Bench
+--------
+
+The bench ``benches/div3_wn.sp`` holds the extracted DIV3_WN with Y into one
+extracted INV_X1. The divider has a supply of its own, so its energy leaves
+out the clock source and the load. ``fulcrum/bench.py`` adds the models,
+the clock and the initial state of each run, runs ngspice with one thread in
+a folder of its own, and prints the figures listed below. signoff runs it as
+the bench ``div3_wn`` at each corner. The clock has 20 ps edges and a 50 %
+duty, and the largest time step is 5 ps.
+
+==================  ==========================================================
+Figure              Definition
+==================  ==========================================================
+sequence_ok         1 when, at f_floor and at f_rated and over 12 output
+                    cycles after 2 to settle, every period of Y is 3 input
+                    periods (within 0.2 of one), Y swings past 20 % and 80 %
+                    of VDD in each, and the state pair read against VDD/2
+                    steps 11, 10, 00
+q1b_hold_frac       least V(Q1b) over every state-11 period at f_floor, from
+                    the end of the rising edge that enters it to the start of
+                    the next, as a share of VDD; a state-11 period is the one
+                    after a read with Q2b low, so the figure does not depend
+                    on Q1b's own read
+q1b_hold_high_frac  the same over the CLK-high half of each period only
+fmax_ghz            highest frequency with exact division (8 output cycles to
+                    settle, then 12 judged): a bisection of 8 steps from 1 to
+                    12 GHz, checked at 16 points below its result, with a
+                    second bisection at the first failure
+start_cycles        output cycles at f_rated until the legal cycle begins and
+                    holds, from each of the four states and from Q1b, Q2b, Z1
+                    and Z2 at VDD/2, the worst of the five
+energy_floor_fj,    energy drawn from the divider's supply per input cycle,
+energy_rated_fj     over the 36 judged input periods
+y_high_periods      shortest high pulse of Y at f_rated, in input periods
+==================  ==========================================================
+
+Near its highest frequency the divider can take more than 2 output cycles to
+settle from the start state, and at the slow corner it locks into division
+by 4 between about 3.2 and 3.3 GHz while it divides by 3 again from 3.4 to
+3.9 GHz (a sweep in 0.1 GHz steps, ``fulcrum.bench.divides_at``). The
+highest frequency is therefore searched with 8 settling cycles and reported
+below the first failure that the scan finds. A band narrower than the scan's
+spacing can still be missed.
+
+3. Results
+----------
+
+The five specification rows of DIV3_WN pass at both CI corners in
+``signoff run signoff/fulcrum.toml``, as listed below.
+
+=================  ===================  ===============  ================
+Row                Limit                typ_1p20V_25C    slow_1p08V_125C
+=================  ===================  ===============  ================
+div3_wn_sequence   1                    1                1
+div3_wn_q1b_hold   at least 0.70        0.820            0.811
+div3_wn_fmax_*     3.0 / 1.5 GHz        5.04 GHz         3.17 GHz
+div3_wn_start      at most 2            1                1
+=================  ===================  ===============  ================
+
+``make corners`` runs the same bench at all five corners with
+``signoff sim signoff/corners.toml div3_wn``. It gave the table below. The
+cross and fast corners take f_rated = 3.0 GHz.
+
+.. include:: DIV3_WN_corners.rst
+
+The hold is lowest in the CLK-low half of state 11, where Q1b floats and
+shares its charge with X2 through P_WIR. In the CLK-high half, P13 holds
+Q1b at about 0.9 VDD against N21 through P_WIR at every corner
+(``q1b_hold_high_frac``).
+
+4. Flip-Flop Form
+-----------------
+
+Three forms of the output stage were sized and compared: the ratioed stage of
+the reference document, the same with a keeper on Q1b (a weak pMOS, 0.50 um
+long, driven by a minimum inverter on Q1b), and the non-ratioed series stage.
+``fulcrum/sizing.py`` searches each form for the lowest energy per input
+cycle at f_rated into one INV_X1 at the typical corner. A candidate must hold
+Q1b at 0.72 VDD or more at all five corners (the 0.70 limit and 0.02 for the
+redraw), keep the sequence at f_floor everywhere and at f_rated at both CI
+corners, and divide at 1.2 times f_rated at both CI corners. The search
+changes one width group at a time by 0.05 um up and down, in two passes,
+within the widths that the drawn stacks take. Devices that share a finger
+stack move together (MN11 with MN12, MN13 with MN14).
+
+Each candidate is simulated as the drawn cell's wiring capacitance (the
+extracted netlist's wiring elements) around devices of the candidate's sizes,
+with junctions estimated from the stack pitch. On the first drawing (commit
+fe06180), this model gave the ratioed cell a hold of 0.722 VDD (typical) and
+0.683 VDD (fs) against 0.722 and 0.685 from the same bench on its own
+extraction (``signoff sim``), and 294 fJ against 293 fJ at f_floor. The
+output nMOS pair stays at 0.35 um or more, the least width that holds one
+drain contact inside the drawn NMOS window.
+
+``make sizing`` runs the three forms with Y from Q2b, as the reference
+document takes it, and then the chosen form again from its result with Y
+from Q1b. It gave the tables below.
+
+.. include:: DIV3_WN_forms.rst
+
+The series stage was chosen. With Y from Q2b it draws 30.9 fJ an input
+cycle at 3 GHz and 152.9 fJ at 0.5 GHz at the typical corner, against 57.0 fJ
+and 297.0 fJ for the ratioed stage and 60.6 fJ and 303.0 fJ with the keeper,
+because no output stage conducts from VDD to VSS any longer. Its least hold,
+0.794 VDD at fs, is also the highest of the three. The ratioed stage reaches
+only 0.686 VDD at fs, below the 0.70 limit, with its pull-up at the 0.90 um
+that the drawn stack takes. The keeper lifts that to 0.720 VDD for three
+more transistors and the highest energy of the three. The series stage costs
+two transistors and speed: with Y from Q2b its highest frequency is 3.62 GHz
+(typical) and 2.16 GHz (slow), against 4.95 and 2.82 GHz for the ratioed
+stage.
+
+The ratioed form was drawn first (commit fe06180) and the series form is
+drawn now, both on 22 sites (53.22 um2). The keeper form was not drawn. Its
+keeper pMOS, its inverter and the 1.00 um spacing of the Q1b drain that it
+adds come to about three to five more sites by their stack lengths.
+
+5. Output Node
+--------------
+
+Y is taken from Q1b. With the series stage at the same widths, this raises
+the highest frequency from 3.62 to 4.95 GHz (typical) and from 2.16 to
+3.92 GHz (slow), and the least hold from 0.794 to 0.818 VDD, for 10 % more
+energy at 3 GHz (34.0 against 30.9 fJ, section 4). Q2b no longer drives the
+output inverter, so the node that closes the loop carries only the two
+first-stage gates, while the inverter's gate adds capacitance to Q1b and so
+damps its charge share with X2.
+
+Searched again from there with Y from Q1b, the series stage ends at the
+widths that are drawn (section 1). The model then gives 31.7 fJ at 3 GHz,
+152.1 fJ at 0.5 GHz, a hold of 0.828 VDD and 4.61 GHz at the typical corner,
+against 30.7 fJ, 150.5 fJ, 0.820 VDD and 5.04 GHz from the drawn cell's own
+extraction (``make corners``, section 3).
+
+Y is then high for 1.58 to 1.65 input periods in each output period instead
+of 0.62 to 0.79 (``make corners`` and section 4). The TFF_R of the
+divide-by-12 thus gets a clock pulse of about 550 ps at 3 GHz instead of
+about 250 ps. The reference document takes its output at Q2b (its section
+3), so this is a second departure from it.
+
+6. Comparison with the Kit
+--------------------------
+
+A divide-by-3 from the kit's own cells (two ``sg13g2_dfrbpq_1`` and one
+``sg13g2_nor2_1``, Y into one ``sg13g2_inv_1``) was measured with the same
+clock, windows and frequency search, on the kit cells extracted by signoff as
+DIV3_WN is. ``make kit-compare`` gave the table below.
+
+.. include:: DIV3_WN_kit.rst
+
+At the typical corner DIV3_WN draws 150.5 fJ an input cycle at 0.5 GHz,
+1.63 times the kit divider's 92.1 fJ, and 30.7 fJ at 3 GHz, where the kit
+divider no longer divides by 3 (its highest frequency is 2.76 GHz). The
+E-TSPC first and second stages still draw current whenever CLK fights their
+data devices, whatever the clock frequency, so DIV3_WN takes more energy a
+cycle than the kit's static flip-flops at low frequency and less at high
+frequency. Its highest frequency is 5.04 GHz against 2.76 GHz (typical) and
+3.17 GHz against 1.69 GHz (slow), and it takes 53.22 um2 against 105.24 um2
+for the three kit cells. These figures are reported and gate nothing.
+
+7. Checks Against Independent Calculations
+------------------------------------------
+
+``tests/test_hand_checks.py`` runs the bench on the schematic at the typical
+corner and compares its figures with the calculations listed below.
+
+=========================  ===========================================  =========
+Figure                     Compared with                                Bound
+=========================  ===========================================  =========
+energy per input cycle     ngspice's own integral of the supply         2 %
+                           current over the same window
+q1b_hold_high_frac         a DC run of P13, P_WIR and N21 alone         10 %
+q1b_hold_frac              ngspice's own minimum of V(Q1b) over the     0.005 VDD
+                           state-11 periods counted from the start
+q1b_hold_frac              a static charge share of Q1b with X2, with   10 %
+                           capacitances from an .ac run
+=========================  ===========================================  =========
+
+The last comparison fails and is kept as an expected failure (pending row
+``own:hold_charge_share``). It gives 0.62 VDD against 0.87 VDD simulated
+(DC level 0.896 VDD, C(Q1b) 3.05 fF, C(X2) 1.50 fF), because P13 still conducts while Z1 rises at the falling edge and
+replaces much of the charge that X2 takes.
+
+8. Planted Faults
+-----------------
+
+The planted fault ``tests/faults/pwir_short.patch`` erases P_WIR's gate in
+the layout source, so Q1b and X2 merge into one net that keeps the name Q1B.
+It is judged four ways. LVS finds the missing pMOS, and the hold row reads
+0.557 VDD (typical) and 0.606 VDD (slow). The sequence row misses it, because
+the merged net still reads 0.56 VDD (typical) and 0.64 VDD (slow) in state
+11, above the VDD/2 read. The speed row misses it too, because the shorted
+cell still divides up to 4.57 GHz at the typical corner. Both misses stand in
+``signoff/pending``.

@@ -1,0 +1,603 @@
+# ============================================================================
+# datasheet.py    cell datasheets from Liberty, limits and bench values
+# ============================================================================
+
+import argparse
+import os
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import klayout.lay as lay
+import numpy as np
+
+from fulcrum import cell as description
+from fulcrum import liberty, rst, spec_record, template
+from fulcrum.verilog import point
+
+# ----------------------------------------------------------------------------
+# Units and figures
+# ----------------------------------------------------------------------------
+
+UNITS = {"time_unit":          "1ns",
+         "leakage_power_unit": "1pW"}
+LOAD_UNIT = ["1", "pf"]
+
+# The energy tables are read in pJ, as the characteriser writes them, although
+# the header's 1 uA, 1 V and 1 ns would make their product 1 fJ.
+PJ = 1000.0                             # fJ a table unit
+
+#          Liberty table      figure                    unit  scale
+FIGURES = (("cell_rise",       "delay, {} rising",       "ps", 1000.0),
+           ("rise_transition", "transition, {} rising",  "ps", 1000.0),
+           ("cell_fall",       "delay, {} falling",      "ps", 1000.0),
+           ("fall_transition", "transition, {} falling", "ps", 1000.0))
+ENERGY  = (("rise_power",      "internal energy, {} rising",  "fJ", PJ),
+           ("fall_power",      "internal energy, {} falling", "fJ", PJ))
+
+FORMATS = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.1f}"}
+
+#                 unit  pW a unit  below
+LEAKAGE_UNITS = (("pW", 1.0,       1e4),
+                 ("nW", 1e3,       1e7),
+                 ("uW", 1e6,       float("inf")))
+
+CLASS_WORDS = {"core": "core cell", "welltap": "well-tap cell", "spacer": "spacer cell"}
+
+# ----------------------------------------------------------------------------
+# Layout image
+# ----------------------------------------------------------------------------
+
+IMAGE_WIDTH  = 800
+IMAGE_HEIGHT = 600
+KIT_LAYERS   = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+COLOURS      = ("#ff8000", "#00c000", "#ff0000", "#0080ff", "#c000c0",
+                "#ffff00", "#00c0c0", "#8080ff", "#c08040", "#ffffff")
+
+
+class DatasheetError(ValueError):
+    """An input that cannot make a datasheet."""
+
+
+def shown(path):
+    """path as written on a page, relative to the working folder."""
+    return Path(os.path.relpath(path)).as_posix()
+
+
+def paragraph(text, indent=""):
+    """text wrapped to the width of the hand-written documents."""
+    return textwrap.fill(text, 78, initial_indent=indent, subsequent_indent=indent,
+                         break_long_words=False, break_on_hyphens=False) + "\n\n"
+
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def corner_of(library):
+    """Corner name of a library, checked for the units the page assumes."""
+    for key, unit in UNITS.items():
+        if library.attr(key) != unit:
+            raise DatasheetError(f"{library.where(library.attributes[key][1])}: {key} is "
+                                 f"{library.attr(key)}, and the datasheet reads {unit}")
+    load = library.complex_attr("capacitive_load_unit")
+    if [item.lower() for item in load or []] != LOAD_UNIT:
+        raise DatasheetError(f"{library.where()}: capacitive_load_unit is {load}, "
+                             "and the datasheet reads (1, pf)")
+    return library.attr("default_operating_conditions")
+
+
+def read_libraries(paths, limits):
+    """Libraries in the order of the limits file's corners."""
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    found = {}
+    for path in paths:
+        library = liberty.read(path)
+        corner = corner_of(library)
+        if corner not in corners:
+            raise DatasheetError(f"{path}: corner {corner} is not a corner of the limits file "
+                                 f"({', '.join(corners)})")
+        if corner in found:
+            raise DatasheetError(f"{path}: corner {corner} is given twice")
+        found[corner] = library
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"no Liberty file for corner {', '.join(missing)}")
+    return [(corner, found[corner]) for corner in corners]
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such limits file")
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def same(values, what, cell):
+    """The one value of values, which every corner must share."""
+    distinct = set(values.values())
+    if len(distinct) != 1:
+        listed = ", ".join(f"{value} at {corner}" for corner, value in values.items())
+        raise DatasheetError(f"{cell}: {what} differs between corners ({listed})")
+    return distinct.pop()
+
+
+# ----------------------------------------------------------------------------
+# Liberty figures
+# ----------------------------------------------------------------------------
+
+def arc_name(pin, group):
+    """Label of a timing or internal_power group of pin."""
+    kind = group.attr("timing_type") if group.has("timing_type") else "combinational"
+    if group.has("related_pin"):
+        source = group.attr("related_pin")
+        edge = {"rising_edge": " rising", "falling_edge": " falling"}.get(kind, "")
+        label = f"{source}{edge} to {pin.name}"
+    else:
+        label = pin.name
+    if group.has("when"):
+        label += f" when {group.attr('when')}"
+    return label
+
+
+def figures(library, cell_group):
+    """{(arc, figure, unit): value} and the set of points they were taken at."""
+    result = {}
+    points = set()
+    for pin in liberty.pins(cell_group):
+        for kind, tables in (("timing", FIGURES), ("internal_power", ENERGY)):
+            for group in pin.subgroups(kind):
+                arc = arc_name(pin, group)
+                for table, figure, unit, scale in tables:
+                    if not group.subgroups(table):
+                        continue
+                    key = (arc, figure.format(pin.name), unit)
+                    if key in result:
+                        raise DatasheetError(f"{group.where()}: {cell_group.name} has "
+                                             f"{figure.format(pin.name)} of {arc} twice")
+                    value, slew, load = point(library, group, table)
+                    result[key] = value * scale
+                    points.add((slew, load))
+    return result, points
+
+
+def leakage(cell_group):
+    """Least and greatest leakage over the cell's states, and the state count."""
+    groups = cell_group.subgroups("leakage_power")
+    if groups:
+        values = [group.number("value") for group in groups]
+        return min(values), max(values), len(values)
+    if cell_group.has("cell_leakage_power"):
+        value = cell_group.number("cell_leakage_power")
+        return value, value, 0
+    raise DatasheetError(f"{cell_group.where()}: cell {cell_group.name} has neither "
+                         "leakage_power groups nor cell_leakage_power")
+
+
+# ----------------------------------------------------------------------------
+# Sections
+# ----------------------------------------------------------------------------
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}\n\n"
+
+
+def design(cell, image, gds):
+    kind = CLASS_WORDS[cell.cls]
+    signals = [port for port in cell.ports if port.use in ("signal", "clock")]
+    text = f"{cell.cell} is a {'hardened ' if cell.hardened else ''}{kind} of fulcrum_rh. "
+    if signals:
+        text += f"Its function is ``{cell.function}``."
+    else:
+        text += f"It has no signal ports and serves as {cell.function}."
+    if cell.hardened:
+        text += (" Guard rings enclose both device types, and the state nodes "
+                 f"{words(cell.state_nodes)} are kept apart by the state-node spacing rule.")
+        if len(cell.exempt) == 1:
+            text += f" The pair {words(cell.exempt[0])} is exempt from that rule."
+        elif cell.exempt:
+            pairs = "; ".join(words(pair) for pair in cell.exempt)
+            text += f" The pairs {pairs} are exempt from that rule."
+    text = paragraph(text)
+    text += paragraph(f"The layout below is drawn by KLayout from ``{gds}``.")
+    text += f".. image:: {image}\n   :alt: layout of {cell.cell}\n\n"
+    return text
+
+
+def ports(cell, corners):
+    for corner, library in corners:
+        for pin in liberty.pins(library.cell(cell.cell)):
+            if pin.attr("direction") != "internal" and cell.port(pin.name) is None:
+                raise DatasheetError(f"{pin.where()}: pin {pin.name} of {cell.cell} at "
+                                     f"{corner} is no port of its cell description")
+    rows = [["Port", "Direction", "Use"] + [f"C {corner} (fF)" for corner, _ in corners]]
+    for port in cell.ports:
+        row = [port.name, port.direction, port.use]
+        for _, library in corners:
+            if port.direction == "input":
+                pin = liberty.pin(library.cell(cell.cell), port.name)
+                row.append(f"{pin.number('capacitance') * 1000:.2f}")
+            else:
+                row.append("n/a")
+        rows.append(row)
+    return (paragraph("The ports of the cell are listed below, with the input "
+                      "capacitance of each corner.") + rst.simple_table(rows) + "\n")
+
+
+def function(cell, corners):
+    outputs = {}
+    states = {}
+    for corner, library in corners:
+        cell_group = library.cell(cell.cell)
+        for pin in liberty.pins(cell_group, "output"):
+            outputs.setdefault(pin.name, {})[corner] = pin.attr("function")
+        for group in cell_group.subgroups("statetable"):
+            states.setdefault(tuple(group.names), {})[corner] = group.attr("table")
+    if not outputs:
+        return paragraph(f"{cell.cell} has no logic function and no output, and its "
+                         "Liberty cells hold no pins.")
+
+    rows = [["Output", "Function"]]
+    for name, by_corner in outputs.items():
+        if len(by_corner) != len(corners):
+            raise DatasheetError(f"{cell.cell}: output {name} is missing at a corner")
+        rows.append([name, same(by_corner, f"function of {name}", cell.cell)])
+    text = paragraph("The function of each output is given below, as in the Liberty files.")
+    text += rst.simple_table(rows) + "\n"
+
+    # statetable of internal pins
+    for names, by_corner in states.items():
+        table = same(by_corner, "statetable", cell.cell)
+        if len(names) != 2:
+            raise DatasheetError(f"{cell.cell}: statetable needs input and internal names")
+        inputs, internal = names
+        rows = [[inputs, internal, f"next {internal}"]]
+        for entry in table.split(","):
+            fields = [field.strip() for field in entry.split(":")]
+            if len(fields) != 3:
+                raise DatasheetError(f"{cell.cell}: statetable row {entry.strip()!r} "
+                                     "is not of the form inputs : state : next")
+            rows.append(fields)
+        text += paragraph(f"The internal pins {words(internal.split())} follow the "
+                          "statetable below, as in the Liberty files.")
+        text += rst.simple_table(rows) + "\n"
+    return text
+
+
+def area(cell, corners):
+    value = same({corner: library.cell(cell.cell).number("area") for corner, library in corners},
+                 "area", cell.cell)
+    width = value / template.ROW_HEIGHT
+    return paragraph(f"The area of {cell.cell} is {value:.2f} um2, which is {width:.2f} um "
+                     f"of a {template.ROW_HEIGHT:.2f} um row.")
+
+
+def liberty_figures(cell, corners):
+    by_corner = {}
+    points = {}
+    leakages = {}
+    for corner, library in corners:
+        cell_group = library.cell(cell.cell)
+        by_corner[corner], taken = figures(library, cell_group)
+        if len(taken) > 1:
+            listed = "; ".join(f"{slew} ns and {load} pF" for slew, load in sorted(taken))
+            raise DatasheetError(f"{cell.cell}: the tables at {corner} put the stated point "
+                                 f"at more than one input transition and load ({listed})")
+        points[corner] = taken.pop() if taken else None
+        leakages[corner] = leakage(cell_group)
+
+    keys = list(by_corner[corners[0][0]])
+    for corner, _ in corners:
+        if set(by_corner[corner]) != set(keys):
+            raise DatasheetError(f"{cell.cell}: the arcs at {corner} differ from those "
+                                 f"at {corners[0][0]}")
+
+    if keys:
+        placed = [f"{slew * 1000:g} ps and {load * 1000:g} fF at {corner}"
+                  for corner, (slew, load) in points.items()]
+        text = paragraph("The Liberty tables are written by ``make lib`` "
+                         "(``fulcrum/characterise.py``) from the netlist that ``signoff "
+                         "extract`` writes. Every figure below is read from one point of its "
+                         "table, the second input transition and the first load, which is one "
+                         f"INV_X1 input. That point is {words(placed)}.")
+        text += paragraph("The delays, transitions, internal energy and leakage of the cell "
+                          "are listed below.")
+    else:
+        text = paragraph(f"{cell.cell} has no timing arcs and no internal energy tables. "
+                         "Its leakage is listed below.")
+
+    rows = [["Arc", "Figure", "Unit"] + [corner for corner, _ in corners]]
+    for key in keys:
+        arc, figure, unit = key
+        rows.append([arc, figure, unit] + [FORMATS[unit].format(by_corner[corner][key])
+                                           for corner, _ in corners])
+    counts = {corner: count for corner, (_, _, count) in leakages.items()}
+    count = same(counts, "number of leakage states", cell.cell)
+    figure = f"leakage, {count} states" if count else "leakage"
+    largest = max(greatest for _, greatest, _ in leakages.values())
+    unit, scale = next((unit, scale) for unit, scale, top in LEAKAGE_UNITS if largest < top)
+    row = ["cell", figure, unit]
+    for corner, _ in corners:
+        least, greatest, _ = leakages[corner]
+        shown_least, shown_greatest = (FORMATS["pW"].format(value / scale)
+                                       for value in (least, greatest))
+        row.append(shown_least if least == greatest else f"{shown_least} to {shown_greatest}")
+    rows.append(row)
+    text += rst.simple_table(rows) + "\n"
+    if cell.statetable:
+        text += paragraph("The leakage is the operating point with the clock held at each "
+                          "level. The dynamic nodes do not hold without a clock, and the "
+                          "ratioed first and second stages then conduct, so this figure "
+                          "bounds the static current rather than a device leakage.")
+    return text
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if "unit" in spec else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    raise DatasheetError(f"spec row {spec['name']} has neither min nor max")
+
+
+def specification(cell, corners, limits, limits_path, run, values, values_path):
+    bench = cell.cell.lower()
+    specs = [spec for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench]
+    if not specs:
+        return paragraph(f"No specification row belongs to {cell.cell}.")
+
+    measured = {(value.row, value.where): value for value in values}
+    names = [corner for corner, _ in corners]
+    rows = [["Row", "Limit"] + names]
+    netlists = set()
+    for spec in specs:
+        row = [spec["name"], limit_text(spec)]
+        for corner in names:
+            if corner not in spec.get("corners", names):
+                row.append("n/a")
+                continue
+            value = measured.get((spec["name"], corner))
+            if value is None:
+                row.append("not measured")
+                continue
+            if value.unit != spec.get("unit", ""):
+                raise DatasheetError(f"{values_path}: row {spec['name']} is in '{value.unit}', "
+                                     f"and its limit in '{spec.get('unit', '')}'")
+            row.append(f"{value.value:.4g}")
+            netlists.add(value.netlist)
+        rows.append(row)
+
+    text = (f"The specification rows of the {bench} bench are listed below, with their limits "
+            f"from ``{limits_path}``. ")
+    if netlists:
+        kinds = words(sorted("extracted from the layout" if kind == "layout" else kind
+                             for kind in netlists))
+        text += (f"The values were measured by ``{run}`` on the netlists {kinds}, and "
+                 f"recorded in ``{values_path}`` by ``make spec-record``.")
+    else:
+        text += f"No value of these rows is recorded in ``{values_path}`` yet."
+    text = paragraph(text) + rst.simple_table(rows) + "\n"
+
+    described = [spec for spec in specs if "about" in spec]
+    if described:
+        text += paragraph("The rows measure the following.")
+        for spec in described:
+            text += spec["name"] + "\n" + paragraph(spec["about"], "   ")[:-1]
+        text += "\n"
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Rendering
+# ----------------------------------------------------------------------------
+
+def layer_properties(view, layout):
+    """Kit colours when the kit has a properties file, else a fixed list."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT_LAYERS
+    if os.environ.get("PDK_ROOT") and kit.is_file():
+        view.load_layer_props(str(kit))
+        return
+    layers = sorted((info.layer, info.datatype) for info in layout.layer_infos())
+    for k, (layer, datatype) in enumerate(layers):
+        colour = int(COLOURS[k % len(COLOURS)][1:], 16)
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/{datatype}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 5
+        view.insert_layer(view.end_layers(), node)
+
+
+def render(name, gds, png):
+    """PNG of the cell's layout, IMAGE_WIDTH by IMAGE_HEIGHT pixels."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"{name}: GDS {gds} does not exist")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#000000")
+    view.set_config("grid-visible", "false")
+    view.set_config("drawing-workers", "1")
+    try:
+        index = view.load_layout(str(gds), False)
+    except RuntimeError as error:
+        raise DatasheetError(f"{name}: {gds} is not a readable layout ({error})") from None
+    cellview = view.cellview(index)
+    layout = cellview.layout()
+    if not layout.has_cell(name):
+        raise DatasheetError(f"{name}: {gds} has no cell {name}")
+    cellview.cell = layout.cell(name)
+    layer_properties(view, layout)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), IMAGE_WIDTH, IMAGE_HEIGHT)
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the kit
+# ----------------------------------------------------------------------------
+
+KIT_LIBRARY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
+
+
+def kit_cell_of(toml_path):
+    """The kit cell that a description names for comparison, or None."""
+    with open(toml_path, "rb") as stream:
+        return tomllib.load(stream).get("kit")
+
+
+def interpolated(library, group, slew, load):
+    """Bilinear value of a table at a point inside its index ranges."""
+    table = library.table(group)
+    for value, axis, what in ((slew, table.index_1, "input transition"),
+                              (load, table.index_2, "load")):
+        if not axis[0] <= value <= axis[-1]:
+            raise DatasheetError(f"{group.where()}: {what} {value:g} is outside "
+                                 f"{axis[0]:g} to {axis[-1]:g}")
+    values = np.array(table.values)
+    along_load = [np.interp(load, table.index_2, row) for row in values]
+    return float(np.interp(slew, table.index_1, along_load))
+
+
+def pin_figures(library, cell_group, slew, load):
+    """Delays, transitions and energies of every arc of a cell at one point."""
+    result = {}
+    for pin in liberty.pins(cell_group, "output"):
+        for kind, tables in (("timing", FIGURES), ("internal_power", ENERGY)):
+            for group in pin.subgroups(kind):
+                for table, figure, unit, scale in tables:
+                    for found in group.subgroups(table):
+                        key = (figure.format(pin.name), unit)
+                        result[key] = interpolated(library, found, slew, load) * scale
+        rise = result.get((f"internal energy, {pin.name} rising", "fJ"))
+        fall = result.get((f"internal energy, {pin.name} falling", "fJ"))
+        if rise is not None and fall is not None:
+            result[(f"internal energy, {pin.name} rising plus falling", "fJ")] = rise + fall
+    for pin in liberty.pins(cell_group, "input"):
+        result[(f"capacitance, {pin.name}", "fF")] = pin.number("capacitance") * 1000.0
+    result[("leakage, mean of states", "pW")] = cell_group.number("cell_leakage_power")
+    result[("area", "um2")] = cell_group.number("area")
+    return result
+
+
+def kit_comparison(cell, kit_cell, corners, kit_root):
+    """Our figures and the kit cell's at our stated point, for both corners."""
+    columns = []
+    for corner, library in corners:
+        path = Path(kit_root) / KIT_LIBRARY.format(corner)
+        if not path.is_file():
+            raise DatasheetError(f"missing kit Liberty {path}")
+        ours = library.cell(cell.cell)
+        _, taken = figures(library, ours)
+        slew, load = taken.pop()
+        kit = liberty.read(path)
+        columns.append((corner, pin_figures(library, ours, slew, load),
+                        pin_figures(kit, kit.cell(kit_cell), slew, load)))
+
+    text = paragraph(f"The kit's {kit_cell} has the same function. Its figures below are "
+                     "interpolated in the kit's Liberty at the point of section 5 and set "
+                     "beside the figures of this cell.")
+    text += paragraph("The internal energy of each output edge is the supply energy over "
+                      "that edge's window less the load's C V squared. The input couples "
+                      "charge back into VDD while the output falls, so the falling figure "
+                      "can be negative, and the sum of both edges is the one to compare.")
+    rows = [["Figure", "Unit"] + [f"{label} {corner}" for corner, _, _ in columns
+                                  for label in ("this cell", kit_cell)]]
+    for key in columns[0][1]:
+        figure, unit = key
+        row = [figure, unit]
+        for _, ours, kit in columns:
+            if key not in kit:
+                raise DatasheetError(f"{kit_cell} has no {figure}")
+            row += [f"{ours[key]:.4g}", f"{kit[key]:.4g}"]
+        rows.append(row)
+    return text + rst.simple_table(rows) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+def page(cell, corners, limits, limits_path, run, values, values_path, gds_path, sources,
+         kit_cell=None, kit_root=None):
+    note = textwrap.fill("Generated by fulcrum/datasheet.py from " + words(sources) +
+                         "; do not edit.", 78, initial_indent=".. ", subsequent_indent="   ",
+                         break_long_words=False, break_on_hyphens=False) + "\n\n"
+    sections = (("Design",         design(cell, f"{cell.cell}.png", gds_path)),
+                ("Ports",          ports(cell, corners)),
+                ("Function",       function(cell, corners)),
+                ("Area",           area(cell, corners)),
+                ("Timing and power", liberty_figures(cell, corners)),
+                ("Specification",  specification(cell, corners, limits, limits_path,
+                                                  run, values, values_path)))
+    if kit_cell:
+        sections += (("Comparison with the kit", kit_comparison(cell, kit_cell, corners,
+                                                                kit_root)),)
+    text = note + heading(f"{cell.cell} Datasheet", "=")
+    for number, (title, body) in enumerate(sections, start=1):
+        text += heading(f"{number}. {title}", "-") + body
+    return text.rstrip("\n") + "\n"
+
+
+def write_pages(names, lib_paths, limits_path, values_path, gds_folder, cells_folder, out):
+    limits = read_limits(limits_path)
+    corners = read_libraries(lib_paths, limits)
+    run, values = spec_record.read(values_path)
+    known = {spec["name"] for spec in limits.get("spec", [])}
+    for value in values:
+        if value.row not in known:
+            raise DatasheetError(f"{values_path}: row {value.row} is not in {limits_path}")
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        toml_path = Path(cells_folder) / name / f"{name}.toml"
+        cell = description.load(toml_path)
+        gds = Path(gds_folder) / f"{name}.gds"
+        sources = [Path(path).name for path in lib_paths] + \
+                  [shown(toml_path), shown(gds), shown(limits_path), shown(values_path)]
+        for _, library in corners:
+            library.cell(name)
+        kit_cell = kit_cell_of(toml_path)
+        kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        if kit_cell:
+            sources.append(f"the kit's {kit_cell}")
+        text = page(cell, corners, limits, shown(limits_path), run, values,
+                    shown(values_path), shown(gds), sources, kit_cell, kit_root)
+        render(name, gds, out / f"{name}.png")
+        (out / f"{name}.rst").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="cell datasheets")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--lib", action="append", required=True, help="Liberty file, one a corner")
+    parser.add_argument("--limits", required=True)
+    parser.add_argument("--values", required=True, help="committed values.csv")
+    parser.add_argument("--gds", required=True, help="folder of CELL.gds")
+    parser.add_argument("--cells-folder", default="cells")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        write_pages(args.cells, args.lib, args.limits, args.values, args.gds,
+                    args.cells_folder, args.out)
+    except (ValueError, FileNotFoundError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+library (garbled) {
+  time_unit : "1ns";
+  cell (INV_X1) {
+    area 7.2576;
+    pin (A) { direction : input; capacitance : 0.003; }
+  }
+}

@@ -22,22 +22,37 @@ row of `signoff/pending`.
 
 Every cell also has VDD and VSS. Each cell folder `cells/CELL/` holds the
 hand-written schematic (`CELL.spice`), description (`CELL.toml`: ports,
-function, state nodes), layout source (`CELL.py`, on klayout.db) and
-functional model (`CELL.v`). The state sequence of DIV3_WN is derived in
+functions, state nodes, timing arcs), layout source (`CELL.py`, on
+klayout.db) and functional model (`CELL.v`). Each cell has a generated
+datasheet, `doc/cells/CELL.rst`, with a picture of its layout. The state sequence of DIV3_WN is derived in
 `doc/div3_wn_states.rst`, and its design, flip-flop form study, figures at
-five corners and comparison with the kit are in `doc/cells/DIV3_WN.rst`.
+five corners and comparison with the kit are in `doc/cells/DIV3_WN_study.rst`.
 
 ## 2. Building and checking
 
 Two commands build and check the library on a fresh machine of the project's
 kind, from the repository's root:
 
-    make          # every view from source: GDS, LEF, extracted netlists
+    make          # every view from source: GDS, LEF, extracted netlists,
+                  # Liberty, Verilog and datasheets
     make check    # unit tests, the build, then signoff run signoff/fulcrum.toml
 
 `.ci/run` installs what the checks use and calls `make check`, printing the
-time of each stage. `make views` copies the LEF views from `build/views/` to
-`views/` for commit.
+time of each stage. The build writes every generated file under `build/`.
+`make views` copies the LEF, Liberty and Verilog views to `views/` and the
+datasheets to `doc/cells/` for commit, and the sign-off compares each
+committed view with its rebuilt twin. `make spec-record` copies the
+specification figures of the last `signoff run` into `views/spec/values.csv`,
+from which the datasheets take them.
+
+The Liberty files `views/lib/fulcrum_rh_typ_1p20V_25C.lib` and
+`fulcrum_rh_slow_1p08V_125C.lib` are written by `fulcrum/characterise.py`
+from the netlists that `signoff extract` writes. It runs one ngspice process
+for each corner, side by side, with the circuit of every cell loaded once.
+Delays are taken at 50 % and transitions from 20 % to 80 %, with straight
+input ramps, on 5 by 5 tables whose load axis starts at one INV_X1 input.
+The Verilog views add to each functional model a `specify` block with the
+typical delays.
 
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
@@ -84,11 +99,11 @@ The folders below hold the project.
 | Folder     | Contents                                                           |
 |------------|--------------------------------------------------------------------|
 | `cells/`   | one folder a cell, with the hand-written sources                   |
-| `fulcrum/` | Python package: template, layout, LEF writer, bench drivers, sizer |
+| `fulcrum/` | Python package: template, layout, LEF, characteriser, Verilog and datasheet writers, bench drivers, sizer |
 | `benches/` | ngspice decks of the specification rows and the kit comparison     |
 | `signoff/` | sign-off configuration, locked limits and the pending list         |
-| `views/`   | committed LEF, written by `make views` from `build/views/`         |
-| `doc/`     | template, state derivation, cell descriptions, design review       |
+| `views/`   | committed LEF, Liberty, Verilog and spec figures, written by `make views` and `make spec-record` |
+| `doc/`     | template, state derivation, datasheets, design study, design review |
 | `flow/`    | the c4m generator trial                                            |
 | `tests/`   | unit tests, the Icarus testbench and the planted faults            |
 
