@@ -471,7 +471,11 @@ def static_run(corner, fixture, related, side, slew, load, out):
 
 
 def static_point(corner, fixture, arc, side, slew, load, leakage):
-    """Delays, slews and energies of one combinational arc at one grid point."""
+    """Delays, slews and energies of one combinational arc at one grid point.
+
+    leakage maps the level of the related pin after an edge to the cell's
+    leakage current in that state, which each edge's energy leaves out.
+    """
     wave, probes, rise_at, fall_at = static_run(corner, fixture, arc.related, side, slew, load,
                                                 arc.pin)
     time = wave["time"]
@@ -484,7 +488,7 @@ def static_point(corner, fixture, arc, side, slew, load, leakage):
         delay, transition = delay_and_slew(time, related, out, corner.vdd, related_rising,
                                            out_rising, at)
         energy = corner.vdd * charge(time, supply, at, until)
-        energy -= leakage * (until - at) * corner.vdd
+        energy -= leakage[int(related_rising)] * (until - at) * corner.vdd
         if out_rising:
             energy -= load * corner.vdd ** 2
         pin_charge = charge(time, driver, at, until)
@@ -511,8 +515,8 @@ def characterise_static(corner, fixture, load_axis):
             grid = {}
             for i, slew in enumerate(SLEWS):
                 for j, load in enumerate(load_axis):
-                    levels = {**side, arc.related: 0}
-                    leak = leakage[tuple(sorted(levels.items()))] / corner.vdd
+                    leak = {value: leakage[tuple(sorted({**side, arc.related: value}.items()))]
+                            / corner.vdd for value in (0, 1)}
                     grid[i, j] = static_point(corner, fixture, arc, side, slew, load, leak)
             tables[tuple(sorted(side.items()))] = grid
         picked = {edge: tables[slowest({state: grid[STATED][edge]["delay"]

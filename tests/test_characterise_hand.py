@@ -68,7 +68,7 @@ def test_internal_energy_against_load_energy(schematic_corner, tmp_path):
     load = 50e-15
     fixture = schematic_corner.fixtures["INV_X1"]
     arc = fixture.description.arcs[0]
-    point = ch.static_point(schematic_corner, fixture, arc, {}, 30e-12, load, 0.0)
+    point = ch.static_point(schematic_corner, fixture, arc, {}, 30e-12, load, {0: 0.0, 1: 0.0})
     internal = point["rise"]["energy"] + point["fall"]["energy"]
     assert 0 < internal < 0.25 * load * VDD ** 2
 
@@ -164,6 +164,6 @@ def test_inverter_edges_against_waveform(schematic_corner):
     assert edge_before(time, related, y_fall)[0] == "rise"
     assert edge_before(time, related, y_rise)[0] == "fall"
     point = ch.static_point(schematic_corner, fixture, fixture.description.arcs[0], {}, 30e-12,
-                            3.2e-15, 0.0)
+                            3.2e-15, {0: 0.0, 1: 0.0})
     assert edge_before(time, related, y_fall)[1] == pytest.approx(point["fall"]["delay"], rel=0.01, abs=0)
     assert edge_before(time, related, y_rise)[1] == pytest.approx(point["rise"]["delay"], rel=0.01, abs=0)
