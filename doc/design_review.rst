@@ -58,9 +58,9 @@ and arcs, the committed views and the specification rows.
      - Constraint searches are bisections of at most 7 steps with a 1 ps stop
        (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
        ``tests/test_characterise.py``). INV_X1, TAP and DIV3_WN have no constraint, so no constraint
-       table is written yet. Characterisation of both corners takes STAGE_CHAR on two cores in
-       ``.ci/run``. The QA, critical-charge and block stages are not built, pending row
-       ``own:ci_budget``.
+       table is written yet. Characterisation of both corners took 54 s on two cores, and the
+       whole ``.ci/run`` 12 min (fresh clone of commit 316046a, ``taskset -c 0,1``). The QA,
+       critical-charge and block stages are not built, pending row ``own:ci_budget``.
    * - R4
      - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,
        and a full ``make`` crashed in the characteriser, which is no catch.
