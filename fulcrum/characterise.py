@@ -526,7 +526,8 @@ def characterise_static(corner, fixture, load_axis):
         stated = picked[arc.edges[0]][STATED]
         capacitance[arc.related] = {edge: stated[edge]["pin_charge"] / corner.vdd
                                     for edge in ("rise", "fall")}
-    return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}
+    return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
+            "max_transition": {pin: SLEWS[-1] for pin in capacitance}}
 
 
 # ----------------------------------------------------------------------------
@@ -752,6 +753,7 @@ def cell_group(description, result, area):
                 lines.append(f"      max_transition : {limit * 1e9:.6g};")
         else:
             lines.append(f'      function : "{port.function}";')
+            lines.append(f"      max_capacitance : {result['loads'][-1] * 1e12:.6g};")
             for arc, grids, slews in result["arcs"]:
                 if arc.pin != port.name:
                     continue

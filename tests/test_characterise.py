@@ -339,3 +339,20 @@ def test_session_reports_an_interrupting_error_at_once(tmp_path, monkeypatch):
             session.command("source missing.sp")
     finally:
         session.close()
+
+
+# ----------------------------------------------------------------------------
+# Pin limits in Liberty
+# ----------------------------------------------------------------------------
+
+def test_pin_limits_are_the_table_ends():
+    """An input may not be driven slower, nor an output loaded more, than its
+    tables reach."""
+    description = ch.cell_description.load(ch.ROOT / "cells" / "INV_X1" / "INV_X1.toml")
+    loads = tuple(step * 3.2e-15 for step in ch.LOAD_STEPS)
+    result = {"vdd": VDD, "loads": loads, "arcs": [], "leakage": {(("A", 0),): 1e-11},
+              "capacitance": {"A": {"rise": 3.2e-15, "fall": 3.3e-15}},
+              "max_transition": {"A": ch.SLEWS[-1]}}
+    text = "\n".join(ch.cell_group(description, result, 7.2576))
+    assert "max_transition : 0.5;" in text
+    assert "max_capacitance : 0.0512;" in text
