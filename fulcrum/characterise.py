@@ -411,7 +411,11 @@ class Corner:
         self.runs = 0
 
     def hold_all(self):
-        """Every input of every fixture back to a constant low."""
+        """Every input of every fixture back to a constant low.
+
+        A dynamic cell held so in another cell's run is never read there; its
+        own runs change the clock at least every CLOCK_PHASE.
+        """
         lines = []
         for fixture in self.fixtures.values():
             for pin in fixture.inputs():
