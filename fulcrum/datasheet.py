@@ -221,17 +221,35 @@ def ports(cell, corners):
                 raise DatasheetError(f"{pin.where()}: pin {pin.name} of {cell.cell} at "
                                      f"{corner} is no port of its cell description")
     rows = [["Port", "Direction", "Use"] + [f"C {corner} (fF)" for corner, _ in corners]]
+    limits = [["Port", "Limit", "Unit"] + [corner for corner, _ in corners]]
     for port in cell.ports:
         row = [port.name, port.direction, port.use]
+        limit = None
+        if port.direction == "input":
+            limit = [port.name, "max_transition", "ps"]
+        elif port.direction == "output":
+            limit = [port.name, "max_capacitance", "fF"]
         for _, library in corners:
             if port.direction == "input":
                 pin = liberty.pin(library.cell(cell.cell), port.name)
                 row.append(f"{pin.number('capacitance') * 1000:.2f}")
             else:
                 row.append("n/a")
+            if limit:
+                pin = liberty.pin(library.cell(cell.cell), port.name)
+                if not pin.has(limit[1]):
+                    raise DatasheetError(f"{pin.where()}: pin {port.name} of {cell.cell} has "
+                                         f"no {limit[1]}")
+                limit.append(f"{pin.number(limit[1]) * 1000:.1f}")
         rows.append(row)
-    return (paragraph("The ports of the cell are listed below, with the input "
+        if limit:
+            limits.append(limit)
+    text = (paragraph("The ports of the cell are listed below, with the input "
                       "capacitance of each corner.") + rst.simple_table(rows) + "\n")
+    if len(limits) > 1:
+        text += (paragraph("Each signal pin is limited to the ends of its Liberty tables, as "
+                           "listed below.") + rst.simple_table(limits) + "\n")
+    return text
 
 
 def function(cell, corners):

@@ -231,3 +231,16 @@ def test_kit_comparison_fails_without_the_kit_library(tmp_path):
     inverter = cell_description.load(ROOT / "cells" / "INV_X1" / "INV_X1.toml")
     with pytest.raises(datasheet.DatasheetError, match="missing kit Liberty"):
         datasheet.kit_comparison(inverter, "sg13g2_inv_1", corners, tmp_path)
+
+
+def test_pin_without_its_limit_fails(tmp_path, gds):
+    """A signal pin whose Liberty gives no max_capacitance has no limit to print."""
+    stripped = []
+    for path in LIBS:
+        text = "".join(line for line in path.read_text().splitlines(keepends=True)
+                       if "max_capacitance" not in line)
+        target = tmp_path / path.name
+        target.write_text(text)
+        stripped.append(target)
+    with pytest.raises(datasheet.DatasheetError, match="has no max_capacitance"):
+        build(tmp_path / "out", gds, libs=stripped)

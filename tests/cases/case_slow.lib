@@ -36,6 +36,7 @@ library (fulcrum_case_slow_1p08V_125C) {
       capacitance : 0.00280;
       rise_capacitance : 0.00290;
       fall_capacitance : 0.00270;
+      max_transition : 0.5;
     }
     pin (Y) {
       direction : output;
@@ -127,6 +128,7 @@ library (fulcrum_case_slow_1p08V_125C) {
     pin (Y) {
       direction : output;
       function : "N1 & (CLK | !N2)";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;

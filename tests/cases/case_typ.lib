@@ -36,6 +36,7 @@ library (fulcrum_case_typ_1p20V_25C) {
       capacitance : 0.00300;
       rise_capacitance : 0.00310;
       fall_capacitance : 0.00290;
+      max_transition : 0.5;
     }
     pin (Y) {
       direction : output;
@@ -127,6 +128,7 @@ library (fulcrum_case_typ_1p20V_25C) {
     pin (Y) {
       direction : output;
       function : "N1 & (CLK | !N2)";
+      max_capacitance : 0.05;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
