@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from fulcrum import cell as cell_description
-from fulcrum import corners, divider, spice
+from fulcrum import corners, divider, lef, spice
 
 ROOT     = spice.ROOT
 SIGNOFF  = ROOT / "signoff" / "fulcrum.toml"
@@ -685,15 +685,14 @@ def characterise_clocked(corner, fixture, load_axis, ratio):
 # Liberty
 # ----------------------------------------------------------------------------
 
-def lef_area(path):
-    """Area of a cell from the SIZE line of its LEF view."""
+def lef_area(path, cell=None):
+    """Area of a cell from the SIZE line of its LEF view, named after the cell."""
     path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"missing LEF view {path}")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not match:
-        raise CharacteriseError(f"{path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
+    try:
+        width, height = lef.lef_size(path, cell or path.stem)
+    except lef.LefError as error:
+        raise CharacteriseError(str(error)) from None
+    return width * height
 
 
 def when(levels):

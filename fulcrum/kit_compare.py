@@ -25,6 +25,7 @@ from fulcrum import divider as dv
 from fulcrum import rst
 from fulcrum import spice
 from fulcrum.bench import FMAX_HIGH, FMAX_LOW, FMAX_SETTLE, MEASURED, RATIO, SETTLE
+from fulcrum.lef import LefError, lef_size
 
 ROOT      = spice.ROOT
 TEMPLATE  = ROOT / "benches" / "kit_div3.sp"
@@ -53,10 +54,6 @@ NETLIST_NOTE = {
 }
 
 
-class LefError(ValueError):
-    """A LEF that has no readable SIZE for a cell asked for."""
-
-
 class ExtractError(RuntimeError):
     """Kit cells that signoff did not extract."""
 
@@ -64,33 +61,6 @@ class ExtractError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Area
 # ----------------------------------------------------------------------------
-
-SIZE_LINE = re.compile(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
-
-
-def lef_size(path, cell):
-    """(width, height) in um of cell's MACRO in the LEF at path."""
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"missing LEF {path}")
-    name = re.escape(cell)
-    macro = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$",
-                      path.read_text(), re.M | re.S)
-    if macro is None:
-        raise LefError(f"{path}: no MACRO {cell}")
-
-    sizes = [line.strip() for line in macro[1].splitlines() if line.strip().startswith("SIZE")]
-    if len(sizes) != 1:
-        raise LefError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines, 1 expected")
-    match = SIZE_LINE.fullmatch(sizes[0])
-    try:
-        width, height = float(match[1]), float(match[2])
-    except (TypeError, ValueError):
-        raise LefError(f"{path}: MACRO {cell}: SIZE can't be read: {sizes[0]!r}") from None
-    if not (width > 0 and height > 0):
-        raise LefError(f"{path}: MACRO {cell}: SIZE {width} BY {height} is not an area")
-    return width, height
-
 
 def area(path, cells):
     """Sum of the cells' LEF areas in um2; a repeated name counts each time."""

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -264,6 +265,43 @@ def site_text():
         "",
     ]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Reading LEF
+# ----------------------------------------------------------------------------
+
+class LefError(ValueError):
+    """A LEF that has no readable SIZE for a cell asked for."""
+
+
+SIZE_LINE = re.compile(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
+
+
+def lef_size(path, cell):
+    """(width, height) in um of cell's MACRO in the LEF at path."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"missing LEF view {path}")
+    name = re.escape(cell)
+    macro = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$",
+                      path.read_text(), re.M | re.S)
+    if macro is None:
+        raise LefError(f"{path}: no MACRO {cell}")
+
+    sizes = [line.strip() for line in macro[1].splitlines() if line.strip().startswith("SIZE")]
+    if not sizes:
+        raise LefError(f"{path}: MACRO {cell} has no SIZE line (0 SIZE lines, 1 expected)")
+    if len(sizes) != 1:
+        raise LefError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines, 1 expected")
+    match = SIZE_LINE.fullmatch(sizes[0])
+    try:
+        width, height = float(match[1]), float(match[2])
+    except (TypeError, ValueError):
+        raise LefError(f"{path}: MACRO {cell}: SIZE can't be read: {sizes[0]!r}") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"{path}: MACRO {cell}: SIZE {width} BY {height} is not an area")
+    return width, height
 
 
 # ----------------------------------------------------------------------------

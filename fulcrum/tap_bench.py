@@ -3,12 +3,11 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from fulcrum import spice
+from fulcrum import bench, spice
 
 CELLS = ("TAP",)
 
@@ -46,20 +45,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="tap_fill_short for one corner")
     parser.add_argument("--cells", nargs="+", default=list(CELLS))
     args = parser.parse_args(argv)
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise SystemExit(f"tap_bench: {error.args[0]} is not set; run it from signoff") from None
-    except ValueError as error:
-        raise SystemExit(f"tap_bench: SIGNOFF_VDD can't be read: {error}") from None
-    for path in (header, netlist):
+    setup = bench.environment_setup()
+    for path in (setup.header, *setup.netlist):
         if not path.is_file():
             raise SystemExit(f"tap_bench: missing {path}")
     try:
-        log = spice.run(folder / "tap", deck(header, netlist, vdd, args.cells))
+        log = spice.run(setup.folder / "tap",
+                        deck(setup.header, setup.netlist[0], setup.vdd, args.cells))
         current = supply_current(log)
     except spice.SpiceError as error:
         print(f"tap_bench: {error}", file=sys.stderr)

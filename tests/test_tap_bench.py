@@ -17,6 +17,8 @@ def environment(monkeypatch, tmp_path, netlist):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_F_RATED", "3e9")
+    monkeypatch.setenv("SIGNOFF_F_FLOOR", "5e8")
 
 
 def figure(capsys):
