@@ -3,7 +3,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
-CELLS   := INV_X1 TAP DIV3_WN
+CELLS   := INV_X1 TAP DIV3_WN DIV23 TFF_R
 SIGNOFF := signoff/fulcrum.toml
 
 export PDK          ?= ihp-sg13g2
@@ -18,7 +18,7 @@ LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
 TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
 .PHONY: all gds lef extract lib verilog datasheet views spec-record cell test check signoff \
-	corners sizing kit-compare c4m-trial clean
+	corners sizing sizing-div23 kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -56,7 +56,7 @@ extract: lef
 CHARACTERISE := $(PYTHON) -m fulcrum.characterise --corners $(CORNERS) --cells $(CELLS)
 VERILOG      := $(PYTHON) -m fulcrum.verilog --lib $(TYPICAL) --out build/views/verilog $(CELLS)
 DATASHEET    := $(PYTHON) -m fulcrum.datasheet $(LIBS:%=--lib %) \
-		--limits signoff/fulcrum.limits.toml --values views/spec/values.csv \
+		--limits signoff/fulcrum.limits.toml --limits $(SIGNOFF) --values views/spec/values.csv \
 		--gds build/gds --out build/views/doc $(CELLS)
 
 lib: extract
@@ -123,6 +123,13 @@ sizing: all
 		--folder build/sizing/q1b --out build/sizing/series_q1b.json
 	$(PYTHON) -m fulcrum.sizing --out build/sizing/forms.json --also build/sizing/series_q1b.json \
 		--tables doc/cells/DIV3_WN_forms.rst
+
+# DIV23 in the series form, from its schematic widths, on its own extraction
+sizing-div23: extract
+	$(PYTHON) -m fulcrum.sizing --cell DIV23 --workers 3 --folder build/sizing/div23 \
+		--out build/sizing/div23.json
+	$(PYTHON) -m fulcrum.sizing --cell DIV23 --out build/sizing/div23.json \
+		--tables doc/cells/DIV23_sizing.rst
 
 kit-compare:
 	$(PYTHON) -m fulcrum.kit_compare --corners $(EXTRA_CORNERS) --out doc/cells/DIV3_WN_kit.rst

@@ -3,15 +3,15 @@ Design Review
 
 The findings below come from the design review of the architecture plan (R1 to R10), from a second
 review of the plan (S1 and S2) and from the review of the changed plan after the first drawing (R11 to
-R13; R14 and R15 belong to cells not drawn yet). Each row names the test or run that covers the finding or, where that
-part is not built yet, the row of ``signoff/pending`` that stands for it.
+R15). Each row names the test or run that covers the finding or, where that part is not built yet, the
+row of ``signoff/pending`` that stands for it.
 
 1. Findings
 -----------
 
-The cells drawn so far are INV_X1, TAP and DIV3_WN, with the P_WIR short planted.
-``signoff run signoff/fulcrum.toml`` judges their DRC, LVS, extraction, LEF, abutment, logic, Liberty
-and arcs, the committed views and the specification rows.
+The cells drawn so far are INV_X1, TAP, DIV3_WN, DIV23 and TFF_R, with the P_WIR short and the
+MC and CLK swap planted. ``signoff run signoff/fulcrum.toml`` judges their DRC, LVS, extraction, LEF,
+abutment, logic, Liberty and arcs, the committed views and the specification rows.
 
 .. list-table:: Findings and their tests
    :header-rows: 1
@@ -47,7 +47,9 @@ and arcs, the committed views and the specification rows.
        the cell divides at f_rated, 100 ps typical and 200 ps slow (``make lib``), which is also the
        max_transition of CLK. ``tests/test_characterise.py`` covers the clock that the runs are
        built from. The start row passes (1 output cycle at both CI corners) from the four states and
-       from the state nodes at VDD/2.
+       from the state nodes at VDD/2. DIV23 has the same ``[[cell]]`` settings, and its logic check
+       and its start row (1 output cycle in both modes at both CI corners) pass. The CLK slew axis of
+       each divider now ends at its max_transition, 0.8 times the slowest proven edge (S2).
    * - R3
      - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
        73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
@@ -57,10 +59,10 @@ and arcs, the committed views and the specification rows.
        prints its time.
      - Constraint searches are bisections of at most 7 steps with a 1 ps stop
        (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
-       ``tests/test_characterise.py``). INV_X1, TAP and DIV3_WN have no constraint, so no constraint
-       table is written yet. Characterisation of both corners took 54 s on two cores, and the
-       whole ``.ci/run`` 12 min (fresh clone of commit 316046a, ``taskset -c 0,1``). The QA,
-       critical-charge and block stages are not built, pending row ``own:ci_budget``.
+       ``tests/test_characterise.py``). The MC setup and hold of DIV23 and the RN recovery and removal
+       and the minimum pulse widths of TFF_R are scalar tables. The stage times of ``.ci/run`` on two
+       cores are in the pending row ``own:ci_budget``, where the QA, critical-charge and block stages
+       and the cells not drawn yet are listed as missing.
    * - R4
      - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,
        and a full ``make`` crashed in the characteriser, which is no catch.
@@ -86,7 +88,8 @@ and arcs, the committed views and the specification rows.
      - Medium
      - The rule applies between diffusions of different transistors. Both terminals of one transistor
        joining two state nodes are exempt, and the QA deck lists each exemption.
-     - The exemption of P_WIR is written under ``exempt`` in ``cells/DIV3_WN/DIV3_WN.toml``. The QA deck
+     - The exemption of P_WIR is written under ``exempt`` in ``cells/DIV3_WN/DIV3_WN.toml`` and
+       ``cells/DIV23/DIV23.toml``, and that of TG2 (B and C) in ``cells/TFF_R/TFF_R.toml``. The QA deck
        is not built yet, pending row ``own:qa_deck``.
    * - R7
      - The PFD dead-zone row read near 0 ps for any PFD meeting the reset-pulse row and missed mismatched
@@ -101,9 +104,10 @@ and arcs, the committed views and the specification rows.
      - Medium
      - tff_r_fmax rises to 1.9 GHz typical and 0.95 GHz slow. The new row div12_ratio checks the
        divide-by-12 at f_floor and f_rated.
-     - Not built yet. Pending rows ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
-       Y of DIV3_WN now comes from Q1b and is high for 1.58 to 1.65 input periods at f_rated
-       (``make corners``), so the pulse that TFF_R must take is longer than R8 assumed.
+     - Covered by the spec rows tff_r_fmax_typ and tff_r_fmax_slow (2.89 GHz typical, 1.78 GHz slow)
+       and div12_ratio (exactly 12 at f_floor and f_rated at both CI corners) in ``signoff run
+       signoff/fulcrum.toml``. Y of DIV3_WN now comes from Q1b and is high for 1.58 to 1.65 input
+       periods at f_rated (``make corners``).
    * - R9
      - Because the capacitors of an extracted netlist leave out device capacitance (1.58 fF against
        7.10 fF on a kit flip-flop), the hand estimate of critical charge came out two to six times low.
@@ -121,33 +125,48 @@ and arcs, the committed views and the specification rows.
        equations in DIV3_WN State Sequence, section 2, and by the spec row div3_wn_sequence, whose bench
        reads the pair as (Q2b, Q1b) and passes at both CI corners.
    * - S1
-     - The chain of three DIV23 in the block (by 2, 2 and 3) clocks its third stage at 0.125 GHz with
-       the VCO at f_floor and at 0.375 GHz at the slow f_rated. DIV23 keeps state on dynamic nodes and
-       is specified only from 0.5 GHz, and no row simulates the chain.
+     - Three DIV23 set to 2, 2 and 3 see 0.25 GHz and 0.125 GHz at their second and third stages
+       with the input at f_floor. DIV23 holds state on dynamic nodes and is specified only from
+       f_floor, and no row simulated the chain.
      - High
-     - One DIV23 dividing by 3 heads the chain and static TFF_R stages follow (3 x 2 x 2 = 12), with a
-       ratio bench at f_floor and f_rated. The rule enters the block description when that is written.
-     - Not built yet. Pending row ``own:chain_ratio``.
+     - The divide-by-2/3 chain is one DIV23 at the clock input followed by two static TFF_R, so only
+       the first stage runs at the input frequency. The own row chain_ratio checks it at f_floor and
+       f_rated, and the lowest working frequency of each divider is reported.
+     - Covered by the chain bench (``fulcrum/chain_bench.py``, row chain_ratio), which passes at
+       both CI corners in ``signoff run signoff/fulcrum.toml``: exactly 8 with MC high and 12 with MC
+       low at f_floor and f_rated. The lowest working frequency, halving from f_floor, is 15.6 MHz
+       (the last step above 10 MHz) for DIV3_WN, DIV23 and TFF_R at both CI corners, in section 7 of
+       each datasheet.
    * - S2
-     - The divider rows use ideal 20 ps clock edges, but INV_X4 or BUF_X2 driving several routed clock
-       pins gives edges several times slower, worst at the slow corner. E-TSPC stages can race on a slow
-       edge, and Liberty would accept a 0.3 ns clock slew against a 167 ps half-period at 3 GHz.
-     - Medium
-     - The divider benches drive CLK through the clock buffer of the block and its routed load. The
-       max_transition of CLK in Liberty becomes the slowest edge proven at f_rated, below the 0.3 ns of R2.
-     - In part. The characteriser drives CLK of DIV3_WN with ideal ramps into one INV_X1 input and
-       finds the slowest edge at which it still divides at f_rated (100 ps typical, 200 ps slow,
-       ``make lib``). That edge stops the CLK slew axis and is the max_transition of CLK, below the
-       0.3 ns of R2. The runs with the block's clock buffer and its routed load wait for the block,
-       pending row ``own:clock_edge``.
+     - The divider rows drive CLK with 20 ps edges, while in the block a buffer drives several clock
+       pins and their wires, most slowly at the slow corner. Liberty allowed 0.3 ns clock slews against
+       a 167 ps half-period at 3 GHz.
+     - High
+     - Each divider bench also runs with CLK through the block's clock buffer into its real load, and
+       the slowest edge proven at f_rated, with a margin, becomes the max_transition of each CLK pin.
+     - The clock_edge bench (``fulcrum/clock_edge.py``) drives DIV3_WN, DIV23 and TFF_R through two
+       INV_X1 into the CLK pins of DIV3_WN and DIV23. All three rows clock_edge_* pass at both CI
+       corners, with a 66 ps edge (typical) and a 99 ps edge (slow) at the pins. The first DIV23
+       failed the typical run in the divide-by-2 mode. Its X2 pull-up P21 (0.30 to 0.46 um) and the
+       output nMOS pair of FF2 (0.35 to 0.60 um) were widened after single-width probe runs on the
+       extracted netlist, which raised its slowest proven edge from none to 109 ps (typical). The
+       sizer (``make sizing-div23``, ``doc/cells/DIV23_sizing.rst``) ends 10 % lower in energy from
+       those widths, but it does not run the buffered clock, so its end point is not drawn. The
+       max_transition of each divider's CLK is 0.8 times
+       the slowest ideal edge at which it divides at f_rated (80 ps typical and 160 ps slow for both
+       dividers, ``make lib``). The routed wire of the clock net waits for the block, pending row
+       ``own:clock_edge``.
    * - R11
      - The two-transistor output stage rises while CLK is low, so Y of the first DIV3_WN was high for
        only 0.54 to 0.72 of an input period, shorter than the half-period of the 1.9 GHz TFF_R row.
      - High
      - The own row tff_r_min_pulse bounds TFF_R's shortest clock pulse, and div12_ratio checks the pair.
-     - Y now comes from Q1b, high for 1.58 to 1.65 input periods at f_rated at all five corners
-       (``y_high_periods`` of ``make corners``). The TFF_R rows wait for TFF_R, pending rows
-       ``fulcrum:spec:tff_r_fmax_*`` and ``fulcrum:spec:div12_ratio``.
+     - Covered by the rows tff_r_min_pulse_typ and tff_r_min_pulse_slow (93.6 ps against 150 ps
+       typical, 153.7 ps against 300 ps slow) and div12_ratio in ``signoff run
+       signoff/fulcrum.toml``. ``tests/test_tff_r_bench.py`` checks the bench's pulse with a second
+       deck, in which a pulse 10 ps shorter fails to toggle and one 10 ps longer toggles. Y of DIV3_WN
+       now comes from Q1b, high for 1.58 to 1.65 input periods, and Y of DIV23 is high for 0.70 to
+       0.73 of an input period at f_rated.
    * - R12
      - In state 11 with CLK high, FF1's ratioed output stage fights itself, so Q1b fell to 0.695 VDD at
        fs whatever P_WIR was, and the ratioed stages drew about 120 uA at any clock.
@@ -169,7 +188,27 @@ and arcs, the committed views and the specification rows.
        (typical) in state 11, above VDD/2, so the sequence entry misses it, and so does a speed entry
        (4.57 GHz typical with the short). Pending rows ``fulcrum:faults:pwir_short_sequence`` and
        ``fulcrum:faults:pwir_short_fmax``.
+   * - R14
+     - The two TFF_R sum four DIV23 periods, so an output period is 2a + 3b input periods with
+       a + b = 4. If MC changes after one, two or three of them, that period is 9, 10 or 11 input
+       periods, and a row demanding exactly 8 or 12 fails a correct chain.
+     - Medium
+     - The row demands 8 or 12 in steady state and, in the one output period in which MC changes, a
+       whole number from 8 to 12 with both phases longer than the tff_r_min_pulse limit. MC is
+       stepped at four phases in both directions.
+     - Covered by the chain bench and row chain_ratio (the changing periods read 9, 10, 11 and 12
+       with MC rising and 11, 10, 9 and 8 with MC falling, ``signoff sim``), and by
+       ``tests/test_ratio.py``, in which a period of 10 across the change passes and 7, 13 and 10.3
+       fail.
+   * - R15
+     - DIV3_WN and DIV23 have no reset and path A's TFF_R take RN from TIEHI, so REF and FB start k
+       input periods apart, k from 0 to 11, and UP or DN can stay high for most of each period.
+     - Low
+     - Section 11 states the offset, and a block bench judges that the difference of the UP and DN
+       widths stays the same from period to period.
+     - Not built yet. The block bench waits for the PFD and the block, pending rows
+       ``own:cell:PFD`` and ``fulcrum:routed``.
 
-R1, R2, R5, R10 and R12 are covered now, and R4 and R13 are covered but for the two fault entries that
-miss. R3 and S2 are covered for the cells drawn so far. R6 is set in the DIV3_WN entries but waits for
-the QA deck, R11 waits for TFF_R, and R7, R8, R9 and S1 are not built yet.
+R1, R2, R5, R8, R10, R11, R12, S1 and R14 are covered now, and R4 and R13 are covered but for the two
+fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is set in the cell
+descriptions but waits for the QA deck, and R7, R9 and R15 are not built yet.

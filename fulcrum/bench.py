@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from fulcrum import divider as dv
+from fulcrum import lowest
 from fulcrum import spice
 
 ROOT     = spice.ROOT
@@ -28,6 +29,7 @@ FMAX_LOW    = 1.0e9
 FMAX_HIGH   = 12.0e9
 FMAX_STEPS  = 8
 FMAX_SCAN   = 16                   # points checked below the bisection's result
+LOW_MEASURED = 4                   # output cycles judged below f_floor
 
 PROBES = ["time", "v(clk)", "v(y)", "v(xdut.q1b)", "v(xdut.q2b)", "i(vdut)"]
 
@@ -73,7 +75,8 @@ def clock_for(frequency):
     return dv.Clock(period=period, edge=EDGE, first=-EDGE)
 
 
-def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES):
+def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
+         max_step=spice.MAX_STEP):
     """Run deck: the bench circuit with models, cells, clock, state and analysis.
 
     initial maps DIV3_WN's inner nodes to their starting voltages; an empty
@@ -101,7 +104,7 @@ def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES):
     if initial:
         nodes = " ".join(f"v(xdut.{node})={value:.4g}" for node, value in initial.items())
         text.append(f".ic {nodes}")
-    text += [f".tran 1p {stop:.6g} 0 {spice.MAX_STEP:.3g}",
+    text += [f".tran 1p {stop:.6g} 0 {max_step:.3g}",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
@@ -112,10 +115,11 @@ def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES):
     return "\n".join(text) + "\n", clock
 
 
-def simulate(setup, name, frequency, pair, periods):
+def simulate(setup, name, frequency, pair, periods, max_step=spice.MAX_STEP):
     """Run one transient; return its waveforms and clock."""
     folder = setup.folder / name
-    text, clock = deck(setup, frequency, start_state(pair, setup.vdd), periods)
+    text, clock = deck(setup, frequency, start_state(pair, setup.vdd), periods,
+                       max_step=max_step)
     spice.run(folder, text)
     wave = spice.read_wrdata(folder / "wave.txt", PROBES)
     setup.runs.append(name)
@@ -146,12 +150,14 @@ def steady(setup, name, frequency):
             "hold": hold, "hold_high": hold_high, "energy": energy, "pulse": pulse, "states": states}
 
 
-def divides_at(setup, frequency):
-    """True when Y divides by exactly 3 at frequency, once settled."""
-    periods = RATIO * (FMAX_SETTLE + MEASURED + 1) + 2
-    wave, clock = simulate(setup, f"fmax_{frequency / 1e9:.4f}", frequency, "11", periods)
-    start = clock.rising(RATIO * FMAX_SETTLE + 1)[-1]
-    ok, _ = dv.divides(wave["time"], wave["v(y)"], clock, RATIO, start, MEASURED, setup.vdd)
+def divides_at(setup, frequency, settle=FMAX_SETTLE, measured=MEASURED, label="fmax"):
+    """True when Y divides by exactly 3 at frequency, once settled.  Below
+    f_floor the largest time step follows the period."""
+    periods = RATIO * (settle + measured + 1) + 2
+    wave, clock = simulate(setup, f"{label}_{frequency / 1e9:.4f}", frequency, "11", periods,
+                           max_step=lowest.largest_step(frequency, setup.f_floor))
+    start = clock.rising(RATIO * settle + 1)[-1]
+    ok, _ = dv.divides(wave["time"], wave["v(y)"], clock, RATIO, start, measured, setup.vdd)
     return ok
 
 
@@ -203,6 +209,16 @@ def fmax(setup):
     return highest_contiguous(lambda f: divides_at(setup, f), FMAX_LOW, FMAX_HIGH)
 
 
+def lowest_frequency(setup, floor_divides):
+    """Lowest working input frequency by halving from f_floor; the steady run
+    at f_floor is not run again."""
+    def passes(frequency):
+        if frequency == setup.f_floor:
+            return floor_divides
+        return divides_at(setup, frequency, settle=SETTLE, measured=LOW_MEASURED, label="lowest")
+    return lowest.lowest_working(passes, setup.f_floor)
+
+
 def start_figure(setup):
     """Worst output cycles to the legal cycle over every start state, at f_rated."""
     reads = RATIO * START_RUN + 1
@@ -219,7 +235,7 @@ def start_figure(setup):
     return worst
 
 
-def figures(setup, with_fmax=True, with_start=True):
+def figures(setup, with_fmax=True, with_start=True, with_lowest=True):
     """Every figure of the bench, as a dict of name to value."""
     floor = steady(setup, "floor", setup.f_floor)
     rated = steady(setup, "rated", setup.f_rated)
@@ -239,6 +255,11 @@ def figures(setup, with_fmax=True, with_start=True):
         values["fmax_ghz"] = fmax(setup) / 1e9
     if with_start:
         values["start_cycles"] = start_figure(setup)
+    if with_lowest:
+        try:
+            values["lowest_mhz"] = lowest_frequency(setup, floor["divides"]) / 1e6
+        except lowest.NoWorkingFrequency as error:
+            print(f"# lowest_mhz: {error}")
     return values
 
 
@@ -265,13 +286,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="DIV3_WN bench for one corner")
     parser.add_argument("--no-fmax", action="store_true")
     parser.add_argument("--no-start", action="store_true")
+    parser.add_argument("--no-lowest", action="store_true")
     args = parser.parse_args(argv)
     setup = environment_setup()
     for path in [setup.header, *setup.netlist]:
         if not path.is_file():
             raise SystemExit(f"bench: missing {path}")
     try:
-        values = figures(setup, with_fmax=not args.no_fmax, with_start=not args.no_start)
+        values = figures(setup, with_fmax=not args.no_fmax, with_start=not args.no_start,
+                         with_lowest=not args.no_lowest)
     except (spice.SpiceError, dv.JudgeError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1

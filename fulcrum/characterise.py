@@ -22,7 +22,7 @@ from fulcrum import corners, divider, lef, spice
 ROOT     = spice.ROOT
 SIGNOFF  = ROOT / "signoff" / "fulcrum.toml"
 LIBRARY  = "fulcrum_rh"
-CELLS    = ("INV_X1", "TAP", "DIV3_WN")
+CELLS    = ("INV_X1", "TAP", "DIV3_WN", "DIV23", "TFF_R")
 
 MAX_STEP     = 5e-12          # 20 ps moved a flip-flop delay by 1.3 ps
 SLEW_TO_RAMP = 1 / 0.6        # a straight ramp whose 20-80 % time is the slew
@@ -38,13 +38,31 @@ TAIL_EDGES   = 2                   # clock edges run after the measured one
 PROOF_SHARES = (1.0, 0.8, 0.6, 0.4, 0.2)   # clock ramp as a share of half a period
 PROOF_CYCLES = 12
 PROOF_SETTLE = 2
+SWING_STEPS  = (1, 2, 3, 4, 6, 8, 12, 16)   # unit loads tried on a dynamic divider's output
+SWING_SHARE  = 0.1            # a finished swing comes this close to each rail
+SWING_CYCLES = 2              # output periods judged after PROOF_SETTLE
 
-BISECT_STEPS = 7
-BISECT_STOP  = 1e-12
-COMMAND_WAIT = 120            # seconds a single ngspice command may take
+CLOCK_EDGE_MARGIN = 0.8       # the block's buffered clock must stay inside the proven edge
+
+BISECT_STEPS     = 7
+BISECT_STOP      = 1e-12
+SEARCH_WIDTH     = 0.99 * BISECT_STOP * 2 ** BISECT_STEPS   # a bracket the steps close
+SEARCH_WALKS     = 3
+CONSTRAINT_SHORT = 0.3        # every constraint must fail this share short of its value
+PULSE_FLOOR      = 2e-12
+COMMAND_WAIT     = 120        # seconds a single ngspice command may take
+
+# static flip-flop runs
+FLOP_RELEASE = 0.2e-9         # clear released, 50 % time
+FLOP_START   = 0.5e-9         # first clock edge, 50 % time
+JUDGE_PHASE  = 0.5e-9         # clock phases of the runs that judge a state
+LEAKAGE_READ = 0.1e-9         # read this long before the hold ends
+PIN_DELAY    = 0.1e-9         # data edge after a clock edge's ramp, for pin capacitance
 
 LOAD_CELL = "INV_X1"
 LOAD_PIN  = "A"
+
+EDGES_IN_ORDER = ("rise", "fall")
 
 
 class CharacteriseError(RuntimeError):
@@ -202,13 +220,19 @@ MARKER = "fulcrum-command-done"
 
 
 class Session:
-    """ngspice in pipe mode with the corner's circuit loaded once."""
+    """ngspice in pipe mode with the corner's circuits loaded once, one
+    circuit a cell, so that each run solves its own cell alone."""
 
-    def __init__(self, folder, deck):
+    def __init__(self, folder, decks):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spice.spiceinit())
-        (self.folder / "fixtures.sp").write_text(deck)
+        if isinstance(decks, str):
+            decks = {"fixtures": decks}
+        self.titles = {}
+        for name, text in decks.items():
+            (self.folder / f"{name}.sp").write_text(text)
+            self.titles[name] = text.splitlines()[0].strip()
         self.log = open(self.folder / "session.log", "w")
         self.count = 0
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -222,10 +246,32 @@ class Session:
             raise spice.SpiceError("ngspice or stdbuf is not on PATH") from error
         self.pending = b""
         try:
-            self.command("set wr_singlescale", "set wr_vecnames", "source fixtures.sp")
+            self.command("set wr_singlescale", "set wr_vecnames",
+                         *[f"source {name}.sp" for name in decks])
         except spice.SpiceError:
             self.close()
             raise
+
+        # setcirc numbers the circuits from the last one loaded
+        self.circuits = {name: len(decks) - k for k, name in enumerate(decks)}
+        self.current = list(decks)[-1]
+
+    def note(self, text):
+        """A line of the session log that is no command."""
+        self.log.write(f"* {text}\n")
+        self.log.flush()
+
+    def select(self, name):
+        """Make the circuit called name the one that runs."""
+        if name == self.current:
+            return
+        if name not in self.circuits:
+            raise spice.SpiceError(f"no circuit {name} in {self.folder}")
+        printed = self.command(f"setcirc {self.circuits[name]}")
+        if self.titles[name].lower() not in printed.lower():
+            raise spice.SpiceError(f"setcirc {self.circuits[name]} did not select "
+                                   f"{self.titles[name]!r} in {self.folder}")
+        self.current = name
 
     def command(self, *lines):
         """Send lines and return what ngspice printed for them."""
@@ -316,6 +362,7 @@ class Fixture:
 
     description: object
     start:       dict = field(default_factory=dict)
+    netlist:     object = None
 
     @property
     def name(self):
@@ -375,21 +422,25 @@ def level(value, vdd):
         raise CharacteriseError(f"start level {value!r} is neither vdd nor a number") from None
 
 
-def deck(entry, fixtures, netlists):
-    """The corner's one circuit: models, every extracted cell and its fixture."""
-    text = [f"* characterisation of {LIBRARY} at {entry.name}",
-            corners.header(entry).rstrip()]
-    text += [f".include {Path(path).resolve()}" for path in netlists]
-    for fixture in fixtures:
-        text += fixture.lines(entry.vdd)
-    starts = []
-    for fixture in fixtures:
-        for node, value in fixture.start.items():
-            starts.append(f"v(x{fixture.name}.{node.lower()})={level(value, entry.vdd):.6g}")
+def deck(entry, fixture):
+    """A cell's own circuit: models, its netlist and its fixture."""
+    if fixture.netlist is None:
+        raise CharacteriseError(f"{fixture.description.cell}: no netlist for its fixture")
+    text = [f"* {fixture.description.cell} characterisation at {entry.name}",
+            corners.header(entry).rstrip(),
+            f".include {Path(fixture.netlist).resolve()}",
+            *fixture.lines(entry.vdd)]
+    starts = [f"v(x{fixture.name}.{node.lower()})={level(value, entry.vdd):.6g}"
+              for node, value in fixture.start.items()]
     if starts:
         text.append(".ic " + " ".join(starts))
     text += [".option klu method=gear reltol=1e-4", ".end"]
     return "\n".join(text) + "\n"
+
+
+def decks(entry, fixtures):
+    """Circuits of a corner's session, by fixture name."""
+    return {fixture.name: deck(entry, fixture) for fixture in fixtures}
 
 
 def pwl(points):
@@ -409,31 +460,28 @@ class Corner:
         self.fixtures = {fixture.description.cell: fixture for fixture in fixtures}
         self.session = session
         self.runs = 0
+        self.unit_load = None
 
-    def hold_all(self):
-        """Every input of every fixture back to a constant low.
+    def held_low(self, fixture):
+        """Every input of the fixture back to a constant low."""
+        return [f"alter @{fixture.source(pin)}[pwl] = {pwl([(0, 0), (1, 0)])}"
+                for pin in fixture.inputs()]
 
-        A dynamic cell held so in another cell's run is never read there; its
-        own runs change the clock at least every CLOCK_PHASE.
-        """
-        lines = []
-        for fixture in self.fixtures.values():
-            for pin in fixture.inputs():
-                lines.append(f"alter @{fixture.source(pin)}[pwl] = {pwl([(0, 0), (1, 0)])}")
-        return lines
-
-    def transient(self, setup, stop, probes):
-        """Run one transient after the alter lines of setup; return its columns."""
+    def transient(self, fixture, setup, stop, probes):
+        """Run one transient of the fixture's circuit after the alter lines of
+        setup; return its columns."""
         self.runs += 1
         name = f"run{self.runs:04d}.txt"
-        self.session.command(*self.hold_all(), *setup,
+        self.session.select(fixture.name)
+        self.session.command(*self.held_low(fixture), *setup,
                              f"tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
                              f"wrdata {name} {' '.join(probes)}",
                              "destroy all")
         return spice.read_wrdata(self.session.folder / name, ["time", *probes])
 
-    def operating_point(self, setup, currents):
-        printed = self.session.command(*self.hold_all(), *setup, "op",
+    def operating_point(self, fixture, setup, currents):
+        self.session.select(fixture.name)
+        printed = self.session.command(*self.held_low(fixture), *setup, "op",
                                        *[f"print {current}" for current in currents],
                                        "destroy all")
         return printed_values(printed, currents)
@@ -447,7 +495,7 @@ class Corner:
         sources = {f"i({fixture.supply})": self.vdd}
         sources.update({f"i({fixture.source(pin)})": value * self.vdd
                         for pin, value in levels.items()})
-        currents = self.operating_point(setup, list(sources))
+        currents = self.operating_point(fixture, setup, list(sources))
         return -sum(volts * currents[name] for name, volts in sources.items())
 
 
@@ -470,7 +518,7 @@ def static_run(corner, fixture, related, side, slew, load, out):
                      f"{pwl([(0, value * corner.vdd), (1, value * corner.vdd)])}")
     probes = [f"v({fixture.node(related)})", f"v({fixture.node(out)})",
               f"i({fixture.supply})", f"i({fixture.source(related)})"]
-    wave = corner.transient(setup, stop, probes)
+    wave = corner.transient(fixture, setup, stop, probes)
     return wave, probes, rise_at, fall_at
 
 
@@ -526,7 +574,7 @@ def characterise_static(corner, fixture, load_axis):
         picked = {edge: tables[slowest({state: grid[STATED][edge]["delay"]
                                         for state, grid in tables.items()})]
                   for edge in arc.edges}
-        arcs.append((arc, picked, SLEWS))
+        arcs.append((arc, picked, SLEWS, load_axis))
         stated = picked[arc.edges[0]][STATED]
         capacitance[arc.related] = {edge: stated[edge]["pin_charge"] / corner.vdd
                                     for edge in ("rise", "fall")}
@@ -557,51 +605,92 @@ def clock_points(start_level, edges, slew, phase, vdd, first=50e-12):
     return points, starts
 
 
-def clocked_point(corner, fixture, arc, slew, load):
-    """Delay, slew, energy and pin charge of one edge arc at one grid point."""
+def held(fixture, side, vdd):
+    """Alter lines that hold the pins of side at their levels."""
+    return [f"alter @{fixture.source(pin)}[pwl] = {pwl([(0, value * vdd), (1, value * vdd)])}"
+            for pin, value in (side or {}).items()]
+
+
+def modes_of(description):
+    """(side levels, ratio, mode level) of each mode of a divider; one mode,
+    with no side level, when the ratio is fixed."""
+    divider_table = description.divider
+    if divider_table is None:
+        raise CharacteriseError(f"{description.cell} has no [divider] table")
+    pin = divider_table.mode_pin()
+    if pin is None:
+        return [({}, divider_table.ratio, None)]
+    return [({pin: int(level == "high")}, ratio, level)
+            for level, ratio in sorted(divider_table.modes[pin].items())]
+
+
+def clocked_points(corner, fixture, measured, slew, load, side=None, mode=None):
+    """Delay, slew, energy and pin charge of each edge arc of measured at one
+    grid point, from one run in the mode of level mode that passes the
+    clock edge of every arc."""
     vdd = corner.vdd
-    clock, out = arc.related, arc.pin
+    if not measured:
+        raise CharacteriseError(f"{fixture.description.cell}: a run with no arc to measure")
+    clock, out = measured[0].related, measured[0].pin
+    if any((arc.related, arc.pin) != (clock, out) for arc in measured):
+        raise CharacteriseError(f"the arcs of one run must share their pins, not "
+                                f"{', '.join(f'{arc.related}->{arc.pin}' for arc in measured)}")
+    at_edges = [arc.edge_in(mode) for arc in measured]
     start_level = level(fixture.start.get(clock, "0"), vdd)
-    points, starts = clock_points(start_level, arc.at_edge + TAIL_EDGES, slew, CLOCK_PHASE, vdd)
-    at = starts[arc.at_edge - 1]
-    stop = at + (TAIL_EDGES + 1) * CLOCK_PHASE
+    points, starts = clock_points(start_level, max(at_edges) + TAIL_EDGES, slew, CLOCK_PHASE, vdd)
+    stop = starts[max(at_edges) - 1] + (TAIL_EDGES + 1) * CLOCK_PHASE
     setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
-             f"alter {fixture.load(out)} = {load:.6g}"]
+             f"alter {fixture.load(out)} = {load:.6g}", *held(fixture, side, vdd)]
     probes = [f"v({fixture.node(clock)})", f"v({fixture.node(out)})",
               f"i({fixture.supply})", f"i({fixture.source(clock)})"]
-    wave = corner.transient(setup, stop, probes)
+    wave = corner.transient(fixture, setup, stop, probes)
     time = wave["time"]
     related, output, supply, driver = (wave[p] for p in probes)
-    related_rising = arc.type == "rising_edge"
-    after = points[2 * arc.at_edge][1]
-    if (after > points[2 * arc.at_edge - 1][1]) != related_rising:
-        raise CharacteriseError(f"edge {arc.at_edge} of {clock} from its start level is not "
-                                f"a {arc.type.split('_')[0]} edge")
-    out_rising = arc.edges[0] == "rise"
-    delay, transition = delay_and_slew(time, related, output, vdd, related_rising, out_rising, at)
-    window = at + CLOCK_PHASE
-    out_start = float(np.interp(at, time, output))
-    out_end = float(np.interp(window, time, output))
-    return {"delay": delay, "slew": transition, "at": at, "stop": window,
-            "supply": corner.vdd * charge(time, supply, at, window),
-            "settled": -float(np.interp(window, time, supply)),
-            "load_swing": out_end - out_start,
-            "done": (out_end > HIGH * vdd) if out_rising else (out_end < LOW * vdd),
-            "pin_charge": abs(charge(time, driver, at, window))}
+
+    found = []
+    for arc, at_edge in zip(measured, at_edges):
+        related_rising = arc.type == "rising_edge"
+        at = starts[at_edge - 1]
+        after = points[2 * at_edge][1]
+        if (after > points[2 * at_edge - 1][1]) != related_rising:
+            raise CharacteriseError(f"edge {at_edge} of {clock} from its start level is not "
+                                    f"a {arc.type.split('_')[0]} edge")
+        out_rising = arc.edges[0] == "rise"
+        delay, transition = delay_and_slew(time, related, output, vdd, related_rising,
+                                           out_rising, at)
+        if delay > 2 * CLOCK_PHASE:
+            raise CharacteriseError(f"{arc.pin} moves {delay * 1e12:.0f} ps after edge {at_edge} "
+                                    f"of {clock}, past the next edge of the same sense")
+        window = at + CLOCK_PHASE
+        out_start = float(np.interp(at, time, output))
+        out_end = float(np.interp(window, time, output))
+        found.append({"delay": delay, "slew": transition, "at": at, "stop": window,
+                      "out_start": out_start,
+                      "supply": corner.vdd * charge(time, supply, at, window),
+                      "settled": -float(np.interp(window, time, supply)),
+                      "load_swing": out_end - out_start,
+                      "done": (out_end > HIGH * vdd) if out_rising else (out_end < LOW * vdd),
+                      "pin_charge": abs(charge(time, driver, at, window))})
+    return found
 
 
-def divides_with_edge(corner, fixture, ratio, slew, load):
+def clocked_point(corner, fixture, arc, slew, load, side=None, mode=None):
+    """One edge arc at one grid point, from a run of its own."""
+    return clocked_points(corner, fixture, [arc], slew, load, side, mode)[0]
+
+
+def divides_with_edge(corner, fixture, ratio, slew, load, side=None):
     """True when the cell divides its clock by exactly ratio at f_rated with
-    clock edges of the given slew."""
+    clock edges of the given slew and the pins of side held."""
     period = 1 / corner.entry.f_rated
-    clock, out = fixture.inputs()[0], fixture.outputs()[0]
+    clock, out = fixture.description.clock(), fixture.outputs()[0]
     start_level = level(fixture.start.get(clock, "0"), corner.vdd)
     edges = 2 * ratio * (PROOF_SETTLE + PROOF_CYCLES + 1)
     points, starts = clock_points(start_level, edges, slew, period / 2, corner.vdd)
     setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
-             f"alter {fixture.load(out)} = {load:.6g}"]
+             f"alter {fixture.load(out)} = {load:.6g}", *held(fixture, side, corner.vdd)]
     probes = [f"v({fixture.node(out)})"]
-    wave = corner.transient(setup, starts[-1] + period / 2, probes)
+    wave = corner.transient(fixture, setup, starts[-1] + period / 2, probes)
     first_rise = 0 if start_level < corner.vdd / 2 else 1
     reference = divider.Clock(period=period, edge=slew * SLEW_TO_RAMP, first=starts[first_rise])
     window = reference.rising(ratio * PROOF_SETTLE + 1)[-1]
@@ -610,75 +699,751 @@ def divides_with_edge(corner, fixture, ratio, slew, load):
     return ok
 
 
-def slowest_clock_edge(corner, fixture, ratio, load):
+def slowest_clock_edge(corner, fixture, ratio, load, side=None):
     """Slowest clock edge, from a fixed list of shares of half a period, at
     which the cell still divides at f_rated."""
     half = 0.5 / corner.entry.f_rated
     for share in PROOF_SHARES:
         slew = round(share * half / SLEW_TO_RAMP, 12)
-        if divides_with_edge(corner, fixture, ratio, slew, load):
+        if divides_with_edge(corner, fixture, ratio, slew, load, side):
             return slew
-    raise CharacteriseError(f"{fixture.description.cell} does not divide at f_rated with "
-                            f"any clock edge tried")
+    mode = f" with {when(tuple(side.items()))}" if side else ""
+    raise CharacteriseError(f"{fixture.description.cell} does not divide at f_rated{mode} "
+                            f"with any clock edge tried")
 
 
-def clock_axis(slowest_edge):
-    """Five clock slews from 10 ps up to the slowest edge proven, in 0.1 ps steps."""
-    if slowest_edge <= SLEWS[0]:
-        raise CharacteriseError(f"slowest clock edge {slowest_edge * 1e12:.1f} ps is below "
+def clock_axis(limit):
+    """Five clock slews from 10 ps up to the clock's max_transition, all but
+    the last in 0.1 ps steps."""
+    if limit <= SLEWS[0]:
+        raise CharacteriseError(f"clock max_transition {limit * 1e12:.1f} ps is not above "
                                 f"the axis' first point")
-    axis = np.geomspace(SLEWS[0], slowest_edge, 5)
+    axis = np.geomspace(SLEWS[0], limit, 5)
     axis[:-1] = np.round(axis[:-1] * 1e13) * 1e-13
     if np.any(np.diff(axis) <= 0):
-        raise CharacteriseError(f"slowest clock edge {slowest_edge * 1e12:.2f} ps leaves no room "
+        raise CharacteriseError(f"clock max_transition {limit * 1e12:.2f} ps leaves no room "
                                 f"for five distinct slews")
     return tuple(float(value) for value in axis)
 
 
-def characterise_clocked(corner, fixture, load_axis, ratio):
-    """Edge arcs, clock pin capacitance, leakage at each clock level and the
-    clock slew axis of a dynamic divider."""
+def finishes_swing(corner, fixture, ratio, slew, load, side=None):
+    """True when the cell, clocked at f_rated with edges of the given slew and
+    the pins of side held, divides by ratio into load and its output comes
+    within SWING_SHARE of each rail in every output period judged."""
+    period = 1 / corner.entry.f_rated
+    clock, out = fixture.description.clock(), fixture.outputs()[0]
+    start_level = level(fixture.start.get(clock, "0"), corner.vdd)
+    edges = 2 * ratio * (PROOF_SETTLE + SWING_CYCLES + 2)
+    points, starts = clock_points(start_level, edges, slew, period / 2, corner.vdd)
+    stop = starts[-1] + period / 2
+    setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
+             f"alter {fixture.load(out)} = {load:.6g}", *held(fixture, side, corner.vdd)]
+    probes = [f"v({fixture.node(out)})"]
+    wave = corner.transient(fixture, setup, stop, probes)
+    first_rise = 0 if start_level < corner.vdd / 2 else 1
+    reference = divider.Clock(period=period, edge=slew * SLEW_TO_RAMP, first=starts[first_rise])
+    window = reference.rising(ratio * PROOF_SETTLE + 1)[-1]
+    ok, _ = divider.divides(wave["time"], wave[probes[0]], reference, ratio, window,
+                            SWING_CYCLES, corner.vdd)
+    return ok and swing_finished(wave["time"], wave[probes[0]], corner.vdd, window, stop,
+                                 SWING_CYCLES)
+
+
+def swing_finished(time, out, vdd, start, stop, cycles):
+    """True when out, in each of cycles periods between its rises through
+    VDD/2 from start to stop, comes within SWING_SHARE of VDD and of ground."""
+    if len(time) < 2 or len(time) != len(out):
+        raise CharacteriseError(f"a waveform of {len(time)} times and {len(out)} values "
+                                f"can't be judged")
+    if not np.all(np.isfinite(out)):
+        raise CharacteriseError("the output waveform holds values that are not numbers")
+    if time[-1] < stop * (1 - 1e-9):
+        raise CharacteriseError(f"the run ends at {time[-1]:.4g} s, before the end of its "
+                                f"window at {stop:.4g} s")
+    rises = divider.crossings(time, out, vdd / 2)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < cycles + 1:
+        return False
+    for left, right in zip(rises[:cycles], rises[1:cycles + 1]):
+        span = (time >= left) & (time <= right)
+        if out[span].max() < (1 - SWING_SHARE) * vdd or out[span].min() > SWING_SHARE * vdd:
+            return False
+    return True
+
+
+def swing_end(finishes, cases, steps=SWING_STEPS):
+    """Largest of steps up to which every case finishes its swing;
+    finishes(case, step) judges one case at one step."""
+    end = None
+    for step in steps:
+        if not all(finishes(case, step) for case in cases):
+            break
+        end = step
+    if end is None:
+        raise CharacteriseError(f"the output does not finish its swing at {steps[0]} unit "
+                                f"load{'s' if steps[0] != 1 else ''}")
+    return end
+
+
+def swing_loads(unit, end):
+    """Five loads from one unit to end units, geometric, all but the last in
+    0.1 fF steps."""
+    if not unit > 0:
+        raise CharacteriseError(f"a unit load of {unit:.3g} F gives no load axis")
+    axis = np.geomspace(unit, end * unit, len(LOAD_STEPS))
+    axis[:-1] = np.round(axis[:-1] * 1e16) * 1e-16
+    if np.any(np.diff(axis) <= 0):
+        raise CharacteriseError(f"an output that finishes its swing only up to {end} unit "
+                                f"load{'s' if end != 1 else ''} leaves no room for "
+                                f"{len(LOAD_STEPS)} distinct loads")
+    return tuple(float(value) for value in axis)
+
+
+def output_loads(corner, fixture, modes, slews):
+    """Load axis of a dynamic divider's output, up to the largest step of
+    SWING_STEPS at which it finishes its swing at f_rated in every mode and
+    at both ends of the clock axis."""
+
+    # Only the two ends of the clock axis are run.  The slow end limits
+    # DIV23 and the fast end DIV3_WN at the typical corner, so neither can
+    # be left out.
+    cases = [(slew, side, ratio) for slew in (slews[-1], slews[0]) for side, ratio, _ in modes]
+
+    def finishes(case, step):
+        slew, side, ratio = case
+        return finishes_swing(corner, fixture, ratio, slew, step * corner.unit_load, side)
+
+    end = swing_end(finishes, cases)
+    corner.session.note(f"{fixture.description.cell}: the output finishes its swing at f_rated "
+                        f"up to {end} unit loads")
+    return swing_loads(corner.unit_load, end)
+
+
+def clock_limit(slowest_edges):
+    """max_transition of a divider's clock: the margin times the slowest edge
+    proven in every mode."""
+    if not slowest_edges:
+        raise CharacteriseError("no mode proved a clock edge")
+    return CLOCK_EDGE_MARGIN * min(slowest_edges)
+
+
+def divider_slews(slowest_edges):
+    """max_transition of a divider's clock and the slew axis that ends at it."""
+    limit = clock_limit(slowest_edges)
+    return limit, clock_axis(limit)
+
+
+def mode_point(found, energies):
+    """A grid entry from the points of each mode: the delay and slew of the
+    slower mode and the larger energy."""
+    entry = found[slowest({mode: point["delay"] for mode, point in found.items()})]
+    return {"delay": entry["delay"], "slew": entry["slew"], "energy": max(energies.values())}
+
+
+def characterise_clocked(corner, fixture):
+    """Edge arcs, pin capacitance, leakage, constraints and the clock slew
+    and output load axes of a dynamic divider; each arc takes the slower of
+    its modes."""
     description = fixture.description
-    clock = fixture.inputs()[0]
-    slowest_edge = slowest_clock_edge(corner, fixture, ratio, load_axis[0])
-    slews = clock_axis(slowest_edge)
+    clock = description.clock()
+    modes = modes_of(description)
+    edges = [slowest_clock_edge(corner, fixture, ratio, corner.unit_load, side)
+             for side, ratio, _ in modes]
+    limit, slews = divider_slews(edges)
+    loads = output_loads(corner, fixture, modes, slews)
 
     # with the clock held, the dynamic nodes do not hold and the operating
-    # point depends on the clock level alone
-    leakage = {((clock, value),): corner.leakage_power(fixture, {clock: value})
-               for value in (0, 1)}
+    # point depends on the input levels alone
+    inputs = [clock] + [pin for pin in fixture.inputs() if pin != clock]
+    leakage = {}
+    for number in range(2 ** len(inputs)):
+        levels = {pin: (number >> k) & 1 for k, pin in enumerate(inputs)}
+        leakage[tuple(levels.items())] = corner.leakage_power(fixture, levels)
 
-    # The static current of a clocked state differs from the operating point
-    # with the clock held (0 to 126 uA at tt), so the energy of an edge is
-    # taken above the current that the state entered settles to, read at the
-    # end of the phase with the first load, which always settles there.
+    # The energy of an edge is what the supply delivers from the start of the
+    # clock edge to the end of its phase, less the current that the state
+    # entered settles to over that time and less the load's CV2 on a rise.
+    # The settled current is read at the end of the phase with the first
+    # load and stands in for leakage, because a clocked state draws 0 to
+    # 126 uA at tt, unlike the operating point with the clock held.
+    # Each grid point takes the delay and slew of the mode whose delay is the
+    # larger there, and the larger energy of the two modes.
+    measured = {}
+
+    def measure(slew, load, mode):
+        if (slew, load, mode) not in measured:
+            side = next(side for side, _, level_name in modes if level_name == mode)
+            measured[slew, load, mode] = clocked_points(corner, fixture, description.arcs,
+                                                        slew, load, side, mode)
+        return measured[slew, load, mode]
+
     arcs = []
     pin_charge = {"rise": [], "fall": []}
-    for arc in description.arcs:
+    for index, arc in enumerate(description.arcs):
         edge = arc.edges[0]
         grid = {}
         for i, slew in enumerate(slews):
-            baseline = None
-            for j, load in enumerate(load_axis):
-                point = clocked_point(corner, fixture, arc, slew, load)
-                if baseline is None:
-                    if not point["done"]:
-                        raise CharacteriseError(f"{description.cell} {arc.pin} has not settled "
-                                                f"one phase after the edge at the first load")
-                    baseline = point["settled"]
-                energy = point["supply"] - baseline * CLOCK_PHASE * corner.vdd
-                if edge == "rise":
-                    energy -= load * corner.vdd * point["load_swing"]
-                grid[i, j] = {edge: {"delay": point["delay"], "slew": point["slew"],
-                                     "energy": energy}}
+            baselines = {}
+            for j, load in enumerate(loads):
+                found = {mode: measure(slew, load, mode)[index] for _, _, mode in modes}
+                for mode, entry in found.items():
+                    if mode not in baselines:
+                        if not entry["done"]:
+                            raise CharacteriseError(f"{description.cell} {arc.pin} has not "
+                                                    f"settled one phase after the edge at the "
+                                                    f"first load")
+                        baselines[mode] = entry["settled"]
+                energies = {}
+                for mode, entry in found.items():
+                    energies[mode] = entry["supply"] - baselines[mode] * CLOCK_PHASE * corner.vdd
+                    if edge == "rise":
+                        energies[mode] -= load * corner.vdd * entry["load_swing"]
+                grid[i, j] = {edge: mode_point(found, energies)}
                 if (i, j) == STATED:
+                    slower = slowest({mode: entry["delay"] for mode, entry in found.items()})
                     pin_charge["rise" if arc.type == "rising_edge" else "fall"].append(
-                        point["pin_charge"])
-        arcs.append((arc, {edge: grid}, slews))
+                        found[slower]["pin_charge"])
+        arcs.append((arc, {edge: grid}, slews, loads))
     capacitance = {clock: {edge: float(np.mean(values)) / corner.vdd
                            for edge, values in pin_charge.items()}}
+
+    # data pins: capacitance and constraints against the clock
+    constraints = {}
+    for entry in description.constraints:
+        capacitance[entry.pin] = divider_pin_capacitance(corner, fixture, entry.pin)
+        for kind in entry.types:
+            constraints[entry.pin, kind] = {
+                edge: divider_constraint(corner, fixture, entry, kind, edge)
+                for edge in ("rise", "fall")}
+    # A mode pin has no table of its own, so its limit is the one edge at
+    # which its scalar constraints were taken.
+    max_transition = {clock: limit}
+    max_transition.update({entry.pin: SLEWS[STATED[0]] for entry in description.constraints})
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
-            "max_transition": {clock: slowest_edge}}
+            "constraints": constraints, "pulses": {},
+            "max_transition": max_transition}
+
+
+# ----------------------------------------------------------------------------
+# Constraint search
+# ----------------------------------------------------------------------------
+
+def short_of(value):
+    """The value 30 % short of a constraint, on the failing side."""
+    return value - CONSTRAINT_SHORT * abs(value)
+
+
+def centred(limit):
+    """The value whose 30 %-short point lies as far below the limit as the
+    value lies above it."""
+    if limit == 0:
+        raise CharacteriseError("a limit of 0 s leaves no room to fail 30 % short of it")
+    return limit / (1 - CONSTRAINT_SHORT / 2 * math.copysign(1, limit))
+
+
+def search_constraint(passes, guess, floor=None, what="constraint", note=None):
+    """Value of a constraint that passes above its limit, with the limit
+    found by bisection and the value checked to pass and to fail 30 % short
+    of it.
+
+    The bisection starts from a bracket of SEARCH_WIDTH around guess, which
+    its seven steps close to the 1 ps stop; the bracket is first moved by
+    its own width, at most SEARCH_WALKS times, until its ends differ.
+    """
+    cache = {}
+
+    def judged(value):
+        key = round(value * 1e16)
+        if key not in cache:
+            cache[key] = bool(passes(value))
+        return cache[key]
+
+    failing = guess - SEARCH_WIDTH / 2
+    if floor is not None:
+        failing = max(failing, floor)
+    passing = failing + SEARCH_WIDTH
+    for _ in range(SEARCH_WALKS):
+        if not judged(passing):
+            failing, passing = passing, passing + SEARCH_WIDTH
+        elif judged(failing) and (floor is None or failing > floor):
+            passing = failing
+            failing = passing - SEARCH_WIDTH if floor is None else max(passing - SEARCH_WIDTH,
+                                                                       floor)
+        else:
+            break
+    try:
+        limit = bisect_constraint(judged, passing, failing)
+        value = centred(limit)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{what}: {error}") from None
+
+    # The limit lies within the 1 ps stop of the first failure, where another
+    # simulator's settings can land on either side, so the value written is
+    # the one whose 30 %-short point fails by as much as the value passes.
+    if not judged(value):
+        raise CharacteriseError(f"{what}: the cell fails at {value * 1e12:.1f} ps, above its "
+                                f"limit {limit * 1e12:.1f} ps")
+    if judged(short_of(value)):
+        raise CharacteriseError(f"{what}: the cell still works at "
+                                f"{short_of(value) * 1e12:.1f} ps, 30 % short of "
+                                f"{value * 1e12:.1f} ps")
+    if note:
+        note(f"{what}: limit {limit * 1e12:.2f} ps, written {value * 1e12:.2f} ps, "
+             f"fails at {short_of(value) * 1e12:.2f} ps, {len(cache)} runs")
+    return value
+
+
+def worst_constraint(values):
+    """The largest of the values found under different side states, each
+    of which passes above its own limit."""
+    if not values:
+        raise CharacteriseError("no side state gave a constraint")
+    return max(values.values())
+
+
+# ----------------------------------------------------------------------------
+# Divider constraints
+# ----------------------------------------------------------------------------
+
+def toggles(start, middles, slew, vdd):
+    """PWL points of a pin that starts at level start (0 or 1) and changes at
+    each of the 50 % times middles; a middle given as (time, slew) has an
+    edge of its own."""
+    value = start * vdd
+    points = [(0.0, value)]
+    for middle in middles:
+        middle, edge = middle if isinstance(middle, tuple) else (middle, slew)
+        ramp = edge * SLEW_TO_RAMP
+        begin = middle - ramp / 2
+        if begin < points[-1][0] - 1e-15:
+            raise CharacteriseError(f"the edge at {middle * 1e12:.1f} ps overlaps the one "
+                                    f"before it")
+        points.append((begin, value))
+        value = vdd - value
+        points.append((begin + ramp, value))
+    return points
+
+
+def divider_clock(corner, fixture, edges, slew):
+    """PWL points and edge start times of a divider's clock at CLOCK_PHASE,
+    from its start level."""
+    clock = fixture.description.clock()
+    start = level(fixture.start.get(clock, "0"), corner.vdd)
+    return clock_points(start, edges, slew, CLOCK_PHASE, corner.vdd)
+
+
+def divider_run(corner, fixture, pin, start, change, slew, edges):
+    """A divider clocked at CLOCK_PHASE from its start state, with pin
+    starting at level start and changing at the 50 % time change."""
+    vdd = corner.vdd
+    clock, out = fixture.description.clock(), fixture.outputs()[0]
+    points, starts = divider_clock(corner, fixture, edges, slew)
+    setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
+             f"alter @{fixture.source(pin)}[pwl] = {pwl(toggles(start, [change], slew, vdd))}",
+             f"alter {fixture.load(out)} = {corner.unit_load:.6g}"]
+    probes = [f"v({fixture.node(out)})"]
+    wave = corner.transient(fixture, setup, starts[-1] + CLOCK_PHASE, probes)
+    return wave, probes, starts
+
+
+def output_period(time, out, vdd, after, phase):
+    """Clock periods between the first rise of out after time after and the
+    next one; None when either rise is missing."""
+    rises = divider.crossings(time, out, vdd / 2, rising=True)
+    rises = rises[rises > after]
+    if len(rises) < 2:
+        return None
+    return (rises[1] - rises[0]) / (2 * phase), rises[0]
+
+
+def divider_constraint(corner, fixture, entry, kind, edge):
+    """Setup or hold of a mode pin against the clock edge that samples it,
+    for the pin rising or falling, judged by the output period that the
+    sampled state starts."""
+    description = fixture.description
+    vdd = corner.vdd
+    slew = SLEWS[STATED[0]]
+    ramp = slew * SLEW_TO_RAMP
+    pin = entry.pin
+    modes = description.divider.modes.get(pin)
+    if not modes:
+        raise CharacteriseError(f"{description.cell}: constrained pin {pin} is not the mode "
+                                f"pin of [divider] modes")
+    before, after = ("low", "high") if edge == "rise" else ("high", "low")
+    sampled = entry.edge_in(before)
+    expected = modes[after] if kind.startswith("setup") else modes[before]
+    edges = sampled - 1 + 2 * max(modes.values()) + 1
+    clock_edge = kind.split("_")[1]
+    what = f"{description.cell} {pin} {kind} ({edge})"
+
+    points, starts = divider_clock(corner, fixture, edges, slew)
+    falling = points[2 * sampled][1] < points[2 * sampled - 1][1]
+    if falling != (clock_edge == "falling"):
+        raise CharacteriseError(f"{what}: edge {sampled} is not a {clock_edge} clock edge")
+
+    def passes(value):
+        middle = starts[sampled - 1] + ramp / 2
+        change = middle - value if kind.startswith("setup") else middle + value
+        wave, probes, _ = divider_run(corner, fixture, pin, int(before == "high"), change, slew,
+                                      edges)
+        found = output_period(wave["time"], wave[probes[0]], vdd, starts[sampled - 2],
+                              CLOCK_PHASE)
+        if found is None:
+            return False
+        periods, first = found
+        if first - starts[sampled - 2] > CLOCK_PHASE:
+            raise CharacteriseError(f"{what}: the output does not rise at edge {sampled - 1}, "
+                                    f"so edge {sampled} is not the one that samples {pin}")
+        return abs(periods - expected) < 0.25
+
+    return search_constraint(passes, 0.0, what=what, note=corner.session.note)
+
+
+def divider_pin_capacitance(corner, fixture, pin):
+    """Charge over swing of a data pin that changes inside CLK-high phases,
+    clear of every clock edge."""
+    vdd = corner.vdd
+    slew = SLEWS[STATED[0]]
+    ramp = slew * SLEW_TO_RAMP
+    clock = fixture.description.clock()
+    points, starts = divider_clock(corner, fixture, 6, slew)
+    rise_at = starts[2] + ramp + PIN_DELAY
+    fall_at = starts[4] + ramp + PIN_DELAY
+    setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
+             f"alter @{fixture.source(pin)}[pwl] = "
+             f"{pwl(toggles(0, [rise_at + ramp / 2, fall_at + ramp / 2], slew, vdd))}"]
+    probes = [f"i({fixture.source(pin)})"]
+    wave = corner.transient(fixture, setup, starts[-1] + CLOCK_PHASE, probes)
+    time, current = wave["time"], wave[probes[0]]
+    return {"rise": abs(charge(time, current, rise_at, starts[3])) / vdd,
+            "fall": abs(charge(time, current, fall_at, starts[5])) / vdd}
+
+
+# ----------------------------------------------------------------------------
+# Static flip-flops
+# ----------------------------------------------------------------------------
+
+@dataclass
+class FlopPins:
+    clock: str
+    clear: str
+    out:   str
+
+
+def flop_pins(description):
+    """Clock, active-low clear and output of a flip-flop description."""
+    flop = description.ff
+    if flop is None:
+        raise CharacteriseError(f"{description.cell} has no [ff] table")
+    clears = cell_description.FUNCTION_NAME.findall(flop.clear)
+    if len(clears) != 1 or flop.clear.replace(" ", "") != f"!{clears[0]}":
+        raise CharacteriseError(f"{description.cell}: clear {flop.clear!r} is not one "
+                                f"active-low pin")
+    outputs = [port.name for port in description.ports if port.function == flop.state[0]]
+    if len(outputs) != 1:
+        raise CharacteriseError(f"{description.cell}: no single output follows {flop.state[0]}")
+    return FlopPins(flop.clocked_on, clears[0], outputs[0])
+
+
+def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None):
+    """A flip-flop run: clock and clear as (start level, 50 % times), every
+    edge at the stated slew unless given."""
+    vdd = corner.vdd
+    pins = flop_pins(fixture.description)
+    stated = SLEWS[STATED[0]]
+    setup = [f"alter @{fixture.source(pins.clock)}[pwl] = "
+             f"{pwl(toggles(*clock, clock_slew or stated, vdd))}",
+             f"alter @{fixture.source(pins.clear)}[pwl] = "
+             f"{pwl(toggles(*clear, stated, vdd))}",
+             f"alter {fixture.load(pins.out)} = {load:.6g}"]
+    probes = [f"v({fixture.node(pins.clock)})", f"v({fixture.node(pins.clear)})",
+              f"v({fixture.node(pins.out)})", f"i({fixture.supply})",
+              f"i({fixture.source(pins.clock)})", f"i({fixture.source(pins.clear)})"]
+    wave = corner.transient(fixture, setup, stop, probes)
+    return [wave["time"], *(wave[p] for p in probes)]
+
+
+def flop_leakage(corner, fixture):
+    """Leakage power in each held state of a flip-flop.
+
+    A held state's supply current still decays after several nanoseconds
+    (floating stack nodes settle through leakage alone), so a transient
+    cannot read it.  The run below only visits the states; their state
+    nodes seed one operating point of a copy of the cell for each state,
+    in a deck of its own.
+    """
+    description = fixture.description
+    pins = flop_pins(description)
+    vdd = corner.vdd
+    hold = JUDGE_PHASE
+
+    # clear low, then released, then the clock toggles the output twice
+    clock_edges = [hold, 2 * hold, 4 * hold, 5 * hold, 6 * hold]
+    clear_edges = [3 * hold]
+    states = [((pins.clock, 0), (pins.clear, 0), (pins.out, 0)),
+              ((pins.clock, 1), (pins.clear, 0), (pins.out, 0)),
+              None,
+              ((pins.clock, 0), (pins.clear, 1), (pins.out, 0)),
+              ((pins.clock, 1), (pins.clear, 1), (pins.out, 1)),
+              ((pins.clock, 0), (pins.clear, 1), (pins.out, 1)),
+              ((pins.clock, 1), (pins.clear, 1), (pins.out, 0))]
+    nodes = [f"v(x{fixture.name}.{node.lower()})" for node in description.state_nodes]
+    if not nodes:
+        raise CharacteriseError(f"{description.cell} lists no state nodes to seed its states")
+    setup = [f"alter @{fixture.source(pins.clock)}[pwl] = "
+             f"{pwl(toggles(0, clock_edges, SLEWS[STATED[0]], vdd))}",
+             f"alter @{fixture.source(pins.clear)}[pwl] = "
+             f"{pwl(toggles(0, clear_edges, SLEWS[STATED[0]], vdd))}"]
+    probes = [f"v({fixture.node(pins.out)})", *nodes]
+    wave = corner.transient(fixture, setup, 7 * hold, probes)
+    seeds = {}
+    for k, state in enumerate(states):
+        if state is None:
+            continue
+        at = (k + 1) * hold - LEAKAGE_READ
+        found = int(np.interp(at, wave["time"], wave[probes[0]]) > vdd / 2)
+        if found != dict(state)[pins.out]:
+            raise CharacteriseError(f"{description.cell}: {pins.out} reads {found} in "
+                                    f"the state {when(state)}")
+        seeds[state] = {node: float(np.interp(at, wave["time"], wave[probe]))
+                        for node, probe in zip(description.state_nodes, nodes)}
+    return seeded_leakage(corner, fixture, seeds)
+
+
+def seeded_leakage(corner, fixture, seeds):
+    """Operating-point leakage of one copy of the cell for each state, its
+    state nodes seeded with .nodeset; seeds maps (pin, level) tuples to the
+    node voltages."""
+    description = fixture.description
+    vdd = corner.vdd
+    if fixture.netlist is None:
+        raise CharacteriseError(f"{description.cell}: no netlist to copy for its leakage")
+    inputs, outputs = fixture.inputs(), fixture.outputs()
+    text = [f"* leakage of {description.cell} at {corner.entry.name}",
+            corners.header(corner.entry).rstrip(),
+            f".include {Path(fixture.netlist).resolve()}"]
+    prints = []
+    for k, (state, nodes) in enumerate(seeds.items()):
+        levels = dict(state)
+        ports = []
+        for port in description.ports:
+            if port.use == "power":
+                ports.append(f"leak{k}_vdd")
+            elif port.use == "ground":
+                ports.append("0")
+            else:
+                ports.append(f"leak{k}_{port.name.lower()}")
+        text += [f"xleak{k} {' '.join(ports)} {description.cell}",
+                 f"vsup_leak{k} leak{k}_vdd 0 {vdd}"]
+        text += [f"vin_leak{k}_{pin.lower()} leak{k}_{pin.lower()} 0 {levels[pin] * vdd}"
+                 for pin in inputs]
+        text += [f".nodeset v(xleak{k}.{node.lower()})={value:.6g}"
+                 for node, value in nodes.items()]
+        prints.append([f"i(vsup_leak{k})", *[f"i(vin_leak{k}_{pin.lower()})" for pin in inputs]])
+        prints[-1] += [f"v(leak{k}_{pin.lower()})" for pin in outputs if pin in levels]
+    text += [".option klu reltol=1e-4", ".control", "op",
+             *[f"print {name}" for group in prints for name in group], ".endc", ".end"]
+    folder = Path(corner.session.folder) / f"leakage_{description.cell}"
+    log = spice.run(folder, "\n".join(text) + "\n")
+    values = printed_values(log, [name for group in prints for name in group])
+
+    # a seed that lost its state gives the leakage of another one
+    leakage = {}
+    for k, ((state, nodes), names) in enumerate(zip(seeds.items(), prints)):
+        levels = dict(state)
+        for pin in outputs:
+            if pin in levels and int(values[f"v(leak{k}_{pin.lower()})"] > vdd / 2) != levels[pin]:
+                raise CharacteriseError(f"{description.cell}: the operating point seeded for "
+                                        f"{when(state)} settled with {pin} at the other level")
+        power = -vdd * values[names[0]]
+        power -= sum(levels[pin] * vdd * values[name]
+                     for pin, name in zip(inputs, names[1:1 + len(inputs)]))
+        leakage[state] = power
+    return leakage
+
+
+def flop_point(corner, fixture, slew, load, leakage):
+    """Both edges of the clock-to-output arc at one grid point: the first
+    rising edge sets the output and the second clears it."""
+    pins = flop_pins(fixture.description)
+    vdd = corner.vdd
+    ramp = slew * SLEW_TO_RAMP
+    phase = ramp + SETTLE
+    first = FLOP_START + ramp / 2
+    middles = [first, first + phase, first + 2 * phase]
+    stop = first - ramp / 2 + 3 * phase
+    time, clk, clr, out, supply, clock_current, _ = flop_run(
+        corner, fixture, (0, middles), (0, [FLOP_RELEASE]), stop, load, clock_slew=slew)
+    result = {}
+    pin_charge = {}
+    for edge, at, until, rising in (("rise", middles[0], middles[1], True),
+                                    ("fall", middles[2], stop + ramp / 2, False)):
+        begin = at - ramp / 2
+        end = min(until - ramp / 2, time[-1])
+        delay, transition = delay_and_slew(time, clk, out, vdd, True, rising, begin)
+        entered = ((pins.clock, 1), (pins.clear, 1), (pins.out, int(rising)))
+        energy = vdd * charge(time, supply, begin, end) - leakage[entered] * (end - begin)
+        if rising:
+            energy -= load * vdd ** 2
+        result[edge] = {"delay": delay, "slew": transition, "energy": energy}
+    pin_charge["rise"] = abs(charge(time, clock_current, middles[0] - ramp / 2,
+                                    middles[1] - ramp / 2))
+    pin_charge["fall"] = abs(charge(time, clock_current, middles[1] - ramp / 2,
+                                    middles[2] - ramp / 2))
+    result["pin_charge"] = pin_charge
+    return result
+
+
+def clear_point(corner, fixture, clock_level, slew, load, leakage):
+    """The clear arc at one grid point: the output is set by one clock edge,
+    the clock left at clock_level, then the clear pin falls and rises."""
+    pins = flop_pins(fixture.description)
+    vdd = corner.vdd
+    ramp = slew * SLEW_TO_RAMP
+    clock_edges = [FLOP_START] if clock_level else [FLOP_START, FLOP_START + JUDGE_PHASE]
+    fall_at = FLOP_START + 2 * JUDGE_PHASE + ramp / 2
+    rise_at = fall_at + ramp + SETTLE
+    stop = rise_at + ramp / 2 + SETTLE
+    time, clk, clr, out, supply, _, clear_current = flop_run(
+        corner, fixture, (0, clock_edges), (0, [FLOP_RELEASE, (fall_at, slew), (rise_at, slew)]),
+        stop, load)
+    if np.interp(fall_at - ramp / 2, time, out) < HIGH * vdd:
+        raise CharacteriseError(f"{fixture.description.cell}: {pins.out} is not set before "
+                                f"the clear edge")
+    begin, end = fall_at - ramp / 2, rise_at - ramp / 2
+    delay, transition = delay_and_slew(time, clr, out, vdd, False, False, begin)
+    entered = ((pins.clock, clock_level), (pins.clear, 0), (pins.out, 0))
+    energy = vdd * charge(time, supply, begin, end) - leakage[entered] * (end - begin)
+    return {"fall": {"delay": delay, "slew": transition, "energy": energy},
+            "pin_charge": {"fall": abs(charge(time, clear_current, begin, end)),
+                           "rise": abs(charge(time, clear_current, end, time[-1]))}}
+
+
+def flop_judge(time, out, vdd, moment, level_wanted):
+    """True when the output is settled at level_wanted at moment."""
+    value = float(np.interp(moment, time, out))
+    return value > HIGH * vdd if level_wanted else value < LOW * vdd
+
+
+def recovery_passes(corner, fixture, kind, value):
+    """Clear released value before (recovery) or after (removal) a rising
+    clock edge: recovery passes when the edge sets the output, removal when
+    it leaves the output clear without a glitch."""
+    vdd = corner.vdd
+    edge = FLOP_START + JUDGE_PHASE
+    release = edge - value if kind == "recovery_rising" else edge + value
+    stop = max(edge, release) + JUDGE_PHASE
+    time, clk, clr, out, *_ = flop_run(corner, fixture, (0, [edge]), (0, [release]), stop,
+                                       corner.unit_load)
+    if kind == "recovery_rising":
+        return flop_judge(time, out, vdd, stop, 1)
+    after = time >= edge - JUDGE_PHASE / 2
+    return flop_judge(time, out, vdd, stop, 0) and out[after].max() < MIDDLE * vdd
+
+
+def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0):
+    """A pulse of width (50 % to 50 %) on pin: a clock pulse must toggle the
+    output and a clear pulse must clear it; either way the next clock edge
+    must toggle it back, so the flip-flop is left in a whole state."""
+    pins = flop_pins(fixture.description)
+    vdd = corner.vdd
+    slew = min(SLEWS[STATED[0]], 0.6 * width)
+    set_at = FLOP_START
+    phase = JUDGE_PHASE
+    if pin == pins.clock and pulse_level == "high":
+        clock = [set_at, set_at + phase, set_at + 2 * phase, set_at + 2 * phase + width,
+                 set_at + 3 * phase + width]
+        check = clock[4] - slew * SLEW_TO_RAMP
+        clear = [FLOP_RELEASE]
+    elif pin == pins.clock:
+        clock = [set_at, set_at + phase, set_at + phase + width, set_at + 2 * phase + width,
+                 set_at + 3 * phase + width]
+        check = clock[3] - slew * SLEW_TO_RAMP
+        clear = [FLOP_RELEASE]
+    else:
+        start = set_at + (1 if clock_level else 2) * phase
+        clear = [FLOP_RELEASE, (start, slew), (start + width, slew)]
+        clock = [set_at] if clock_level else [set_at, set_at + phase]
+        resume = start + width + phase
+        clock += [resume, resume + phase] if clock_level else [resume]
+        check = resume - slew * SLEW_TO_RAMP
+    stop = clock[-1] + phase
+    time, clk, clr, out, *_ = flop_run(corner, fixture, (0, clock), (0, clear), stop,
+                                       corner.unit_load,
+                                       clock_slew=slew if pin == pins.clock else None)
+    return flop_judge(time, out, vdd, check, 0) and flop_judge(time, out, vdd, stop, 1)
+
+
+def characterise_flop(corner, fixture, load_axis):
+    """Clock-to-output and clear arcs, pin capacitance, leakage, recovery,
+    removal and pulse widths of a static flip-flop."""
+    description = fixture.description
+    pins = flop_pins(description)
+    leakage = flop_leakage(corner, fixture)
+
+    arcs = []
+    capacitance = {}
+    unit = None
+    for arc in description.arcs:
+        if arc.type == "rising_edge":
+            grid = {(i, j): flop_point(corner, fixture, slew, load, leakage)
+                    for i, slew in enumerate(SLEWS) for j, load in enumerate(load_axis)}
+            capacitance[arc.related] = {edge: grid[STATED]["pin_charge"][edge] / corner.vdd
+                                        for edge in ("rise", "fall")}
+            unit = grid[STATED]["rise"]["delay"]
+            arcs.append((arc, {edge: grid for edge in arc.edges}, SLEWS, load_axis))
+        elif arc.type == "clear":
+            stated = {clock_level: clear_point(corner, fixture, clock_level, SLEWS[STATED[0]],
+                                               load_axis[STATED[1]], leakage)
+                      for clock_level in (0, 1)}
+            clock_level = slowest({state: point["fall"]["delay"]
+                                   for state, point in stated.items()})
+            grid = {(i, j): stated[clock_level] if (i, j) == STATED else
+                    clear_point(corner, fixture, clock_level, slew, load, leakage)
+                    for i, slew in enumerate(SLEWS) for j, load in enumerate(load_axis)}
+            capacitance[arc.related] = {edge: grid[STATED]["pin_charge"][edge] / corner.vdd
+                                        for edge in ("rise", "fall")}
+            arcs.append((arc, {"fall": grid}, SLEWS, load_axis))
+        else:
+            raise CharacteriseError(f"{description.cell}: a flip-flop has no "
+                                    f"{arc.type} arc")
+    if unit is None:
+        raise CharacteriseError(f"{description.cell}: a flip-flop needs its clock arc")
+
+    # recovery and removal of the clear pin
+    constraints = {}
+    for entry in description.constraints:
+        if entry.pin != pins.clear:
+            raise CharacteriseError(f"{description.cell}: only the clear pin has a constraint")
+        for kind in entry.types:
+            if kind not in ("recovery_rising", "removal_rising"):
+                raise CharacteriseError(f"{description.cell}: no {kind} for a clear pin")
+            what = f"{description.cell} {entry.pin} {kind}"
+            constraints[entry.pin, kind] = {"rise": search_constraint(
+                lambda value, kind=kind: recovery_passes(corner, fixture, kind, value),
+                0.0, what=what, note=corner.session.note)}
+
+    # pulse widths; a clear pulse must work in either clock phase
+    pulses = {}
+    for entry in description.pulses:
+        for pulse_level in entry.levels:
+            what = f"{description.cell} {entry.pin} {pulse_level} pulse"
+            if entry.pin == pins.clock:
+                sides = (0,)
+            elif entry.pin == pins.clear and pulse_level == "low":
+                sides = (0, 1)
+            else:
+                raise CharacteriseError(f"{what}: no such pulse is defined")
+            found = {side: search_constraint(
+                lambda width, side=side, pulse_level=pulse_level, pin=entry.pin:
+                pulse_passes(corner, fixture, pin, pulse_level, width, side),
+                unit, floor=PULSE_FLOOR, what=f"{what} ({pins.clock} {side})",
+                note=corner.session.note) for side in sides}
+            pulses[entry.pin, pulse_level] = worst_constraint(found)
+
+    max_transition = {pins.clock: SLEWS[-1], pins.clear: SLEWS[-1]}
+    return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
+            "constraints": constraints, "pulses": pulses, "max_transition": max_transition}
 
 
 # ----------------------------------------------------------------------------
@@ -715,6 +1480,43 @@ def table(kind, template, slews, loads, grid, edge, key, scale):
             "        }"]
 
 
+def scalar(kind, value):
+    return [f"        {kind} (scalar) {{",
+            f'          values ("{value * 1e9:.6g}");',
+            "        }"]
+
+
+def constraint_groups(description, result, pin):
+    """Timing groups of the constraints and pulse widths on an input pin."""
+    lines = []
+    constraints = result.get("constraints", {})
+    for entry in description.constraints:
+        if entry.pin != pin:
+            continue
+        for kind in entry.types:
+            values = constraints[pin, kind]
+            lines += ["      timing () {",
+                      f'        related_pin : "{entry.related}";',
+                      f"        timing_type : {kind};"]
+            for edge in EDGES_IN_ORDER:
+                if edge in values:
+                    lines += scalar(f"{edge}_constraint", values[edge])
+            lines.append("      }")
+    pulses = result.get("pulses", {})
+    for entry in description.pulses:
+        if entry.pin != pin:
+            continue
+        lines += ["      timing () {",
+                  f'        related_pin : "{pin}";',
+                  "        timing_type : min_pulse_width;"]
+        # a pulse that begins with a rising edge is a high pulse
+        for pulse_level, edge in (("high", "rise"), ("low", "fall")):
+            if pulse_level in entry.levels:
+                lines += scalar(f"{edge}_constraint", pulses[pin, pulse_level])
+        lines.append("      }")
+    return lines
+
+
 def cell_group(description, result, area):
     """Liberty text of one cell."""
     lines = [f"  cell ({description.cell}) {{", f"    area : {area:.4f};"]
@@ -738,6 +1540,14 @@ def cell_group(description, result, area):
                   "    }"]
         for node in table_def.nodes:
             lines.append(f'    pin ({node}) {{ direction : internal; internal_node : "{node}"; }}')
+    flop = description.ff
+    if flop:
+        lines += [f"    ff ({', '.join(flop.state)}) {{",
+                  f'      next_state : "{flop.next_state}";',
+                  f'      clocked_on : "{flop.clocked_on}";']
+        if flop.clear:
+            lines.append(f'      clear : "{flop.clear}";')
+        lines.append("    }")
 
     for port in description.ports:
         if port.use in ("power", "ground"):
@@ -754,13 +1564,14 @@ def cell_group(description, result, area):
             limit = result.get("max_transition", {}).get(port.name)
             if limit:
                 lines.append(f"      max_transition : {limit * 1e9:.6g};")
+            lines += constraint_groups(description, result, port.name)
         else:
             lines.append(f'      function : "{port.function}";')
-            lines.append(f"      max_capacitance : {result['loads'][-1] * 1e12:.6g};")
-            for arc, grids, slews in result["arcs"]:
+            ends = [loads[-1] for arc, _, _, loads in result["arcs"] if arc.pin == port.name]
+            lines.append(f"      max_capacitance : {min(ends or result['loads'][-1:]) * 1e12:.6g};")
+            for arc, grids, slews, loads in result["arcs"]:
                 if arc.pin != port.name:
                     continue
-                loads = result["loads"]
                 lines += ["      timing () {",
                           f'        related_pin : "{arc.related}";',
                           f"        timing_type : {arc.type};"]
@@ -846,14 +1657,6 @@ def load_cells(names, extracted, views):
     return cells
 
 
-def ratio_of(description):
-    """Division ratio of a divider cell, from the toml [divider] table."""
-    path = ROOT / "cells" / description.cell / f"{description.cell}.toml"
-    with open(path, "rb") as stream:
-        table = tomllib.load(stream)
-    return table.get("divider", {}).get("ratio")
-
-
 def characterise_corner(corner_name, names, extracted, views, work, config=SIGNOFF):
     """Write the corner's Liberty file; return its path."""
     try:
@@ -862,12 +1665,11 @@ def characterise_corner(corner_name, names, extracted, views, work, config=SIGNO
         raise CharacteriseError(str(error.args[0])) from None
     cells = load_cells(names, extracted, views)
     starts = start_states(config)
-    fixtures = [Fixture(description, starts.get(description.cell, {}))
-                for description, _, _ in cells]
+    fixtures = [Fixture(description, starts.get(description.cell, {}), netlist)
+                for description, netlist, _ in cells]
     if LOAD_CELL not in [d.cell for d, _, _ in cells]:
         raise CharacteriseError(f"{LOAD_CELL} must be characterised: its input sets the load axis")
-    session = Session(Path(work) / corner_name,
-                      deck(entry, fixtures, [netlist for _, netlist, _ in cells]))
+    session = Session(Path(work) / corner_name, decks(entry, fixtures))
     try:
         corner = Corner(entry, fixtures, session)
 
@@ -880,6 +1682,7 @@ def characterise_corner(corner_name, names, extracted, views, work, config=SIGNO
         if unit_load <= 0:
             raise CharacteriseError(f"{LOAD_CELL} input capacitance reads {unit_load:.3g} F")
         loads = tuple(step * unit_load for step in LOAD_STEPS)
+        corner.unit_load = unit_load
 
         groups = []
         for description, _, area in cells:
@@ -887,11 +1690,9 @@ def characterise_corner(corner_name, names, extracted, views, work, config=SIGNO
             if not description.arcs:
                 result = {"leakage": {(): corner.leakage_power(fixture, {})}, "arcs": []}
             elif description.statetable:
-                ratio = ratio_of(description)
-                if not ratio:
-                    raise CharacteriseError(f"{description.cell} has a state table but no "
-                                            f"[divider] ratio")
-                result = characterise_clocked(corner, fixture, loads, ratio)
+                result = characterise_clocked(corner, fixture)
+            elif description.ff:
+                result = characterise_flop(corner, fixture, loads)
             else:
                 result = characterise_static(corner, fixture, loads)
             result.update(vdd=entry.vdd, loads=loads)

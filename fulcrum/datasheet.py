@@ -13,7 +13,7 @@ import klayout.lay as lay
 import numpy as np
 
 from fulcrum import cell as description
-from fulcrum import liberty, rst, spec_record, template
+from fulcrum import liberty, rst, spec_record, template, verilog
 from fulcrum.verilog import point
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,25 @@ ENERGY  = (("rise_power",      "internal energy, {} rising",  "fJ", PJ),
            ("fall_power",      "internal energy, {} falling", "fJ", PJ))
 
 FORMATS = {"ps": "{:.1f}", "fJ": "{:.2f}", "pW": "{:.1f}"}
+
+EDGE_WORDS = {"posedge": "rising", "negedge": "falling"}
+
+#               check       constraint             pulse by edge
+CONSTRAINTS = {"setup":    ("setup",               None),
+               "hold":     ("hold",                None),
+               "recovery": ("recovery",            None),
+               "removal":  ("removal",             None),
+               "width":    ("minimum pulse width", {"posedge": "high pulse",
+                                                    "negedge": "low pulse"})}
+
+FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
+                 "clear_preset_var2")
+UNSHOWN_STATE = ("latch", "ff_bank", "latch_bank")
+
+# The divider benches print the lowest working input frequency under this
+# figure name, as BENCH.lowest_mhz.
+LOWEST      = "lowest_mhz"
+LOWEST_UNIT = "MHz"
 
 #                 unit  pW a unit  below
 LEAKAGE_UNITS = (("pW", 1.0,       1e4),
@@ -112,15 +131,29 @@ def read_libraries(paths, limits):
     return [(corner, found[corner]) for corner in corners]
 
 
-def read_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such limits file")
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+def read_limits(paths):
+    """Corners and spec rows of the limits file, with the spec rows of any
+    further configuration files (the project's own rows) appended."""
+    if isinstance(paths, (str, Path)):
+        paths = [paths]
+    merged = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such limits file")
+        try:
+            with open(path, "rb") as stream:
+                table = tomllib.load(stream)
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        if "corner" not in merged and "corner" in table:
+            merged["corner"] = table["corner"]
+        merged.setdefault("spec", []).extend(table.get("spec", []))
+    names = [spec.get("name") for spec in merged["spec"]]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise DatasheetError(f"spec row {repeated[0]} is written in more than one of "
+                             f"{', '.join(map(str, paths))}")
+    return merged
 
 
 def same(values, what, cell):
@@ -142,6 +175,8 @@ def arc_name(pin, group):
     if group.has("related_pin"):
         source = group.attr("related_pin")
         edge = {"rising_edge": " rising", "falling_edge": " falling"}.get(kind, "")
+        if kind in verilog.ASYNCHRONOUS:
+            edge = " " + EDGE_WORDS[verilog.asynchronous_edge(group, kind)]
         label = f"{source}{edge} to {pin.name}"
     else:
         label = pin.name
@@ -151,7 +186,8 @@ def arc_name(pin, group):
 
 
 def figures(library, cell_group):
-    """{(arc, figure, unit): value} and the set of points they were taken at."""
+    """{(arc, figure, unit): value} and the set of (related pin, input
+    transition, load) points they were taken at."""
     result = {}
     points = set()
     for pin in liberty.pins(cell_group):
@@ -167,7 +203,8 @@ def figures(library, cell_group):
                                              f"{figure.format(pin.name)} of {arc} twice")
                     value, slew, load = point(library, group, table)
                     result[key] = value * scale
-                    points.add((slew, load))
+                    related = group.attr("related_pin") if group.has("related_pin") else ""
+                    points.add((related, slew, load))
     return result, points
 
 
@@ -255,12 +292,28 @@ def ports(cell, corners):
 def function(cell, corners):
     outputs = {}
     states = {}
+    flip_flops = {}
     for corner, library in corners:
         cell_group = library.cell(cell.cell)
         for pin in liberty.pins(cell_group, "output"):
             outputs.setdefault(pin.name, {})[corner] = pin.attr("function")
         for group in cell_group.subgroups("statetable"):
             states.setdefault(tuple(group.names), {})[corner] = group.attr("table")
+        for group in cell_group.subgroups("ff"):
+            if len(group.names) != 2:
+                raise DatasheetError(f"{group.where()}: ff of {cell.cell} needs the names of "
+                                     "its state and of the inverse")
+            missing = [name for name in ("clocked_on", "next_state") if not group.has(name)]
+            if missing:
+                raise DatasheetError(f"{group.where()}: {group.label()} of {cell.cell} has no "
+                                     f"{missing[0]}")
+            flip_flops.setdefault(tuple(group.names), {})[corner] = tuple(
+                (attribute, group.attr(attribute)) for attribute in FF_ATTRIBUTES
+                if group.has(attribute))
+        for kind in UNSHOWN_STATE:
+            if cell_group.subgroups(kind):
+                raise DatasheetError(f"{cell_group.where()}: {cell.cell} has a {kind} group, "
+                                     "which the datasheet does not show")
     if not outputs:
         return paragraph(f"{cell.cell} has no logic function and no output, and its "
                          "Liberty cells hold no pins.")
@@ -289,6 +342,14 @@ def function(cell, corners):
         text += paragraph(f"The internal pins {words(internal.split())} follow the "
                           "statetable below, as in the Liberty files.")
         text += rst.simple_table(rows) + "\n"
+
+    # flip-flop state
+    for (state, inverse), by_corner in flip_flops.items():
+        attributes = same(by_corner, f"ff group of {state}", cell.cell)
+        rows = [["Attribute", "Value"]] + [[name, value] for name, value in attributes]
+        text += paragraph(f"The state {state} and its inverse {inverse} are held by the "
+                          "flip-flop below, as in the Liberty files.")
+        text += rst.simple_table(rows) + "\n"
     return text
 
 
@@ -300,6 +361,27 @@ def area(cell, corners):
                      f"of a {template.ROW_HEIGHT:.2f} um row.")
 
 
+def placed(points, related=None):
+    """Points of each corner, in words, of one related pin or of the only one."""
+    found = []
+    for corner, by_pin in points.items():
+        slew, load = by_pin[related] if related is not None else next(iter(by_pin.values()))
+        found.append(f"{slew * 1000:g} ps and {load * 1000:g} fF at {corner}")
+    return words(found)
+
+
+def stated_points(points):
+    """Sentences naming the stated point, once for the cell when every arc
+    shares it, else once for each related pin."""
+    if all(len(set(by_pin.values())) == 1 for by_pin in points.values()):
+        return f"That point is {placed(points)}."
+    sentences = []
+    for pin in sorted(set().union(*points.values())):
+        name = pin or "the tables without a related pin"
+        sentences.append(f"For {name} that point is {placed(points, pin)}.")
+    return " ".join(sentences)
+
+
 def liberty_figures(cell, corners):
     by_corner = {}
     points = {}
@@ -307,11 +389,15 @@ def liberty_figures(cell, corners):
     for corner, library in corners:
         cell_group = library.cell(cell.cell)
         by_corner[corner], taken = figures(library, cell_group)
-        if len(taken) > 1:
-            listed = "; ".join(f"{slew} ns and {load} pF" for slew, load in sorted(taken))
-            raise DatasheetError(f"{cell.cell}: the tables at {corner} put the stated point "
-                                 f"at more than one input transition and load ({listed})")
-        points[corner] = taken.pop() if taken else None
+        points[corner] = {}
+        for related in sorted({related for related, _, _ in taken}):
+            found = sorted((slew, load) for pin, slew, load in taken if pin == related)
+            if len(found) > 1:
+                listed = "; ".join(f"{slew} ns and {load} pF" for slew, load in found)
+                raise DatasheetError(f"{cell.cell}: the tables of {related or 'the cell'} at "
+                                     f"{corner} put the stated point at more than one input "
+                                     f"transition and load ({listed})")
+            points[corner][related] = found[0]
         leakages[corner] = leakage(cell_group)
 
     keys = list(by_corner[corners[0][0]])
@@ -321,13 +407,11 @@ def liberty_figures(cell, corners):
                                  f"at {corners[0][0]}")
 
     if keys:
-        placed = [f"{slew * 1000:g} ps and {load * 1000:g} fF at {corner}"
-                  for corner, (slew, load) in points.items()]
         text = paragraph("The Liberty tables are written by ``make lib`` "
                          "(``fulcrum/characterise.py``) from the netlist that ``signoff "
                          "extract`` writes. Every figure below is read from one point of its "
                          "table, the second input transition and the first load, which is one "
-                         f"INV_X1 input. That point is {words(placed)}.")
+                         f"INV_X1 input. {stated_points(points)}")
         text += paragraph("The delays, transitions, internal energy and leakage of the cell "
                           "are listed below.")
     else:
@@ -360,6 +444,54 @@ def liberty_figures(cell, corners):
     return text
 
 
+def constraint_rows(library, cell, cell_group):
+    """{(pin, edge, constraint, reference): (value in ps, taken)} of a cell."""
+    found = verilog.checks(library, cell_group, cell)
+    verilog.require_listed(found, verilog.listed_checks(cell), cell_group,
+                           "its cell description")
+    rows = {}
+    for entry in found:
+        name, pulses = CONSTRAINTS[entry.kind]
+        if pulses:
+            key = (entry.pin, pulses[entry.edge], name, "n/a")
+        else:
+            reference = f"{entry.reference} {EDGE_WORDS[entry.reference_edge]}"
+            key = (entry.pin, EDGE_WORDS[entry.edge], name, reference)
+        rows[key] = (entry.value * 1000.0, entry.taken)
+    return rows
+
+
+def constraint_figures(cell, corners):
+    """Setup, hold, recovery, removal and pulse widths of every corner."""
+    by_corner = {corner: constraint_rows(library, cell, library.cell(cell.cell))
+                 for corner, library in corners}
+    first = corners[0][0]
+    keys = list(by_corner[first])
+    for corner, _ in corners:
+        if set(by_corner[corner]) != set(keys):
+            raise DatasheetError(f"{cell.cell}: the constraints at {corner} differ from those "
+                                 f"at {first}")
+    if not keys:
+        return ""
+
+    rows = [["Pin", "Edge", "Constraint", "Reference", "Unit"] +
+            [corner for corner, _ in corners]]
+    for key in keys:
+        rows.append(list(key) + ["ps"] + [FORMATS["ps"].format(by_corner[corner][key][0])
+                                          for corner, _ in corners])
+    text = ("The timing constraints of the cell are listed below. Each is the value of its "
+            "table where the table is scalar, or else the entry at the second transition "
+            "of each of its pins.")
+    indexed = []
+    for corner, _ in corners:
+        for taken in sorted({taken for _, taken in by_corner[corner].values() if taken}):
+            at = " and ".join(f"{pin} at {transition * 1000:g} ps" for pin, transition in taken)
+            indexed.append(f"{at} in {corner}")
+    if indexed:
+        text += f" That entry lies at {words(indexed)}."
+    return paragraph(text) + rst.simple_table(rows) + "\n"
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if "unit" in spec else ""
     if "min" in spec and "max" in spec:
@@ -371,9 +503,15 @@ def limit_text(spec):
     raise DatasheetError(f"spec row {spec['name']} has neither min nor max")
 
 
+def netlist_words(netlists):
+    return words(sorted("extracted from the layout" if kind == "layout" else kind
+                        for kind in netlists))
+
+
 def specification(cell, corners, limits, limits_path, run, values, values_path):
     bench = cell.cell.lower()
-    specs = [spec for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench]
+    specs = [spec for spec in limits.get("spec", []) if spec["figure"].split(".")[0] == bench
+             and spec["figure"] != f"{bench}.{LOWEST}"]
     if not specs:
         return paragraph(f"No specification row belongs to {cell.cell}.")
 
@@ -401,10 +539,9 @@ def specification(cell, corners, limits, limits_path, run, values, values_path):
     text = (f"The specification rows of the {bench} bench are listed below, with their limits "
             f"from ``{limits_path}``. ")
     if netlists:
-        kinds = words(sorted("extracted from the layout" if kind == "layout" else kind
-                             for kind in netlists))
-        text += (f"The values were measured by ``{run}`` on the netlists {kinds}, and "
-                 f"recorded in ``{values_path}`` by ``make spec-record``.")
+        text += (f"The values were measured by ``{run}`` on the netlists "
+                 f"{netlist_words(netlists)}, and recorded in ``{values_path}`` by "
+                 "``make spec-record``.")
     else:
         text += f"No value of these rows is recorded in ``{values_path}`` yet."
     text = paragraph(text) + rst.simple_table(rows) + "\n"
@@ -416,6 +553,60 @@ def specification(cell, corners, limits, limits_path, run, values, values_path):
             text += spec["name"] + "\n" + paragraph(spec["about"], "   ")[:-1]
         text += "\n"
     return text
+
+
+def lowest_frequency(cell, corners, limits, run, values, values_path):
+    """The lowest working frequency of a divider at each corner, from the
+    values recorded under the rows whose figure is BENCH.lowest_mhz."""
+    bench = cell.cell.lower()
+    figure = f"{bench}.{LOWEST}"
+    rows = []
+    for spec in limits.get("spec", []):
+        if spec["figure"] != figure:
+            continue
+        if spec.get("unit", "") != LOWEST_UNIT:
+            raise DatasheetError(f"spec row {spec['name']} of {figure} is in "
+                                 f"'{spec.get('unit', '')}', not '{LOWEST_UNIT}'")
+        rows.append(spec["name"])
+
+    measured = {}
+    for value in values:
+        if value.row in rows:
+            if value.where in measured:
+                raise DatasheetError(f"{values_path}: {figure} at {value.where} is recorded by "
+                                     f"both {measured[value.where].row} and {value.row}")
+            if value.unit != LOWEST_UNIT:
+                raise DatasheetError(f"{values_path}: row {value.row} is in '{value.unit}', "
+                                     f"and {figure} in '{LOWEST_UNIT}'")
+            measured[value.where] = value
+
+    row = ["lowest working frequency", LOWEST_UNIT]
+    netlists = set()
+    for corner, _ in corners:
+        if corner in measured:
+            row.append(f"{measured[corner].value:.4g}")
+            netlists.add(measured[corner].netlist)
+        else:
+            row.append("not measured")
+
+    text = (f"The lowest working frequency of {cell.cell} is found by halving the input "
+            "frequency from f_floor down to 10 MHz, and is the last frequency of that sequence "
+            "at which the cell still divides exactly. From an f_floor of 0.5 GHz the last step "
+            "of the sequence is 15.6 MHz, so that figure means that the search ended without a "
+            "failure. ")
+    if cell.divider.modes:
+        pin = cell.divider.mode_pin()
+        text += (f"It is measured with {pin} high and with {pin} low, and the higher of the "
+                 "two is given. ")
+    text += ("It is reported here and is not a specification row, because only the first "
+             "stage of a divider chain runs at the input frequency. ")
+    if netlists:
+        text += (f"It was measured by ``{run}`` on the netlists {netlist_words(netlists)}, "
+                 f"and recorded in ``{values_path}`` by ``make spec-record``.")
+    else:
+        text += f"No value of it is recorded in ``{values_path}`` yet."
+    rows = [["Figure", "Unit"] + [corner for corner, _ in corners], row]
+    return paragraph(text) + rst.simple_table(rows) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -519,7 +710,7 @@ def kit_comparison(cell, kit_cell, corners, kit_root):
             raise DatasheetError(f"missing kit Liberty {path}")
         ours = library.cell(cell.cell)
         _, taken = figures(library, ours)
-        slew, load = taken.pop()
+        _, slew, load = taken.pop()
         kit = liberty.read(path)
         columns.append((corner, pin_figures(library, ours, slew, load),
                         pin_figures(kit, kit.cell(kit_cell), slew, load)))
@@ -553,13 +744,17 @@ def page(cell, corners, limits, limits_path, run, values, values_path, gds_path,
     note = textwrap.fill("Generated by fulcrum/datasheet.py from " + words(sources) +
                          "; do not edit.", 78, initial_indent=".. ", subsequent_indent="   ",
                          break_long_words=False, break_on_hyphens=False) + "\n\n"
-    sections = (("Design",         design(cell, f"{cell.cell}.png", gds_path)),
-                ("Ports",          ports(cell, corners)),
-                ("Function",       function(cell, corners)),
-                ("Area",           area(cell, corners)),
-                ("Timing and power", liberty_figures(cell, corners)),
-                ("Specification",  specification(cell, corners, limits, limits_path,
-                                                  run, values, values_path)))
+    sections = (("Design",           design(cell, f"{cell.cell}.png", gds_path)),
+                ("Ports",            ports(cell, corners)),
+                ("Function",         function(cell, corners)),
+                ("Area",             area(cell, corners)),
+                ("Timing and power", liberty_figures(cell, corners)
+                                     + constraint_figures(cell, corners)),
+                ("Specification",    specification(cell, corners, limits, limits_path,
+                                                    run, values, values_path)))
+    if cell.divider:
+        sections += (("Lowest working frequency", lowest_frequency(cell, corners, limits, run,
+                                                                   values, values_path)),)
     if kit_cell:
         sections += (("Comparison with the kit", kit_comparison(cell, kit_cell, corners,
                                                                 kit_root)),)
@@ -571,12 +766,14 @@ def page(cell, corners, limits, limits_path, run, values, values_path, gds_path,
 
 def write_pages(names, lib_paths, limits_path, values_path, gds_folder, cells_folder, out):
     limits = read_limits(limits_path)
+    paths = [limits_path] if isinstance(limits_path, (str, Path)) else list(limits_path)
+    limits_shown = " and ".join(shown(path) for path in paths)
     corners = read_libraries(lib_paths, limits)
     run, values = spec_record.read(values_path)
     known = {spec["name"] for spec in limits.get("spec", [])}
     for value in values:
         if value.row not in known:
-            raise DatasheetError(f"{values_path}: row {value.row} is not in {limits_path}")
+            raise DatasheetError(f"{values_path}: row {value.row} is not in {limits_shown}")
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -585,14 +782,14 @@ def write_pages(names, lib_paths, limits_path, values_path, gds_folder, cells_fo
         cell = description.load(toml_path)
         gds = Path(gds_folder) / f"{name}.gds"
         sources = [Path(path).name for path in lib_paths] + \
-                  [shown(toml_path), shown(gds), shown(limits_path), shown(values_path)]
+                  [shown(toml_path), shown(gds), *map(shown, paths), shown(values_path)]
         for _, library in corners:
             library.cell(name)
         kit_cell = kit_cell_of(toml_path)
         kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         if kit_cell:
             sources.append(f"the kit's {kit_cell}")
-        text = page(cell, corners, limits, shown(limits_path), run, values,
+        text = page(cell, corners, limits, "`` and ``".join(map(shown, paths)), run, values,
                     shown(values_path), shown(gds), sources, kit_cell, kit_root)
         render(name, gds, out / f"{name}.png")
         (out / f"{name}.rst").write_text(text)
@@ -602,7 +799,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="cell datasheets")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--lib", action="append", required=True, help="Liberty file, one a corner")
-    parser.add_argument("--limits", required=True)
+    parser.add_argument("--limits", action="append", required=True,
+                        help="limits file, then any configuration with the project's own rows")
     parser.add_argument("--values", required=True, help="committed values.csv")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds")
     parser.add_argument("--cells-folder", default="cells")

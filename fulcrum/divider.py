@@ -187,3 +187,111 @@ def energy_per_cycle(time, supply_current, vdd, start, cycles, period):
     values = np.interp(points, time, supply_current)
     charge = -np.trapezoid(values, points)
     return vdd * charge / cycles
+
+
+# ----------------------------------------------------------------------------
+# Ratio across steps of the modulus
+# ----------------------------------------------------------------------------
+
+def whole_periods(periods, allowed, tolerance):
+    """Index and length of the first period that is not a whole number of
+    input periods from allowed, within tolerance; None when all are."""
+    for index, length in enumerate(periods):
+        nearest = round(float(length))
+        if abs(length - nearest) > tolerance or nearest not in allowed:
+            return index, float(length)
+    return None
+
+
+def changing_ratio(edges, period, changes, first, allowed=(2, 3), tolerance=0.05, lag=2,
+                   steady=3):
+    """Judge output periods across steps of the division ratio.
+
+    edges are the rising output crossings and changes a list of (time, ratio)
+    steps in time order.  A period that ends before the first step must be
+    first input periods long.  The period in which a step falls and the next
+    lag - 1 periods may be any whole number from allowed; from the lag-th
+    period after it on, the new ratio holds.  Returns (ok, reason).
+
+    A step outside the edges, steps out of order, or fewer than steady
+    periods judged at one of the ratios is a fault of the run, not of the
+    divider, and raises JudgeError.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise JudgeError(f"{len(edges)} output edges, too few to judge a ratio")
+    times = [time for time, _ in changes]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise JudgeError("the steps of the ratio are not in time order")
+    homes = []
+    for time in times:
+        if not edges[0] <= time < edges[-1]:
+            raise JudgeError(f"the step at {time:.4g} s lies outside the output edges "
+                             f"({edges[0]:.4g} s to {edges[-1]:.4g} s)")
+        homes.append(int(np.searchsorted(edges, time, side="right")) - 1)
+
+    periods = np.diff(edges) / period
+    judged = [0] * (len(changes) + 1)
+    for k, length in enumerate(periods):
+        step = sum(1 for time in times if time < edges[k + 1])
+        if step and k - homes[step - 1] < lag:
+            if whole_periods([length], allowed, tolerance) is not None:
+                return False, (f"output period {k}, at a step of the ratio, is {length:.3f} "
+                               f"input periods, not a whole {' or '.join(map(str, allowed))}")
+            continue
+        required = changes[step - 1][1] if step else first
+        if abs(length - required) > tolerance:
+            return False, (f"output period {k} is {length:.3f} input periods, "
+                           f"{required} expected")
+        judged[step] += 1
+
+    for step, count in enumerate(judged):
+        if count < steady:
+            name = "before the first step" if step == 0 else f"after step {step}"
+            raise JudgeError(f"{count} output periods judged {name}, {steady} needed")
+    return True, "exact"
+
+
+def divides_across_changes(time, out, clock, start, stop, changes, first, vdd,
+                           allowed=(2, 3), tolerance=0.05, lag=2, steady=3):
+    """changing_ratio on the rising VDD/2 crossings of out between start and
+    stop, once the output is seen to toggle over the whole window and to swing
+    past 20% and 80% of VDD in every period.  Returns (ok, reason)."""
+    if time[-1] < stop:
+        raise JudgeError(f"the run ends at {time[-1]:.4g} s, before the window ends "
+                         f"at {stop:.4g} s")
+    edges = crossings(time, out, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    gap = (max(allowed) + tolerance) * clock.period
+    if len(edges) < 2 or edges[0] - start > gap or stop - edges[-1] > gap:
+        return False, f"the output stops toggling between {start:.4g} s and {stop:.4g} s"
+    for left, right in zip(edges, edges[1:]):
+        span = (time >= left) & (time <= right)
+        if out[span].max() < 0.8 * vdd or out[span].min() > 0.2 * vdd:
+            return False, f"the output swing between {left:.4g} s and {right:.4g} s is short"
+    return changing_ratio(edges, clock.period, changes, first, allowed, tolerance, lag, steady)
+
+
+# ----------------------------------------------------------------------------
+# Toggling
+# ----------------------------------------------------------------------------
+
+def alternates(time, out, reads, vdd, first="0"):
+    """Check that out, read at each of the times reads, starts at first and
+    changes at every read after.  A read between 20% and 80% of VDD is
+    undecided and fails.  Returns (ok, reason)."""
+    reads = np.asarray(reads, dtype=float)
+    if len(reads) < 2:
+        raise JudgeError(f"{len(reads)} reads, too few to see a toggle")
+    if reads[-1] > time[-1] or reads[0] < time[0]:
+        raise JudgeError(f"reads from {reads[0]:.4g} s to {reads[-1]:.4g} s fall outside "
+                         f"the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    expected = first
+    for when, level in zip(reads, np.interp(reads, time, out)):
+        if 0.2 * vdd < level < 0.8 * vdd:
+            return False, f"the output reads {level / vdd:.2f} VDD at {when:.4g} s, undecided"
+        if bit(level, vdd) != expected:
+            return False, (f"the output reads {bit(level, vdd)} at {when:.4g} s, "
+                           f"{expected} expected")
+        expected = "1" if expected == "0" else "0"
+    return True, "toggles"

@@ -129,12 +129,20 @@ class Table:
     line:    int
 
     def at(self, i, j):
-        """Entry at the i-th index_1 and the j-th index_2 point."""
-        if not (0 <= i < len(self.index_1) and 0 <= j < len(self.index_2)):
+        """Entry in the i-th row and j-th column of values; a table with
+        index_1 alone has one row, and a scalar one entry."""
+        rows, columns = len(self.values), len(self.values[0])
+        if not (0 <= i < rows and 0 <= j < columns):
             raise LibertyError(f"{self.file}:{self.line}: {self.kind} is "
-                               f"{len(self.index_1)} by {len(self.index_2)} and has "
-                               f"no entry ({i + 1}, {j + 1})")
+                               f"{rows} by {columns} and has no entry ({i + 1}, {j + 1})")
         return self.values[i][j]
+
+    def scalar(self):
+        """The one value of a table without an index."""
+        if self.index_1 or self.index_2:
+            raise LibertyError(f"{self.file}:{self.line}: {self.kind} has an index, "
+                               f"so it is not a scalar")
+        return self.values[0][0]
 
 
 def numbers(text, where, what):

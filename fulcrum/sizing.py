@@ -1,5 +1,5 @@
 # ============================================================================
-# sizing.py    flip-flop forms and PDP sizing of DIV3_WN
+# sizing.py    flip-flop forms and PDP sizing of DIV3_WN and DIV23
 # ============================================================================
 #
 # The candidates are simulated as the drawn cell's wiring capacitance (the Cw
@@ -14,6 +14,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from time import monotonic
 
 from fulcrum import bench
 from fulcrum import corners as cn
@@ -21,11 +22,14 @@ from fulcrum import divider as dv
 from fulcrum import rst
 from fulcrum import spice
 
-ROOT = spice.ROOT
-LOAD = ROOT / "build" / "extracted" / "INV_X1.spice"
+ROOT      = spice.ROOT
+EXTRACTED = ROOT / "build" / "extracted"
+LOAD      = EXTRACTED / "INV_X1.spice"
+SCHEMATIC = ROOT / "cells" / "DIV23" / "DIV23.spice"
 
 CONTACTED = 0.34                   # drain or source length of a contacted diffusion
 SHARED    = 0.18                   # uncontacted diffusion between two series gates
+W1_HALF   = 0.21                   # DIV23: each side's half of the 0.42 um W1 diffusion
 GRID      = 0.05                   # width step of the search
 PASSES    = 2
 
@@ -33,8 +37,11 @@ HOLD_LIMIT   = 0.70
 HOLD_MARGIN  = 0.02                # left for the redraw's own extraction
 SPEED_MARGIN = 1.2                 # division is also demanded at 1.2 f_rated
 CI_CORNERS   = cn.CI_CORNERS
+TYPICAL      = "typ_1p20V_25C"
 
 FORMS = ("ratioed", "keeper", "series")
+CELLS = ("DIV3_WN", "DIV23")
+PORTS = {"DIV3_WN": "CLK Y VDD VSS", "DIV23": "CLK MC Y VDD VSS"}
 
 
 # ----------------------------------------------------------------------------
@@ -68,12 +75,40 @@ VARIABLES = {
 FORM_START = {"series": {"n3": 0.50, "nz": 0.50}}
 
 # The output nMOS drain needs 0.35 um for one contact inside the NMOS window.
-#          group        least  most
-BOUNDS = {("p3",):       (0.30, 0.90),
-          ("n3",):       (0.35, 0.66),
-          ("n3", "nz"):  (0.35, 0.66),
-          ("n1", "n2"):  (0.30, 0.76),
-          ("pk",):       (0.30, 0.90)}
+#          group                 least  most
+BOUNDS = {("p3",):               (0.30, 0.90),
+          ("n3",):               (0.35, 0.66),
+          ("n3", "nz"):          (0.35, 0.66),
+          ("n3_ff2", "nz_ff2"):  (0.35, 0.66),
+          ("n1", "n2"):          (0.30, 0.76),
+          ("pk",):               (0.30, 0.90),
+          ("pmc", "p11"):        (0.30, 0.76)}
+
+# DIV23 is the series form with MC in series above P11, which then takes a
+# width of its own (p11), so p1 is P21 alone.  MPMC and MP11 share a stack.
+# FF2's output pair drives Y's inverter as well and is drawn apart from
+# FF1's, so it is a variable of its own (n3_ff2, nz_ff2).
+DIV23_VARIABLES = (("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"), ("n1", "n2"), ("pmc", "p11"))
+
+#               device    width
+DIV23_WIDTHS = {"MPMC":  "pmc",
+                "MP11":  "p11",
+                "MN11":  "n1",
+                "MP12":  "p2",
+                "MN12":  "n2",
+                "MP13":  "p3",
+                "MN13":  "n3",
+                "MN14":  "nz",
+                "MP21":  "p1",
+                "MPWIR": "pwir",
+                "MN21":  "n1",
+                "MP22":  "p2",
+                "MN22":  "n2",
+                "MP23":  "p3",
+                "MN23":  "n3_ff2",
+                "MN24":  "nz_ff2",
+                "MP3":   "pout",
+                "MN3":   "nout"}
 
 
 def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTACTED,
@@ -87,23 +122,35 @@ def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTAC
             f"ad={ad:.4f}p as={asrc:.4f}p pd={pd:.3f}u ps={ps:.3f}u")
 
 
-def devices(form, size, output="q2b"):
-    """Transistor lines of DIV3_WN in one form, with Y the inverse of output."""
+def devices(form, size, output="q2b", cell="DIV3_WN"):
+    """Transistor lines of DIV3_WN in one form, or of DIV23, with Y the inverse of output."""
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell!r}; known: {', '.join(CELLS)}")
+    if cell == "DIV23" and (form, output) != ("series", "q2b"):
+        raise ValueError(f"DIV23 is sized in the series form with Y from q2b, "
+                         f"not {form} with Y from {output}")
     lines = []
     # both first stages take Q2b as data: FF1 directly, FF2 beside P_WIR
     for ff in (1, 2):
         x, z, q = f"x{ff}", f"z{ff}", f"q{ff}b"
+        if cell == "DIV23" and ff == 1:
+            lines += [
+                device("MPMC", "w1", "MC", "VDD", "p", size["pmc"], drain_len=W1_HALF),
+                device("MP11", x, "q2b", "w1", "p", size["p11"], source_len=W1_HALF),
+            ]
+        else:
+            lines.append(device(f"MP{ff}1", x, "q2b", "VDD", "p", size["p1"]))
         lines += [
-            device(f"MP{ff}1", x, "q2b", "VDD", "p", size["p1"]),
             device(f"MN{ff}1", x, "CLK", "VSS", "n", size["n1"]),
             device(f"MP{ff}2", z, "CLK", "VDD", "p", size["p2"]),
             device(f"MN{ff}2", z, x, "VSS", "n", size["n2"]),
             device(f"MP{ff}3", q, z, "VDD", "p", size["p3"]),
         ]
         if form == "series":
+            own = "_ff2" if cell == "DIV23" and ff == 2 else ""
             lines += [
-                device(f"MN{ff}3", q, "CLK", f"m{ff}", "n", size["n3"], source_len=SHARED),
-                device(f"MN{ff}4", f"m{ff}", z, "VSS", "n", size["nz"], drain_len=SHARED),
+                device(f"MN{ff}3", q, "CLK", f"m{ff}", "n", size[f"n3{own}"], source_len=SHARED),
+                device(f"MN{ff}4", f"m{ff}", z, "VSS", "n", size[f"nz{own}"], drain_len=SHARED),
             ]
         else:
             lines.append(device(f"MN{ff}3", q, "CLK", "VSS", "n", size["n3"]))
@@ -116,10 +163,16 @@ def devices(form, size, output="q2b"):
         ]
     lines += [device("MP3", "Y", output, "VDD", "p", size["pout"]),
               device("MN3", "Y", output, "VSS", "n", size["nout"])]
+    # The kit's default pre_layout=1 adds fringe and overlap capacitance that
+    # the Cw wiring already holds, so DIV23's devices take pre_layout=0 as its
+    # extraction does.  DIV3_WN's keep the default, so its recorded study stands.
+    if cell == "DIV23":
+        lines = [f"{line} pre_layout=0" for line in lines]
     return lines
 
 
 WIRING = re.compile(r"^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 
 
 def wiring(extracted):
@@ -140,17 +193,63 @@ def wiring(extracted):
     return caps
 
 
-def netlist(form, size, caps, output="q2b"):
-    """DIV3_WN subcircuit of a candidate, with the drawn cell's wiring."""
-    body = devices(form, size, output)
+def extracted_cell(extracted):
+    """Name of the subcircuit of an extracted netlist."""
+    path = Path(extracted)
+    if not path.is_file():
+        raise spice.SpiceError(f"missing extracted netlist {path}")
+    for line in path.read_text().splitlines():
+        match = SUBCKT.match(line.strip())
+        if match:
+            return match[1]
+    raise spice.SpiceError(f"{path}: no .subckt line")
+
+
+def netlist(form, size, caps, output="q2b", cell="DIV3_WN"):
+    """Subcircuit of a candidate, with the drawn cell's wiring."""
+    body = devices(form, size, output, cell)
     nodes = {"clk", "y", "vdd", "vss"}
     for line in body:
         nodes.update(field.lower() for field in line.split()[1:5])
     kept = [(a, b, c) for a, b, c in caps if a.lower() in nodes and b.lower() in nodes]
-    lines = [".subckt DIV3_WN CLK Y VDD VSS", *body]
+    lines = [f".subckt {cell} {PORTS[cell]}", *body]
     lines += [f"Cw{k} {a} {b} {c:.5g}" for k, (a, b, c) in enumerate(kept)]
-    lines.append(".ends DIV3_WN")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
+
+
+SCHEMATIC_LINE = re.compile(r"^X(\S+)\s.*\bw=([0-9.]+)u\b", re.I)
+
+
+def schematic_widths(path=SCHEMATIC, names=DIV23_WIDTHS, groups=DIV23_VARIABLES):
+    """Widths of a schematic by the sizer's names; devices sharing a name or
+    a group must agree."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing schematic {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = SCHEMATIC_LINE.match(line.strip())
+        if match is None or match[1].upper() not in names:
+            continue
+        if match[1].upper() in found:
+            raise ValueError(f"{path}: device X{match[1]} appears twice")
+        found[match[1].upper()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no width for {', '.join(missing)}")
+
+    size = {}
+    for name, key in names.items():
+        if key in size and size[key] != found[name]:
+            raise ValueError(f"{path}: X{name} is {found[name]:.2f} um, but the other "
+                             f"{key} device is {size[key]:.2f} um")
+        size[key] = found[name]
+    for group in groups:
+        if len({size[key] for key in group}) != 1:
+            widths = ", ".join(f"{key} {size[key]:.2f}" for key in group)
+            raise ValueError(f"{path}: one finger stack, unequal widths ({widths} um)")
+    return size
 
 
 # ----------------------------------------------------------------------------
@@ -207,23 +306,31 @@ def corner_runs(job):
 
 
 def score(results):
-    """Score of one candidate from its corner results."""
+    """Score of one candidate from its corner results.
+
+    A result without a mode is DIV3_WN's.  DIV23's results carry the MC mode,
+    and the Q1b hold applies in MC low mode only, because Q1b stays low while
+    MC is high.  The objective is the typical energy at f_rated, MC low.
+    """
     violation, feasible = 0.0, True
     for result in results:
         if "error" in result:
             return Score(False, float("inf"), float("inf"), {"error": result["error"]})
-        short = HOLD_LIMIT + HOLD_MARGIN - result["hold"]
-        if short > 0:
-            violation += short
-            feasible = False
+        if result.get("mode", "low") == "low":
+            short = HOLD_LIMIT + HOLD_MARGIN - result["hold"]
+            if short > 0:
+                violation += short
+                feasible = False
         checked = ("floor_ok", "rated_ok", "margin_ok") if result["corner"] in CI_CORNERS \
             else ("floor_ok",)
         for key in checked:
             if key in result and not result[key]:
                 violation += 1.0
                 feasible = False
-    typical = next(r for r in results if r["corner"] == "typ_1p20V_25C")
-    return Score(feasible, violation, typical["energy_rated"], {"corners": results})
+    typical = [r for r in results if r["corner"] == TYPICAL and r.get("mode", "low") == "low"]
+    if not typical:
+        raise ValueError(f"no {TYPICAL} result in MC low mode to score")
+    return Score(feasible, violation, typical[0]["energy_rated"], {"corners": results})
 
 
 def evaluate(pool, form, size, caps, folder, full=False, output="q2b"):
@@ -231,46 +338,218 @@ def evaluate(pool, form, size, caps, folder, full=False, output="q2b"):
     return score(list(pool.map(corner_runs, jobs)))
 
 
-def search(form, caps, folder, workers=4, start=None, output="q2b"):
-    """Coordinate search of fixed length over the form's variables.
+# ----------------------------------------------------------------------------
+# DIV23 runs, one MC mode at a time
+# ----------------------------------------------------------------------------
+
+# (Q2b, Q1b) read 0.4 input periods after each rising edge.  MC high keeps X1
+# low, so Q1b stays low and Q2b toggles.
+#         mode     ratio  cycle
+MODES = {"low":   (3,     ("11", "10", "00")),
+         "high":  (2,     ("10", "00"))}
+
+MC_SOURCE = {"low": "0", "high": "{vdd}"}
+
+
+def div23_bench(mode):
+    """Bench circuit of DIV23 with MC held in mode, for bench.deck to complete."""
+    if mode not in MODES:
+        raise ValueError(f"unknown MC mode {mode!r}; known: {', '.join(MODES)}")
+    return "\n".join([
+        f"DIV23 sizing bench: candidate divider, MC {mode}, Y into one INV_X1",
+        "* supplies, MC from a source of its own",
+        "VDUT  vdd_dut  0 {vdd}",
+        "VLOAD vdd_load 0 {vdd}",
+        f"VMC   mc       0 {MC_SOURCE[mode]}",
+        "",
+        "* clock, 20 ps edges",
+        "VCLK  clk 0 PULSE({clk_low} {clk_high} {clk_delay} {clk_edge} {clk_edge} "
+        "{clk_width} {clk_period})",
+        "",
+        "* divider and its load",
+        "XDUT  clk mc y   vdd_dut  0 DIV23",
+        "XLOAD y      y_b vdd_load 0 INV_X1",
+        ".end",
+    ]) + "\n"
+
+
+def div23_run(setup, name, frequency, pair, periods):
+    """One transient of the bench in setup.folder; its waveforms and clock."""
+    text, clock = bench.deck(setup, frequency, bench.start_state(pair, setup.vdd), periods,
+                             template=setup.folder / "bench.sp")
+    spice.run(setup.folder / name, text)
+    wave = spice.read_wrdata(setup.folder / name / "wave.txt", bench.PROBES)
+    setup.runs.append(name)
+    return wave, clock
+
+
+def div23_steady(setup, mode, name, frequency):
+    """Division, sequence, energy and pulse of one steady run from state 11,
+    with the Q1b hold in MC low mode."""
+    ratio, cycle = MODES[mode]
+    reads = ratio * (bench.SETTLE + bench.MEASURED) + 1
+    wave, clock = div23_run(setup, name, frequency, "11", reads + ratio + 1)
+    time, vdd = wave["time"], setup.vdd
+    q1b, q2b = wave["v(xdut.q1b)"], wave["v(xdut.q2b)"]
+    states = dv.state_pairs(time, q2b, q1b, clock, reads, vdd)
+    start = clock.rising(ratio * bench.SETTLE + 1)[-1]
+    divided, why_div = dv.divides(time, wave["v(y)"], clock, ratio, start, bench.MEASURED, vdd)
+    ordered, why_seq = dv.sequence(states, list(cycle), ratio * bench.SETTLE)
+    energy = dv.energy_per_cycle(time, wave["i(vdut)"], vdd, start, ratio * bench.MEASURED,
+                                 clock.period)
+    pulse = (dv.shortest_high(time, wave["v(y)"], vdd, start, bench.MEASURED - 1) / clock.period
+             if divided else 0.0)
+    result = {"divides": divided, "why_div": why_div, "ordered": ordered, "why_seq": why_seq,
+              "energy": energy, "pulse": pulse, "states": states}
+    if mode == "low":
+        result["hold"] = dv.hold_fraction(time, q1b, q2b, clock, reads, vdd,
+                                          skip=ratio * bench.SETTLE)
+    return result
+
+
+def div23_divides_at(setup, mode, frequency):
+    """True when Y divides by the mode's ratio at frequency, once settled."""
+    ratio, _ = MODES[mode]
+    periods = ratio * (bench.FMAX_SETTLE + bench.MEASURED + 1) + 2
+    wave, clock = div23_run(setup, f"fmax_{frequency / 1e9:.4f}", frequency, "11", periods)
+    start = clock.rising(ratio * bench.FMAX_SETTLE + 1)[-1]
+    ok, _ = dv.divides(wave["time"], wave["v(y)"], clock, ratio, start, bench.MEASURED,
+                       setup.vdd)
+    return ok
+
+
+def div23_start(setup, mode):
+    """Worst output cycles to the mode's cycle over every start state, at f_rated.
+
+    A start that never settles counts as the whole run, above every limit.
+    """
+    ratio, cycle = MODES[mode]
+    reads = ratio * bench.START_RUN + 1
+    worst = 0
+    for pair in ("11", "10", "00", "01", "mid"):
+        wave, clock = div23_run(setup, f"start_{pair}", setup.f_rated, pair, reads + 1)
+        states = dv.state_pairs(wave["time"], wave["v(xdut.q2b)"], wave["v(xdut.q1b)"],
+                                clock, reads, setup.vdd)
+        cycles = dv.start_cycles(states, list(cycle), ratio)
+        worst = max(worst, bench.START_RUN if cycles is None else cycles)
+    return worst
+
+
+def div23_corner_runs(job):
+    """Figures of one DIV23 candidate at one corner in one MC mode (run in a worker)."""
+    size, caps, name, mode, folder, full = job
+    entry = cn.corner(name)
+    folder = Path(folder) / name / mode
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "DIV23.spice"
+    cell.write_text(netlist("series", size, caps, cell="DIV23"))
+    (folder / "bench.sp").write_text(div23_bench(mode))
+    setup = bench.Setup(header=cn.write_header(entry, folder), netlist=[cell, LOAD],
+                        vdd=entry.vdd, f_rated=entry.f_rated, f_floor=entry.f_floor,
+                        folder=folder)
+    result = {"corner": name, "mode": mode}
+    try:
+        floor = div23_steady(setup, mode, "floor", entry.f_floor)
+        if "hold" in floor:
+            result["hold"] = floor["hold"]
+        result["energy_floor"] = floor["energy"]
+        result["floor_ok"] = floor["divides"] and floor["ordered"]
+        if name in CI_CORNERS or full:
+            rated = div23_steady(setup, mode, "rated", entry.f_rated)
+            result["energy_rated"] = rated["energy"]
+            result["rated_ok"] = rated["divides"] and rated["ordered"]
+            result["margin_ok"] = div23_divides_at(setup, mode, SPEED_MARGIN * entry.f_rated)
+            result["pulse"] = rated["pulse"]
+        if full:
+            result["fmax"] = bench.highest_contiguous(
+                lambda frequency: div23_divides_at(setup, mode, frequency),
+                bench.FMAX_LOW, bench.FMAX_HIGH)
+            result["start"] = div23_start(setup, mode)
+    except (spice.SpiceError, dv.JudgeError) as error:
+        result["error"] = str(error)
+    return result
+
+
+def evaluate_div23(pool, size, caps, folder, full=False):
+    # the CI corners carry the speed runs, so they are queued first
+    order = sorted(cn.CORNERS, key=lambda name: name not in CI_CORNERS)
+    jobs = [(dict(size), caps, name, mode, folder, full) for name in order for mode in MODES]
+    return score(list(pool.map(div23_corner_runs, jobs)))
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def walk(size, best, variables, trial):
+    """Coordinate search of fixed length from size, whose score is best.
 
     Each pass tries one grid step up and one down on every variable in turn
-    and keeps the better candidate, so a form costs PASSES * 2 * variables
-    evaluations after its start point, however the scores fall.  The result
-    is evaluated once more with Y taken from the other flip-flop.
+    and keeps the better candidate, so a walk costs at most PASSES * 2 *
+    variables evaluations, however the scores fall.  Steps past a bound are
+    skipped.  trial(size, name) scores one candidate.
+    """
+    history, step = [], 0
+    for _ in range(PASSES):
+        for group in variables:
+            least, most = BOUNDS[group]
+            for delta in (GRID, -GRID):
+                value = round(min(most, max(least, size[group[0]] + delta)), 3)
+                if value == size[group[0]]:
+                    continue
+                candidate = dict(size, **{name: value for name in group})
+                step += 1
+                result = trial(candidate, f"step{step}")
+                history.append((dict(candidate), result))
+                if result.better(best):
+                    size, best = candidate, result
+    return size, best, history
+
+
+def search(form, caps, folder, workers=4, start=None, output="q2b"):
+    """Coordinate search of one DIV3_WN form.
+
+    The result is evaluated once more with Y taken from the other flip-flop.
     """
     other_output = {"q2b": "q1b", "q1b": "q2b"}[output]
     size = dict(BASE, **FORM_START.get(form, {})) if start is None else dict(start)
     for group in VARIABLES[form]:
         size.update({name: size[group[0]] for name in group})
-    history = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        best = evaluate(pool, form, size, caps, Path(folder) / "start", output=output)
-        history.append((dict(size), best))
-        step = 0
-        for _ in range(PASSES):
-            for group in VARIABLES[form]:
-                least, most = BOUNDS[group]
-                for delta in (GRID, -GRID):
-                    value = round(min(most, max(least, size[group[0]] + delta)), 3)
-                    if value == size[group[0]]:
-                        continue
-                    trial = dict(size, **{name: value for name in group})
-                    step += 1
-                    result = evaluate(pool, form, trial, caps, Path(folder) / f"step{step}",
-                                      output=output)
-                    history.append((dict(trial), result))
-                    if result.better(best):
-                        size, best = trial, result
-        final = evaluate(pool, form, size, caps, Path(folder) / "final", full=True,
-                         output=output)
-        other = evaluate(pool, form, size, caps, Path(folder) / f"final_{other_output}",
-                         full=True, output=other_output)
-    return size, final, other, history
+        def trial(candidate, name, full=False, node=output):
+            return evaluate(pool, form, candidate, caps, Path(folder) / name, full=full,
+                            output=node)
+
+        first = trial(size, "start")
+        end, _, steps = walk(size, first, VARIABLES[form], trial)
+        final = trial(end, "final", full=True)
+        other = trial(end, f"final_{other_output}", full=True, node=other_output)
+    return end, final, other, [(dict(size), first)] + steps
+
+
+def search_div23(caps, folder, start, workers=3):
+    """Coordinate search of DIV23 from start, whose grouped widths must agree.
+
+    The start point and the result are evaluated in full; a result equal to
+    the start keeps the start's figures.
+    """
+    size = dict(start)
+    for group in DIV23_VARIABLES:
+        if len({size[name] for name in group}) != 1:
+            widths = ", ".join(f"{name} {size[name]:.2f}" for name in group)
+            raise ValueError(f"start: one finger stack, unequal widths ({widths} um)")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        def trial(candidate, name, full=False):
+            return evaluate_div23(pool, candidate, caps, Path(folder) / name, full=full)
+
+        first = trial(size, "start", full=True)
+        end, _, steps = walk(size, first, DIV23_VARIABLES, trial)
+        final = first if end == size else trial(end, "final", full=True)
+    return end, first, final, [(dict(size), first)] + steps
 
 
 # ----------------------------------------------------------------------------
-# Command line
+# Reports
 # ----------------------------------------------------------------------------
 
 def summary(size, result):
@@ -293,6 +572,14 @@ TABLE = (("hold",          "Q1b hold (VDD)",    1,     "{:.3f}"),
 DEVICES = {"ratioed": 15, "keeper": 18, "series": 17}
 
 
+def figure_cells(result):
+    cells = []
+    for name, _, scale, pattern in TABLE:
+        value = result.get(name)
+        cells.append("" if value is None else pattern.format(value * scale))
+    return cells
+
+
 def render(report):
     """reStructuredText tables of a study report, one row a form and corner."""
     rows = [["Form", "Y from", "Devices", "Corner"] + [heading for _, heading, _, _ in TABLE]]
@@ -307,10 +594,7 @@ def render(report):
                 raise ValueError(f"study report: {form} ({key}) failed: {candidate['error']}")
             for result in candidate["corners"]:
                 cells = [form, output, str(DEVICES[form]), result["corner"]]
-                for name, _, scale, pattern in TABLE:
-                    value = result.get(name)
-                    cells.append("" if value is None else pattern.format(value * scale))
-                rows.append(cells)
+                rows.append(cells + figure_cells(result))
     return rst.simple_table(rows)
 
 
@@ -338,44 +622,203 @@ def write_tables(studies, out):
     Path(out).write_text("\n".join(text))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="PDP sizing of DIV3_WN's flip-flop forms")
-    parser.add_argument("--forms", nargs="+", default=list(FORMS), choices=FORMS)
-    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted" / "DIV3_WN.spice"))
-    parser.add_argument("--folder", default=str(ROOT / "build" / "sizing"))
-    parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--output", choices=("q2b", "q1b"), default="q2b",
-                        help="node whose inverse is Y during the search")
-    parser.add_argument("--start", help="JSON of widths to start every form from")
-    parser.add_argument("--start-from", metavar="REPORT",
-                        help="start each form from its chosen widths in an earlier report")
-    parser.add_argument("--out", default=str(ROOT / "build" / "sizing" / "study.json"))
-    parser.add_argument("--tables", metavar="RST",
-                        help="only write the tables of the study reports --out (and --also) into RST")
-    parser.add_argument("--also", nargs="*", default=[], metavar="REPORT")
-    args = parser.parse_args(argv)
+# ----------------------------------------------------------------------------
+# DIV23 report
+# ----------------------------------------------------------------------------
+
+def shown(path):
+    """path relative to the repository when it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+CHECKS      = (("floor_ok", "f_floor"), ("rated_ok", "f_rated"), ("margin_ok", "1.2 f_rated"))
+REPORT_KEYS = ("command", "extracted", "extracted_cell", "start", "chosen")
+
+
+def division_cell(result):
+    """Division verdict of one result: yes, or the frequencies at which it failed."""
+    failed = [label for key, label in CHECKS if key in result and not result[key]]
+    return "fails at " + ", ".join(failed) if failed else "yes"
+
+
+def div23_widths_table(report):
+    """reStructuredText table of DIV23's widths per device, start and end, in um."""
+    start, end = report["start"]["size"], report["chosen"]["size"]
+    rows = [["Device", "Width", "Start", "End", "Changed"]]
+    for name, key in DIV23_WIDTHS.items():
+        rows.append([name, key, f"{start[key]:.2f}", f"{end[key]:.2f}",
+                     "yes" if round(start[key], 3) != round(end[key], 3) else "no"])
+    return rst.simple_table(rows)
+
+
+def div23_figures_table(report):
+    """reStructuredText table of DIV23's figures at the start and the end,
+    one row a point, mode and corner."""
+    rows = [["Point", "MC", "Ratio", "Corner", "Division"]
+            + [heading for _, heading, _, _ in TABLE]]
+    for key, label in (("start", "start"), ("chosen", "end")):
+        candidate = report.get(key)
+        if candidate is None:
+            raise ValueError(f"DIV23 report: no {key} entry")
+        if "error" in candidate:
+            raise ValueError(f"DIV23 report: the {label} point failed: {candidate['error']}")
+        if not candidate["corners"]:
+            raise ValueError(f"DIV23 report: the {label} point has no corner results")
+        for mode in MODES:
+            for result in candidate["corners"]:
+                if result["mode"] != mode:
+                    continue
+                rows.append([label, mode, str(MODES[mode][0]), result["corner"],
+                             division_cell(result)] + figure_cells(result))
+    return rst.simple_table(rows)
+
+
+def write_div23_tables(study, out):
+    """Write the tables of a DIV23 report as one generated file."""
+    report = json.loads(Path(study).read_text())
+    if report.get("cell") != "DIV23":
+        raise ValueError(f"{study} is not a DIV23 report")
+    missing = [key for key in REPORT_KEYS if key not in report]
+    if missing:
+        raise ValueError(f"{study}: DIV23 report without {', '.join(missing)}")
+    extracted = shown(report["extracted"])
+    wiring_note = f"The wiring capacitance is that of ``{extracted}``."
+    if report["extracted_cell"] != "DIV23":
+        wiring_note = (f"The wiring capacitance is that of ``{extracted}``, the "
+                       f"extraction of {report['extracted_cell']}, which stands in until "
+                       f"DIV23 has an extraction of its own. Nodes that "
+                       f"{report['extracted_cell']} lacks (MC, W1) carry no wiring.")
+    met = {key: "met" if report[key]["feasible"] else "not met" for key in ("start", "chosen")}
+    text = [f".. Generated by fulcrum/sizing.py --cell DIV23 --out {study} --tables {out} "
+            f"from the report that {report['command']} wrote; do not edit.\n",
+            f"{wiring_note} The devices carry pre_layout=0, as the extraction's do, "
+            f"and their junctions are estimated. "
+            f"The sizing constraints are {met['start']} at the start point "
+            f"and {met['chosen']} at the end point. Y high is 0.00 where the run at f_rated "
+            f"did not divide.\n",
+            ".. table:: Widths of DIV23 at the start (the schematic) and at the end of the "
+            "search (um)\n",
+            rst.indent(div23_widths_table(report)),
+            ".. table:: Figures of DIV23 at the start and at the end of the search, "
+            "energy per input cycle\n",
+            rst.indent(div23_figures_table(report))]
+    Path(out).write_text("\n".join(text))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main_div23(args, parser, command):
+    """Size DIV23, or write its tables."""
+    if args.forms not in (None, ["series"]):
+        parser.error("DIV23 is sized in the series form only")
+    if args.output not in (None, "q2b"):
+        parser.error("DIV23's output inverter is on Q2B, so --output must be q2b")
+    if args.also:
+        parser.error("--also takes DIV3_WN reports only")
+    out = args.out or str(ROOT / "build" / "sizing" / "div23.json")
     if args.tables:
         try:
-            write_tables([args.out, *args.also], args.tables)
+            write_div23_tables(out, args.tables)
         except (OSError, ValueError, KeyError) as error:
             print(f"sizing: {error}", file=sys.stderr)
             return 1
         return 0
-    caps = wiring(args.extracted)
+
+    extracted = Path(args.extracted or EXTRACTED / "DIV23.spice")
+    try:
+        caps = wiring(extracted)
+        source = extracted_cell(extracted)
+        start = dict(BASE, **schematic_widths(args.schematic))
+        if args.start:
+            start.update(json.loads(args.start))
+        if args.start_from:
+            start = dict(BASE, **json.loads(Path(args.start_from).read_text())["chosen"]["size"])
+    except (spice.SpiceError, OSError, ValueError, KeyError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    if source != "DIV23":
+        print(f"sizing: the wiring of {source} ({extracted}) stands in for DIV23's own",
+              file=sys.stderr)
+
+    began = monotonic()
+    folder = Path(args.folder or ROOT / "build" / "sizing" / "div23")
+    try:
+        end, first, final, history = search_div23(caps, folder, start, args.workers or 3)
+    except ValueError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    wall = monotonic() - began
+    report = {"cell": "DIV23", "command": command, "form": "series", "output": "q2b",
+              "extracted": shown(extracted), "extracted_cell": source,
+              "wall_seconds": round(wall, 1),
+              "start": summary(dict(history[0][0]), first), "chosen": summary(end, final),
+              "steps": [summary(s, r) for s, r in history]}
+    print(f"DIV23: feasible={final.feasible} energy_rated_tt={final.energy * 1e15:.1f} fJ "
+          f"(start {first.energy * 1e15:.1f} fJ) wall={wall:.0f} s size={json.dumps(end)}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(report, indent=1))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PDP sizing of DIV3_WN's flip-flop forms "
+                                                 "and of DIV23")
+    parser.add_argument("--cell", choices=CELLS, default="DIV3_WN")
+    parser.add_argument("--forms", nargs="+", choices=FORMS,
+                        help="DIV3_WN forms to size (all by default; DIV23: series)")
+    parser.add_argument("--extracted", help="netlist whose Cw elements give the wiring "
+                                            "(default build/extracted/CELL.spice)")
+    parser.add_argument("--schematic", default=str(SCHEMATIC),
+                        help="DIV23 schematic whose widths are the start point")
+    parser.add_argument("--folder")
+    parser.add_argument("--workers", type=int, help="worker processes (DIV3_WN 4, DIV23 3)")
+    parser.add_argument("--output", choices=("q2b", "q1b"),
+                        help="node whose inverse is Y during the search (default q2b)")
+    parser.add_argument("--start", help="JSON of widths to start every form from")
+    parser.add_argument("--start-from", metavar="REPORT",
+                        help="start each form from its chosen widths in an earlier report")
+    parser.add_argument("--out")
+    parser.add_argument("--tables", metavar="RST",
+                        help="only write the tables of the study reports --out (and --also) into RST")
+    parser.add_argument("--also", nargs="*", default=[], metavar="REPORT")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = parser.parse_args(argv)
+    if args.cell == "DIV23":
+        return main_div23(args, parser, " ".join(["python3 -m fulcrum.sizing", *argv]))
+
+    forms = args.forms or list(FORMS)
+    output = args.output or "q2b"
+    out = args.out or str(ROOT / "build" / "sizing" / "study.json")
+    if args.tables:
+        try:
+            write_tables([out, *args.also], args.tables)
+        except (OSError, ValueError, KeyError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        return 0
+    try:
+        caps = wiring(args.extracted or EXTRACTED / "DIV3_WN.spice")
+    except spice.SpiceError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    folder = Path(args.folder or ROOT / "build" / "sizing")
     report = {}
-    for form in args.forms:
+    for form in forms:
         start = dict(BASE, **json.loads(args.start)) if args.start else None
         if args.start_from:
             start = dict(BASE, **json.loads(Path(args.start_from).read_text())[form]["chosen"]["size"])
-        size, final, other, history = search(form, caps, Path(args.folder) / form, args.workers,
-                                             start=start, output=args.output)
-        report[form] = {"output": args.output, "chosen": summary(size, final),
+        size, final, other, history = search(form, caps, folder / form, args.workers or 4,
+                                             start=start, output=output)
+        report[form] = {"output": output, "chosen": summary(size, final),
                         "other": summary(size, other),
                         "steps": [summary(s, r) for s, r in history]}
         print(f"{form}: feasible={final.feasible} energy_rated_tt="
               f"{final.energy * 1e15:.1f} fJ size={json.dumps(size)}")
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(report, indent=1))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(json.dumps(report, indent=1))
     return 0
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from fulcrum import bench, divider as dv, spice
+from fulcrum import bench, divider as dv, lowest, spice
 
 VDD   = 1.2
 CYCLE = bench.CYCLE
@@ -281,3 +281,31 @@ def test_error_lines_are_recognised():
     assert spice.ERROR_LINE.search("Error: unknown subckt: x1 a b nosuchcell")
     assert spice.ERROR_LINE.search("doAnalyses: TRAN:  Timestep too small")
     assert not spice.ERROR_LINE.search("No. of Data Rows : 19371")
+
+
+# ----------------------------------------------------------------------------
+# Lowest working frequency
+# ----------------------------------------------------------------------------
+
+def lowest_setup(tmp_path):
+    return bench.Setup(header=tmp_path / "h.spice", netlist=[], vdd=1.2, f_rated=3e9,
+                       f_floor=0.5e9, folder=tmp_path)
+
+
+def test_lowest_stops_above_the_first_failure(tmp_path, monkeypatch):
+    asked = []
+
+    def divides_at(setup, frequency, **options):
+        asked.append(frequency)
+        return frequency > 0.1e9
+
+    monkeypatch.setattr(bench, "divides_at", divides_at)
+    assert bench.lowest_frequency(lowest_setup(tmp_path), True) == 0.125e9
+    assert asked == [0.25e9, 0.125e9, 0.0625e9]
+
+
+def test_lowest_reuses_the_floor_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "divides_at", lambda setup, frequency, **options: True)
+    assert bench.lowest_frequency(lowest_setup(tmp_path), True) == 15.625e6
+    with pytest.raises(lowest.NoWorkingFrequency):
+        bench.lowest_frequency(lowest_setup(tmp_path), False)

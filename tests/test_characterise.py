@@ -3,15 +3,17 @@
 # ============================================================================
 
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fulcrum import characterise as ch, spice
+from fulcrum import characterise as ch, liberty, spice
 
-VDD  = 1.2
-STEP = 1e-12
-TYP  = "typ_1p20V_25C"
+VDD   = 1.2
+STEP  = 1e-12
+TYP   = "typ_1p20V_25C"
+CASES = Path(__file__).resolve().parent / "cases"
 
 DIVIDER_DECK = """* resistive divider for the session test
 v1 top 0 1.2
@@ -307,10 +309,25 @@ def test_clock_axis_near_its_first_point_still_increases():
     assert all(later > earlier for earlier, later in zip(axis, axis[1:]))
 
 
-@pytest.mark.parametrize("slowest", [10e-12, 5e-12], ids=["at-10ps", "below-10ps"])
-def test_clock_axis_without_room_fails(slowest):
-    with pytest.raises(ch.CharacteriseError, match="below the axis"):
-        ch.clock_axis(slowest)
+@pytest.mark.parametrize("limit", [10e-12, 5e-12], ids=["at-10ps", "below-10ps"])
+def test_clock_axis_without_room_fails(limit):
+    with pytest.raises(ch.CharacteriseError, match="not above the axis"):
+        ch.clock_axis(limit)
+
+
+@pytest.mark.parametrize("edges", [(200e-12, 160e-12), (160e-12, 200e-12)],
+                         ids=["slower-mode-first", "slower-mode-last"])
+def test_divider_slews_end_at_the_clock_limit(edges):
+    limit, axis = ch.divider_slews(list(edges))
+    assert limit == pytest.approx(128e-12, rel=1e-12, abs=0)
+    assert axis[-1] == limit
+    assert max(axis) <= limit
+    assert axis[-2] < 0.8 * 128e-12
+
+
+def test_divider_slews_without_a_proven_edge_fail():
+    with pytest.raises(ch.CharacteriseError, match="no mode proved a clock edge"):
+        ch.divider_slews([])
 
 
 # ----------------------------------------------------------------------------
@@ -329,6 +346,22 @@ def test_session_reads_an_operating_point(tmp_path):
     finally:
         session.close()
     assert session.process.returncode == 0
+
+
+def test_session_selects_each_circuit(tmp_path):
+    decks = {"quarter": DIVIDER_DECK.replace("* resistive", "* quarter resistive"),
+             "half": DIVIDER_DECK.replace("* resistive", "* half resistive").replace("3k", "1k")}
+    session = ch.Session(tmp_path / "two", decks)
+    try:
+        for name, expected in (("quarter", 0.9), ("half", 0.6), ("quarter", 0.9)):
+            session.select(name)
+            printed = session.command("op", "print v(mid)", "destroy all")
+            assert ch.printed_values(printed, ["v(mid)"])["v(mid)"] == \
+                pytest.approx(expected, rel=1e-6)
+        with pytest.raises(spice.SpiceError, match="no circuit third"):
+            session.select("third")
+    finally:
+        session.close()
 
 
 def test_session_reports_an_interrupting_error_at_once(tmp_path, monkeypatch):
@@ -356,3 +389,484 @@ def test_pin_limits_are_the_table_ends():
     text = "\n".join(ch.cell_group(description, result, 7.2576))
     assert "max_transition : 0.5;" in text
     assert "max_capacitance : 0.0512;" in text
+
+
+# ----------------------------------------------------------------------------
+# Clock limit of a divider
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edges", [(100e-12, 60e-12), (60e-12, 100e-12)],
+                         ids=["slower-mode-first", "slower-mode-last"])
+def test_clock_limit_takes_the_margin_of_the_least_edge(edges):
+    assert ch.clock_limit(list(edges)) == pytest.approx(0.8 * 60e-12, rel=1e-12, abs=0)
+
+
+def test_clock_limit_without_a_proven_edge_fails():
+    with pytest.raises(ch.CharacteriseError, match="no mode proved a clock edge"):
+        ch.clock_limit([])
+
+
+# ----------------------------------------------------------------------------
+# Constraint values
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("limit, value", [(17e-12, 20e-12), (-23e-12, -20e-12)],
+                         ids=["positive", "negative"])
+def test_centred_value_puts_the_limit_midway(limit, value):
+    assert ch.centred(limit) == pytest.approx(value, rel=1e-9, abs=0)
+    assert ch.short_of(value) < limit < value
+    assert value - limit == pytest.approx(limit - ch.short_of(value), rel=1e-9, abs=0)
+
+
+def test_zero_limit_fails():
+    with pytest.raises(ch.CharacteriseError, match="no room to fail"):
+        ch.centred(0.0)
+
+
+@pytest.mark.parametrize("limit", [36.1e-12, -21.4e-12, 150.3e-12, -140.6e-12],
+                         ids=["inside", "negative-inside", "walk-up", "walk-down"])
+def test_search_finds_the_limit_and_checks_30_percent_short(limit):
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= limit
+
+    notes = []
+    value = ch.search_constraint(passes, 0.0, note=notes.append)
+    assert value == pytest.approx(ch.centred(limit), abs=1.2e-12)
+    assert value in calls and ch.short_of(value) in calls
+    assert len(notes) == 1 and "limit" in notes[0]
+
+
+def test_search_that_never_brackets_fails():
+    with pytest.raises(ch.CharacteriseError, match="setup.*no passing point"):
+        ch.search_constraint(lambda value: value >= 1e-9, 0.0, what="setup")
+
+
+def test_search_that_still_works_30_percent_short_fails():
+    # a cell that fails only in a narrow band just below its limit
+    def passes(value):
+        return value >= 40e-12 or value < 38e-12
+
+    # the bracket starts with its failing end inside the band
+    with pytest.raises(ch.CharacteriseError, match="still works at"):
+        ch.search_constraint(passes, 39e-12 + ch.SEARCH_WIDTH / 2, what="hold")
+
+
+def test_search_that_fails_at_its_value_fails():
+    # the limit is near 58.4 ps, and the value above it falls into a band
+    # in which the cell fails again
+    def passes(value):
+        return value >= 58e-12 and not 66e-12 <= value < 72e-12
+
+    with pytest.raises(ch.CharacteriseError, match="fails at"):
+        ch.search_constraint(passes, 0.0, what="recovery")
+
+
+def test_search_stops_at_its_floor():
+    with pytest.raises(ch.CharacteriseError, match="never failed"):
+        ch.search_constraint(lambda width: width > 0.5e-12, 30e-12, floor=2e-12, what="pulse")
+
+
+@pytest.mark.parametrize("values", [{0: 150e-12, 1: 110e-12}, {0: 110e-12, 1: 150e-12}],
+                         ids=["clock-low-worse", "clock-high-worse"])
+def test_worst_constraint_in_both_orders(values):
+    assert ch.worst_constraint(values) == 150e-12
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no side state"):
+        ch.worst_constraint({})
+
+
+@pytest.mark.parametrize("delays", [{"high": 98.0e-12, "low": 99.6e-12},
+                                    {"low": 99.6e-12, "high": 98.0e-12}],
+                         ids=["high-first", "low-first"])
+def test_slowest_mode_in_both_orders(delays):
+    assert ch.slowest(delays) == "low"
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")], ids=["low-first", "high-first"])
+def test_mode_point_takes_the_slower_delay_and_the_larger_energy(order):
+    points = {"low": {"delay": 99.6e-12, "slew": 41e-12},
+              "high": {"delay": 98.0e-12, "slew": 44e-12}}
+    energies = {"low": -10.8e-15, "high": -3.5e-15}
+    entry = ch.mode_point({mode: points[mode] for mode in order},
+                          {mode: energies[mode] for mode in order})
+    assert entry == {"delay": 99.6e-12, "slew": 41e-12, "energy": -3.5e-15}
+
+
+# ----------------------------------------------------------------------------
+# Stimuli and readings of the sequential runs
+# ----------------------------------------------------------------------------
+
+def test_toggles_with_an_edge_of_its_own():
+    points = ch.toggles(0, [1e-9, (2e-9, 60e-12)], 30e-12, VDD)
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx((1e-9 - 25e-12, 0.0), abs=1e-15)
+    assert points[2] == pytest.approx((1e-9 + 25e-12, VDD), abs=1e-15)
+    assert points[3] == pytest.approx((2e-9 - 50e-12, VDD), abs=1e-15)
+    assert points[4] == pytest.approx((2e-9 + 50e-12, 0.0), abs=1e-15)
+
+
+def test_overlapping_toggles_fail():
+    with pytest.raises(ch.CharacteriseError, match="overlaps"):
+        ch.toggles(1, [1e-9, 1.04e-9], 30e-12, VDD)
+
+
+def periods_wave(rises, stop=10e-9):
+    time = np.arange(0.0, stop, STEP)
+    out = np.zeros_like(time)
+    for rise in rises:
+        out += ramp(time, rise, 20e-12) - ramp(time, rise + 300e-12, 20e-12)
+    return time, out
+
+
+@pytest.mark.parametrize("gap, expected", [(3e-9, 3.0), (2e-9, 2.0)], ids=["three", "two"])
+def test_output_period_in_clock_periods(gap, expected):
+    time, out = periods_wave([1e-9, 1e-9 + gap])
+    periods, first = ch.output_period(time, out, VDD, 0.5e-9, 0.5e-9)
+    assert periods == pytest.approx(expected, abs=0.01)
+    assert first == pytest.approx(1e-9 + 10e-12, abs=1e-12)
+
+
+def test_output_period_without_a_second_rise_is_none():
+    time, out = periods_wave([1e-9])
+    assert ch.output_period(time, out, VDD, 0.5e-9, 0.5e-9) is None
+
+
+def test_modes_of_a_two_mode_divider():
+    description = ch.cell_description.load(CASES / "cell_modes.toml")
+    assert ch.modes_of(description) == [({"MC": 1}, 2, "high"), ({"MC": 0}, 3, "low")]
+    single = ch.cell_description.load(ch.ROOT / "cells" / "DIV3_WN" / "DIV3_WN.toml")
+    assert ch.modes_of(single) == [({}, 3, None)]
+
+
+def test_modes_of_a_cell_without_divider_fails():
+    description = ch.cell_description.load(ch.ROOT / "cells" / "INV_X1" / "INV_X1.toml")
+    with pytest.raises(ch.CharacteriseError, match="no \\[divider\\] table"):
+        ch.modes_of(description)
+
+
+def test_flop_pins():
+    description = ch.cell_description.load(CASES / "cell_flop.toml")
+    assert ch.flop_pins(description) == ch.FlopPins("CLK", "RN", "Q")
+
+
+@pytest.mark.parametrize("clear", ['"RN"', '"!(RN & CLK)"'], ids=["active-high", "compound"])
+def test_flop_with_another_clear_fails(tmp_path, clear):
+    path = tmp_path / "cell_flop.toml"
+    path.write_text((CASES / "cell_flop.toml").read_text().replace('"!RN"', clear))
+    description = ch.cell_description.load(path)
+    with pytest.raises(ch.CharacteriseError, match="is not one active-low pin"):
+        ch.flop_pins(description)
+
+
+def test_seeded_leakage_without_a_netlist_fails(tmp_path):
+    description = ch.cell_description.load(CASES / "cell_flop.toml")
+    fixture = ch.Fixture(description)
+    corner = ch.Corner(ch.corners.corner(TYP), [fixture], None)
+    with pytest.raises(ch.CharacteriseError, match="no netlist"):
+        ch.seeded_leakage(corner, fixture, {(("CLK", 0),): {"A": 0.0}})
+
+
+# ----------------------------------------------------------------------------
+# Liberty of the sequential cells
+# ----------------------------------------------------------------------------
+
+def flop_result(loads):
+    grid = {(i, j): {"rise": {"delay": 0.1e-9 + i * 1e-12 + j * 2e-12, "slew": 0.05e-9,
+                              "energy": 7e-15},
+                     "fall": {"delay": 0.12e-9 + i * 1e-12 + j * 2e-12, "slew": 0.05e-9,
+                              "energy": 9e-15}}
+            for i in range(5) for j in range(5)}
+    description = ch.cell_description.load(CASES / "cell_flop.toml")
+    arcs = [(description.arcs[0], {"rise": grid, "fall": grid}, ch.SLEWS, loads),
+            (description.arcs[1], {"fall": grid}, ch.SLEWS, loads[:4] + (loads[3] * 1.5,))]
+    leakage = {(("CLK", 0), ("RN", 1), ("Q", 0)): 300e-12, (("CLK", 0), ("RN", 1), ("Q", 1)): 260e-12}
+    return description, {
+        "vdd": VDD, "loads": loads, "arcs": arcs, "leakage": leakage,
+        "capacitance": {"CLK": {"rise": 5e-15, "fall": 4e-15},
+                        "RN": {"rise": 3.5e-15, "fall": 3.4e-15}},
+        "constraints": {("RN", "recovery_rising"): {"rise": 33.8e-12},
+                        ("RN", "removal_rising"): {"rise": -24.1e-12}},
+        "pulses": {("CLK", "high"): 94.1e-12, ("CLK", "low"): 93.2e-12,
+                   ("RN", "low"): 183.8e-12},
+        "max_transition": {"CLK": ch.SLEWS[-1], "RN": ch.SLEWS[-1]}}
+
+
+@pytest.fixture(scope="module")
+def flop_library(tmp_path_factory):
+    loads = tuple(step * 3.2e-15 for step in ch.LOAD_STEPS)
+    description, result = flop_result(loads)
+    text = ch.library_text(ch.corners.corner(TYP), [ch.cell_group(description, result, 45.0)],
+                           loads)
+    path = tmp_path_factory.mktemp("lib") / "flop.lib"
+    path.write_text(text)
+    return liberty.read(path)
+
+
+def test_flip_flop_group(flop_library):
+    flop = flop_library.cell("TFF_T").subgroups("ff")[0]
+    assert flop.names == ["IQ", "IQN"]
+    assert (flop.attr("next_state"), flop.attr("clocked_on"), flop.attr("clear")) == \
+        ("IQN", "CLK", "!RN")
+    assert liberty.pin(flop_library.cell("TFF_T"), "Q").attr("function") == "IQ"
+
+
+def test_recovery_and_removal_groups(flop_library):
+    groups = liberty.timing(liberty.pin(flop_library.cell("TFF_T"), "RN"), "CLK")
+    found = {group.attr("timing_type"): group for group in groups}
+    assert set(found) == {"recovery_rising", "removal_rising"}
+    for kind, value in (("recovery_rising", 0.0338), ("removal_rising", -0.0241)):
+        assert [table.type for table in found[kind].groups] == ["rise_constraint"]
+        table = flop_library.table(found[kind].groups[0])
+        assert table.at(0, 0) == pytest.approx(value, rel=1e-6, abs=0)
+
+
+def test_pulse_width_groups(flop_library):
+    cell_group = flop_library.cell("TFF_T")
+    clock = liberty.timing(liberty.pin(cell_group, "CLK"), "CLK")
+    assert [group.attr("timing_type") for group in clock] == ["min_pulse_width"]
+    high, low = (flop_library.table(table).at(0, 0) for table in clock[0].groups)
+    assert [table.type for table in clock[0].groups] == ["rise_constraint", "fall_constraint"]
+    assert (high, low) == (pytest.approx(0.0941, rel=1e-6, abs=0),
+                           pytest.approx(0.0932, rel=1e-6, abs=0))
+    clear = [group for group in liberty.timing(liberty.pin(cell_group, "RN"), "RN")]
+    assert [table.type for table in clear[0].groups] == ["fall_constraint"]
+
+
+def test_clear_arc_group(flop_library):
+    groups = liberty.timing(liberty.pin(flop_library.cell("TFF_T"), "Q"), "RN")
+    assert [(group.attr("timing_type"), group.attr("timing_sense")) for group in groups] == \
+        [("clear", "positive_unate")]
+    assert [table.type for table in groups[0].groups] == ["cell_fall", "fall_transition"]
+
+
+def test_max_capacitance_is_the_least_table_end(flop_library):
+    pin = liberty.pin(flop_library.cell("TFF_T"), "Q")
+    assert pin.number("max_capacitance") == pytest.approx(1.5 * 8 * 0.0032, rel=1e-6, abs=0)
+
+
+def test_leakage_states_name_the_output(flop_library):
+    whens = [group.attr("when") for group in flop_library.cell("TFF_T").subgroups("leakage_power")]
+    assert whens == ["!CLK & RN & !Q", "!CLK & RN & Q"]
+
+
+def test_setup_and_hold_groups_of_a_mode_pin():
+    description = ch.cell_description.load(CASES / "cell_modes.toml")
+    result = {"constraints": {("MC", "setup_falling"): {"rise": -12.5e-12, "fall": -23.1e-12},
+                              ("MC", "hold_falling"): {"rise": 17.5e-12, "fall": 32.6e-12}}}
+    text = "\n".join(ch.constraint_groups(description, result, "MC"))
+    assert text.count("timing () {") == 2
+    assert "timing_type : setup_falling;" in text and "timing_type : hold_falling;" in text
+    assert 'rise_constraint (scalar) {\n          values ("-0.0125");' in text
+    assert 'fall_constraint (scalar) {\n          values ("0.0326");' in text
+
+
+def test_missing_constraint_fails_to_write():
+    description = ch.cell_description.load(CASES / "cell_modes.toml")
+    with pytest.raises(KeyError):
+        ch.constraint_groups(description, {"constraints": {}}, "MC")
+
+
+def divider_library(tmp_path, loads):
+    """A library of the three-node divider case, written and read back."""
+    description = ch.cell_description.load(CASES / "cell_states.toml")
+    slews = ch.clock_axis(48e-12)
+    grid = {(i, j): {edge: {"delay": 0.15e-9 + i * 1e-12 + j * 3e-12, "slew": 0.05e-9,
+                            "energy": 4e-15} for edge in ("rise", "fall")}
+            for i in range(5) for j in range(5)}
+    arcs = [(arc, {arc.edges[0]: grid}, slews, loads) for arc in description.arcs]
+    result = {"vdd": VDD, "loads": tuple(step * UNIT for step in ch.LOAD_STEPS), "arcs": arcs,
+              "leakage": {(("CLK", 0), ("MC", 0)): 1.5e-4, (("CLK", 1), ("MC", 0)): 4.2e-5},
+              "capacitance": {"CLK": {"rise": 6.7e-15, "fall": 7.4e-15},
+                              "MC": {"rise": 0.78e-15, "fall": 0.74e-15}},
+              "max_transition": {"CLK": 48e-12}}
+    text = ch.library_text(ch.corners.corner(TYP), [ch.cell_group(description, result, 50.8)],
+                           result["loads"])
+    path = tmp_path / "states.lib"
+    path.write_text(text)
+    return description, liberty.read(path)
+
+
+def test_three_node_state_table_is_written_and_read_back(tmp_path):
+    description, library = divider_library(tmp_path, ch.swing_loads(UNIT, 3))
+    cell_group = library.cell("DIV_S")
+    table = cell_group.subgroups("statetable")[0]
+    assert table.names == ["CLK MC", "N1 N2 M"]
+    rows = [" ".join(row.split()) for row in table.attr("table").split(",")]
+    assert rows == [" ".join(row.split()) for row in description.statetable.rows]
+    internal = [pin.name for pin in liberty.pins(cell_group, "internal")]
+    assert internal == ["N1", "N2", "M"]
+    assert all(pin.attr("internal_node") == pin.name for pin in liberty.pins(cell_group, "internal"))
+
+
+def test_divider_pin_limits_are_its_own_axes(tmp_path):
+    _, library = divider_library(tmp_path, ch.swing_loads(UNIT, 3))
+    cell_group = library.cell("DIV_S")
+    output = liberty.pin(cell_group, "Y")
+    assert output.number("max_capacitance") == pytest.approx(3 * UNIT * 1e12, rel=1e-6, abs=0)
+    assert liberty.pin(cell_group, "CLK").number("max_transition") == \
+        pytest.approx(0.048, rel=1e-6, abs=0)
+    for group in liberty.timing(output, "CLK"):
+        table = library.table(group.groups[0])
+        assert table.index_1[-1] == pytest.approx(0.048, rel=1e-6, abs=0)
+        assert table.index_2[-1] == pytest.approx(3 * UNIT * 1e12, rel=1e-6, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Load axis of a dynamic divider's output
+# ----------------------------------------------------------------------------
+
+UNIT   = 3.2e-15
+PERIOD = 1 / 3.0e9
+
+
+def divider_output(top, bottom, periods=4, ratio=3):
+    """A divided output: one high pulse of half an input period that peaks at
+    top in each output period, and a low part that bottoms out at bottom."""
+    time = np.arange(0, periods * ratio * PERIOD, STEP)
+    phase = np.mod(time, ratio * PERIOD) / PERIOD
+    out = np.where(phase < 0.5, top, bottom)
+    edge = 0.05
+    out = np.where((phase >= 0.5) & (phase < 0.5 + edge),
+                   top + (bottom - top) * (phase - 0.5) / edge, out)
+    out = np.where(phase >= ratio - edge, bottom + (top - bottom) * (phase - ratio + edge) / edge,
+                   out)
+    return time, out
+
+
+@pytest.mark.parametrize("top, bottom, finished", [
+    (0.9 * VDD + 0.002, 0.0, True),
+    (0.9 * VDD - 0.002, 0.0, False),
+    (VDD, 0.1 * VDD - 0.002, True),
+    (VDD, 0.1 * VDD + 0.002, False),
+], ids=["top-just-finishes", "top-just-short", "bottom-just-finishes", "bottom-just-short"])
+def test_swing_finished_just_either_side_of_10_percent(top, bottom, finished):
+    time, out = divider_output(top, bottom)
+    assert ch.swing_finished(time, out, VDD, 0.0, time[-1], 2) is finished
+
+
+def test_swing_that_never_crosses_the_middle_is_not_finished():
+    time, out = divider_output(0.45 * VDD, 0.0)
+    assert ch.swing_finished(time, out, VDD, 0.0, time[-1], 2) is False
+
+
+def test_swing_with_too_few_periods_in_its_window_is_not_finished():
+    time, out = divider_output(VDD, 0.0, periods=2)
+    assert ch.swing_finished(time, out, VDD, 0.0, time[-1], 2) is False
+
+
+def test_swing_of_a_run_that_ends_early_fails():
+    time, out = divider_output(VDD, 0.0)
+    with pytest.raises(ch.CharacteriseError, match="before the end of its window"):
+        ch.swing_finished(time, out, VDD, 0.0, time[-1] + 1e-9, 2)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_garbled_swing_waveform_fails(garble):
+    time, out = divider_output(VDD, 0.0)
+    if garble == "nan":
+        out[len(out) // 2] = np.nan
+        match = "not numbers"
+    else:
+        out = out[:-5]
+        match = "can't be judged"
+    with pytest.raises(ch.CharacteriseError, match=match):
+        ch.swing_finished(time, out, VDD, 0.0, time[-1], 2)
+
+
+def finishing_up_to(ends):
+    """finishes(case, step) of cases that each finish up to their own step."""
+    tried = []
+
+    def finishes(case, step):
+        tried.append((case, step))
+        return step <= ends[case]
+    return finishes, tried
+
+
+@pytest.mark.parametrize("cases", [("high", "low"), ("low", "high")],
+                         ids=["shorter-last", "shorter-first"])
+def test_swing_end_is_the_least_end_of_the_cases(cases):
+    finishes, _ = finishing_up_to({"high": 4, "low": 3})
+    assert ch.swing_end(finishes, cases) == 3
+
+
+def test_swing_end_just_past_a_step():
+    # 4 units finish and 6 do not, so 4 is the end and 6 the last step tried
+    finishes, tried = finishing_up_to({"high": 4})
+    assert ch.swing_end(finishes, ["high"]) == 4
+    assert [step for _, step in tried] == [1, 2, 3, 4, 6]
+
+
+def test_swing_end_takes_every_step_that_finishes():
+    finishes, _ = finishing_up_to({"high": 16, "low": 16})
+    assert ch.swing_end(finishes, ["high", "low"]) == 16
+
+
+def test_swing_end_without_a_finished_step_fails():
+    finishes, _ = finishing_up_to({"high": 0})
+    with pytest.raises(ch.CharacteriseError, match="does not finish its swing at 1 unit load"):
+        ch.swing_end(finishes, ["high"])
+
+
+def test_swing_loads_up_to_three_units():
+    axis = ch.swing_loads(UNIT, 3)
+    assert len(axis) == 5
+    assert axis[0] == pytest.approx(UNIT, rel=1e-12, abs=0)
+    assert axis[-1] == pytest.approx(3 * UNIT, rel=1e-12, abs=0)
+    assert [round(load * 1e16) for load in axis[:-1]] == [32, 42, 55, 73]
+    assert all(later > earlier for earlier, later in zip(axis, axis[1:]))
+
+
+def test_swing_loads_up_to_sixteen_units_are_the_library_axis():
+    axis = ch.swing_loads(UNIT, 16)
+    assert axis == pytest.approx([step * UNIT for step in ch.LOAD_STEPS], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("unit, end, match", [(UNIT, 1, "no room"), (0.0, 3, "no load axis"),
+                                              (float("nan"), 3, "no load axis")],
+                         ids=["one-unit", "zero-unit", "garbled-unit"])
+def test_swing_loads_without_room_fail(unit, end, match):
+    with pytest.raises(ch.CharacteriseError, match=match):
+        ch.swing_loads(unit, end)
+
+
+# ----------------------------------------------------------------------------
+# Missing inputs of the sequential runs
+# ----------------------------------------------------------------------------
+
+def test_constraint_of_a_pin_that_sets_no_mode_fails():
+    description = ch.cell_description.load(CASES / "cell_modes.toml")
+    fixture = ch.Fixture(description)
+    corner = ch.Corner(ch.corners.corner(TYP), [fixture], None)
+    entry = ch.cell_description.Constraint("CLK", "CLK", ("setup_falling",), {"high": 8, "low": 10})
+    with pytest.raises(ch.CharacteriseError, match="CLK is not the mode pin"):
+        ch.divider_constraint(corner, fixture, entry, "setup_falling", "rise")
+
+
+def test_divider_run_without_an_arc_fails():
+    description = ch.cell_description.load(CASES / "cell_states.toml")
+    fixture = ch.Fixture(description)
+    corner = ch.Corner(ch.corners.corner(TYP), [fixture], None)
+    with pytest.raises(ch.CharacteriseError, match="a run with no arc to measure"):
+        ch.clocked_points(corner, fixture, [], 10e-12, UNIT, {"MC": 1}, "high")
+
+
+def test_divider_run_of_arcs_on_other_pins_fails():
+    description = ch.cell_description.load(CASES / "cell_states.toml")
+    fixture = ch.Fixture(description)
+    corner = ch.Corner(ch.corners.corner(TYP), [fixture], None)
+    stray = description.arcs[1]._replace(related="MC")
+    with pytest.raises(ch.CharacteriseError, match="must share their pins"):
+        ch.clocked_points(corner, fixture, [description.arcs[0], stray], 10e-12, UNIT,
+                          {"MC": 1}, "high")
+
+
+def test_deck_without_a_netlist_fails():
+    description = ch.cell_description.load(CASES / "cell_flop.toml")
+    with pytest.raises(ch.CharacteriseError, match="no netlist for its fixture"):
+        ch.deck(ch.corners.corner(TYP), ch.Fixture(description))

@@ -25,14 +25,16 @@ LENGTH     = 0.13e-6
 
 @pytest.fixture(scope="module")
 def schematic_corner(tmp_path_factory):
-    """A typical-corner session on the schematics of INV_X1 and DIV3_WN."""
-    names = ("INV_X1", "DIV3_WN")
+    """A typical-corner session on the schematics of INV_X1, DIV3_WN and TFF_R."""
+    names = ("INV_X1", "DIV3_WN", "TFF_R")
     starts = ch.start_states()
-    fixtures = [ch.Fixture(cell.load(ROOT / "cells" / name / f"{name}.toml"), starts.get(name, {}))
+    fixtures = [ch.Fixture(cell.load(ROOT / "cells" / name / f"{name}.toml"), starts.get(name, {}),
+                           ROOT / "cells" / name / f"{name}.spice")
                 for name in names]
-    netlists = [ROOT / "cells" / name / f"{name}.spice" for name in names]
-    session = ch.Session(tmp_path_factory.mktemp("hand"), ch.deck(TYPICAL, fixtures, netlists))
-    yield ch.Corner(TYPICAL, fixtures, session)
+    session = ch.Session(tmp_path_factory.mktemp("hand"), ch.decks(TYPICAL, fixtures))
+    corner = ch.Corner(TYPICAL, fixtures, session)
+    corner.unit_load = 3.2e-15
+    yield corner
     session.close()
 
 
@@ -135,7 +137,7 @@ def test_div3_wn_edges_against_waveform(schematic_corner):
     setup = [f"alter @{fixture.source('CLK')}[pwl] = {ch.pwl(points)}",
              f"alter {fixture.load('Y')} = 3.2e-15"]
     probes = [f"v({fixture.node('CLK')})", f"v({fixture.node('Y')})"]
-    wave = schematic_corner.transient(setup, starts[-1] + 0.5e-9, probes)
+    wave = schematic_corner.transient(fixture, setup, starts[-1] + 0.5e-9, probes)
     time, clock, out = wave["time"], wave[probes[0]], wave[probes[1]]
 
     arcs = liberty_arcs("DIV3_WN")
@@ -167,3 +169,99 @@ def test_inverter_edges_against_waveform(schematic_corner):
                             3.2e-15, {0: 0.0, 1: 0.0})
     assert edge_before(time, related, y_fall)[1] == pytest.approx(point["fall"]["delay"], rel=0.01, abs=0)
     assert edge_before(time, related, y_rise)[1] == pytest.approx(point["rise"]["delay"], rel=0.01, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# DIV3_WN output swing at f_rated
+# ----------------------------------------------------------------------------
+
+def lowest_between_rises(time, out, after):
+    """Highest of the levels that out bottoms out at between its rises."""
+    rises = divider.crossings(time, out, VDD / 2)
+    rises = rises[rises > after]
+    assert len(rises) >= 3
+    return max(out[(time >= left) & (time <= right)].min() for left, right in zip(rises, rises[1:]))
+
+
+@pytest.mark.parametrize("step, finished", [(12, True), (16, False)],
+                         ids=["12-units-finish", "16-units-fall-short"])
+def test_div3_wn_swing_at_f_rated_against_waveform(schematic_corner, step, finished):
+    """At f_rated with 10 ps clock edges the schematic's Y falls to 0.03 VDD
+    between its pulses into 12 INV_X1 and only to 0.13 VDD into 16, so the
+    load axis ends at 12 units; a run of its own reads the same levels."""
+    fixture = schematic_corner.fixtures["DIV3_WN"]
+    load = step * 3.2e-15
+    assert ch.finishes_swing(schematic_corner, fixture, 3, 10e-12, load) is finished
+
+    period = 1 / TYPICAL.f_rated
+    points, starts = ch.clock_points(0.0, 36, 10e-12, period / 2, VDD)
+    setup = [f"alter @{fixture.source('CLK')}[pwl] = {ch.pwl(points)}",
+             f"alter {fixture.load('Y')} = {load:.6g}"]
+    probe = f"v({fixture.node('Y')})"
+    wave = schematic_corner.transient(fixture, setup, starts[-1] + period / 2, [probe])
+    lowest = lowest_between_rises(wave["time"], wave[probe], starts[12])
+    assert bool(lowest <= 0.1 * VDD) is finished
+
+
+# ----------------------------------------------------------------------------
+# TFF_R clock-to-output delay against ngspice's own measurement
+# ----------------------------------------------------------------------------
+
+def test_flip_flop_delay_against_meas(schematic_corner, tmp_path):
+    """Both clock-to-output delays at one grid point off the stated one,
+    against meas in a deck written here: the first rising edge after the
+    reset is released sets Q, the second clears it."""
+    slew, load = ch.SLEWS[2], 4 * 3.2e-15
+    fixture = schematic_corner.fixtures["TFF_R"]
+    states = {(("CLK", c), ("RN", 1), ("Q", q)): 0.0 for c in (0, 1) for q in (0, 1)}
+    point = ch.flop_point(schematic_corner, fixture, slew, load, states)
+
+    ramp = slew / 0.6
+    first, phase = 0.5e-9, ramp + 1e-9
+    edges = [(first + k * phase, k % 2 == 0) for k in range(3)]
+    clock = ["0 0"]
+    for at, rising in edges:
+        clock += [f"{at:.6g} {0 if rising else VDD}", f"{at + ramp:.6g} {VDD if rising else 0}"]
+    deck = f"""* TFF_R clock-to-output delays
+{corners.header(TYPICAL)}
+.include {ROOT / 'cells' / 'TFF_R' / 'TFF_R.spice'}
+x1 clk rn q vdd 0 TFF_R
+vdd vdd 0 {VDD}
+vrn rn 0 pwl(0 0 0.175n 0 0.225n {VDD})
+vclk clk 0 pwl({' '.join(clock)})
+cl q 0 {load:.6g}
+.option klu method=gear reltol=1e-4
+.control
+tran 1p {first + 3 * phase:.6g} 0 5p
+meas tran set_delay trig v(clk) val={VDD / 2} rise=1 targ v(q) val={VDD / 2} rise=1
+meas tran clear_delay trig v(clk) val={VDD / 2} rise=2 targ v(q) val={VDD / 2} fall=1
+.endc
+.end
+"""
+    log = spice.run(tmp_path / "meas", deck)
+    measured = {line.split("=")[0].strip(): float(line.split("=")[1].split()[0])
+                for line in log.splitlines() if line.strip().startswith(("set_delay", "clear_delay"))}
+    assert point["rise"]["delay"] == pytest.approx(measured["set_delay"], rel=0.02, abs=0)
+    assert point["fall"]["delay"] == pytest.approx(measured["clear_delay"], rel=0.02, abs=0)
+
+
+def test_seeded_leakage_of_a_cleared_state_against_its_operating_point(schematic_corner):
+    """With the reset held the state is fixed, so the operating point of the
+    session and the seeded copy must agree."""
+    fixture = schematic_corner.fixtures["TFF_R"]
+    seeded = ch.flop_leakage(schematic_corner, fixture)
+    for clock in (0, 1):
+        plain = schematic_corner.leakage_power(fixture, {"CLK": clock, "RN": 0})
+        state = (("CLK", clock), ("RN", 0), ("Q", 0))
+        assert seeded[state] == pytest.approx(plain, rel=0.01, abs=0)
+    assert set(seeded) >= {(("CLK", 1), ("RN", 1), ("Q", 1)), (("CLK", 0), ("RN", 1), ("Q", 1))}
+
+
+def test_seed_of_the_other_state_fails(schematic_corner):
+    """Node levels of Q = 0 given for the state with Q = 1: the operating
+    point keeps Q low, which must not pass as that state's leakage."""
+    fixture = schematic_corner.fixtures["TFF_R"]
+    state = (("CLK", 1), ("RN", 1), ("Q", 1))
+    seeds = {state: {"A": 0.0, "B": VDD, "C": VDD, "E": 0.0}}
+    with pytest.raises(ch.CharacteriseError, match="settled with Q at the other level"):
+        ch.seeded_leakage(schematic_corner, fixture, seeds)

@@ -19,6 +19,31 @@ VALUES = CASES / "values.csv"
 CONFIG = str(ROOT / "signoff" / "fulcrum.toml")
 CELLS  = ["INV_X1", "TAP", "DIV3_WN"]
 
+SEQUENTIAL_LIBS = [CASES / "sequential_typ.lib", CASES / "sequential_slow.lib"]
+SEQUENTIAL      = ["DIV23", "TFF_R"]
+LOWEST_VALUES   = CASES / "values_lowest.csv"
+
+# rows of the lowest working frequency, which the test limits add
+LOWEST_ROWS = """
+[[spec]]
+name    = "div3_wn_lowest"
+figure  = "div3_wn.lowest_mhz"
+unit    = "MHz"
+stretch = true
+
+[[spec]]
+name    = "div23_lowest"
+figure  = "div23.lowest_mhz"
+unit    = "MHz"
+stretch = true
+
+[[spec]]
+name    = "tff_r_lowest"
+figure  = "tff_r.lowest_mhz"
+unit    = "MHz"
+stretch = true
+"""
+
 
 def write_gds(folder, name):
     layout = db.Layout()
@@ -33,19 +58,52 @@ def write_gds(folder, name):
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for name in CELLS:
+    for name in CELLS + SEQUENTIAL:
         write_gds(folder, name)
     return folder
 
 
-def build(out, gds, values=VALUES, libs=LIBS, names=CELLS):
-    datasheet.write_pages(names, libs, LIMITS, values, gds, ROOT / "cells", out)
+def build(out, gds, values=VALUES, libs=LIBS, names=CELLS, limits=LIMITS):
+    datasheet.write_pages(names, libs, limits, values, gds, ROOT / "cells", out)
     return {name: (out / f"{name}.rst").read_text() for name in names}
 
 
 @pytest.fixture(scope="module")
 def pages(tmp_path_factory, gds):
     return build(tmp_path_factory.mktemp("doc"), gds)
+
+
+@pytest.fixture(scope="module")
+def sequential_pages(tmp_path_factory, gds):
+    return build(tmp_path_factory.mktemp("sequential"), gds, libs=SEQUENTIAL_LIBS,
+                 names=SEQUENTIAL)
+
+
+@pytest.fixture(scope="module")
+def lowest_limits(tmp_path_factory):
+    path = tmp_path_factory.mktemp("limits") / "lowest.limits.toml"
+    path.write_text(LIMITS.read_text() + LOWEST_ROWS)
+    return path
+
+
+@pytest.fixture(scope="module")
+def lowest_pages(tmp_path_factory, gds, lowest_limits):
+    out = tmp_path_factory.mktemp("lowest")
+    found = build(out / "a", gds, values=LOWEST_VALUES, names=["DIV3_WN"], limits=lowest_limits)
+    return found | build(out / "b", gds, values=LOWEST_VALUES, libs=SEQUENTIAL_LIBS,
+                         names=SEQUENTIAL, limits=lowest_limits)
+
+
+def edited_libs(folder, old, new):
+    """The sequential test libraries with old replaced by new in both."""
+    paths = []
+    for path in SEQUENTIAL_LIBS:
+        text = path.read_text()
+        assert old in text
+        target = folder / path.name
+        target.write_text(text.replace(old, new))
+        paths.append(target)
+    return paths
 
 
 def row(text, *lead):
@@ -69,10 +127,9 @@ def test_page_begins_with_its_generator(pages):
 
 
 def test_sections_are_numbered(pages):
-    titles = [line for line in pages["DIV3_WN"].splitlines() if line[:2] in ("1.", "2.",
-                                                                         "3.", "4.", "5.", "6.")]
+    titles = [line for line in pages["DIV3_WN"].splitlines() if re.fullmatch(r"\d\. .+", line)]
     assert titles == ["1. Design", "2. Ports", "3. Function", "4. Area",
-                      "5. Timing and power", "6. Specification"]
+                      "5. Timing and power", "6. Specification", "7. Lowest working frequency"]
 
 
 def test_figures_at_the_stated_point(pages):
@@ -116,9 +173,9 @@ def test_row_without_a_value(pages):
     assert row(pages["TAP"], "tap_fill_short") == ["at most 10 pA", "not measured", "not measured"]
 
 
-def test_pages_are_valid_restructuredtext(pages):
+def test_pages_are_valid_restructuredtext(pages, sequential_pages, lowest_pages):
     import docutils.core as core
-    for text in pages.values():
+    for text in [*pages.values(), *sequential_pages.values(), *lowest_pages.values()]:
         core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 2})
 
 
@@ -134,8 +191,193 @@ def test_rebuild_is_identical(pages, gds, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Sequential cells
+# ----------------------------------------------------------------------------
+
+def test_div23_constraints_at_both_corners(sequential_pages):
+    text = sequential_pages["DIV23"]
+    for edge in ("rising", "falling"):
+        assert row(text, "MC", edge, "setup") == ["CLK falling", "ps", "20.0", "40.0"]
+        assert row(text, "MC", edge, "hold") == ["CLK falling", "ps", "10.0", "20.0"]
+
+
+def test_tff_r_constraints_at_both_corners(sequential_pages):
+    text = sequential_pages["TFF_R"]
+    assert row(text, "RN", "rising", "recovery") == ["CLK rising", "ps", "30.0", "130.0"]
+    assert row(text, "RN", "rising", "removal") == ["CLK rising", "ps", "15.0", "115.0"]
+    assert row(text, "CLK", "high pulse") == ["minimum pulse width", "n/a", "ps", "60.0",
+                                              "160.0"]
+    assert row(text, "CLK", "low pulse") == ["minimum pulse width", "n/a", "ps", "50.0",
+                                             "150.0"]
+    assert row(text, "RN", "low pulse") == ["minimum pulse width", "n/a", "ps", "40.0", "140.0"]
+
+
+def test_div23_statetable(sequential_pages):
+    text = sequential_pages["DIV23"]
+    assert row(text, "CLK MC", "N1 N2") == ["next N1 N2"]
+    assert row(text, "R", "H", "H H") == ["H L"]
+    assert row(text, "R", "L", "H H") == ["L L"]
+
+
+def test_tff_r_flip_flop(sequential_pages):
+    text = sequential_pages["TFF_R"]
+    assert "The state IQ and its inverse IQN are held by the flip-flop below" in \
+        " ".join(text.split())
+    assert row(text, "clocked_on") == ["CLK"]
+    assert row(text, "next_state") == ["IQN"]
+    assert row(text, "clear") == ["!RN"]
+
+
+def test_clear_arc_by_its_edge(sequential_pages):
+    text = sequential_pages["TFF_R"]
+    assert row(text, "RN falling to Q", "delay, Q falling") == ["ps", "75.0", "175.0"]
+    assert row(text, "CLK rising to Q", "delay, Q falling") == ["ps", "135.0", "235.0"]
+
+
+def test_points_named_for_each_pin(sequential_pages):
+    text = " ".join(sequential_pages["TFF_R"].split())
+    assert ("For CLK that point is 20 ps and 3 fF at typ_1p20V_25C and 20 ps and 3 fF at "
+            "slow_1p08V_125C. For RN that point is 30 ps and 3 fF at typ_1p20V_25C") in text
+    assert "That point is 30 ps and 3 fF at typ_1p20V_25C" in \
+        " ".join(sequential_pages["DIV23"].split())
+
+
+def test_indexed_constraint_names_its_point(gds, tmp_path):
+    template = ("  lu_table_template (constraint_2x2) {\n"
+                "    variable_1 : constrained_pin_transition;\n"
+                "    variable_2 : related_pin_transition;\n"
+                '    index_1 ("0.01, 0.05");\n    index_2 ("0.02, 0.04");\n  }\n'
+                "  cell (DIV23) {")
+    libs = edited_libs(tmp_path, "  cell (DIV23) {", template)
+    for path in libs:
+        path.write_text(re.sub(r'(hold_falling;\n        rise_constraint) \(scalar\) [^\n]*',
+                               r'\1 (constraint_2x2) { values ("0.011, 0.012", "0.021, 0.022"); }',
+                               path.read_text()))
+    text = build(tmp_path / "out", gds, libs=libs, names=["DIV23"])["DIV23"]
+    assert row(text, "MC", "rising", "hold") == ["CLK falling", "ps", "22.0", "22.0"]
+    assert row(text, "MC", "falling", "hold") == ["CLK falling", "ps", "10.0", "20.0"]
+    assert ("That entry lies at MC at 50 ps and CLK at 40 ps in typ_1p20V_25C and MC at 50 ps "
+            "and CLK at 40 ps in slow_1p08V_125C.") in " ".join(text.split())
+
+
+# ----------------------------------------------------------------------------
+# Lowest working frequency
+# ----------------------------------------------------------------------------
+
+def test_lowest_frequency_not_measured(pages, sequential_pages):
+    for text in (pages["DIV3_WN"], *sequential_pages.values()):
+        assert row(text, "lowest working frequency") == ["MHz", "not measured",
+                                                         "not measured"]
+        assert "No value of it is recorded in" in " ".join(text.split())
+
+
+def test_lowest_frequency_only_for_dividers(pages):
+    assert "Lowest working frequency" not in pages["INV_X1"]
+    assert "Lowest working frequency" not in pages["TAP"]
+
+
+def test_lowest_frequency_measured(lowest_pages):
+    assert row(lowest_pages["DIV3_WN"], "lowest working frequency") == ["MHz", "31.25",
+                                                                        "62.5"]
+    assert row(lowest_pages["DIV23"], "lowest working frequency") == ["MHz", "125",
+                                                                      "not measured"]
+    assert row(lowest_pages["TFF_R"], "lowest working frequency") == ["MHz", "not measured",
+                                                                      "not measured"]
+    text = " ".join(lowest_pages["DIV23"].split())
+    assert ("It was measured by ``signoff run signoff/case.toml`` on the netlists extracted "
+            "from the layout") in text
+    assert "the higher of the two is given" in text
+
+
+def test_lowest_frequency_is_no_spec_row(lowest_pages):
+    assert "div3_wn_lowest" not in lowest_pages["DIV3_WN"]
+    assert row(lowest_pages["DIV3_WN"], "div3_wn_start") == ["at most 2", "1", "2"]
+
+
+def test_sections_of_a_divider(lowest_pages):
+    titles = [line for line in lowest_pages["DIV23"].splitlines()
+              if re.fullmatch(r"\d\. .+", line)]
+    assert titles == ["1. Design", "2. Ports", "3. Function", "4. Area",
+                      "5. Timing and power", "6. Specification", "7. Lowest working frequency"]
+
+
+def test_lowest_frequency_in_another_unit_fails(gds, tmp_path, lowest_limits):
+    values = tmp_path / "values.csv"
+    values.write_text(LOWEST_VALUES.read_text().replace("31.25,MHz", "31.25,GHz"))
+    with pytest.raises(ValueError, match="row div3_wn_lowest is in 'GHz', and "
+                                         "div3_wn.lowest_mhz in 'MHz'"):
+        build(tmp_path, gds, values=values, names=["DIV3_WN"], limits=lowest_limits)
+
+
+def test_lowest_frequency_recorded_twice_fails(gds, tmp_path):
+    limits = tmp_path / "twice.limits.toml"
+    limits.write_text(LIMITS.read_text() + LOWEST_ROWS +
+                      LOWEST_ROWS.split("[[spec]]")[1].replace("div3_wn_lowest", "div3_wn_low")
+                      .join(["\n[[spec]]", ""]))
+    values = tmp_path / "values.csv"
+    values.write_text(LOWEST_VALUES.read_text() +
+                      "div3_wn_low,typ_1p20V_25C,15.625,MHz,layout\n")
+    with pytest.raises(ValueError, match="div3_wn.lowest_mhz at typ_1p20V_25C is recorded by "
+                                         "both div3_wn_lowest and div3_wn_low"):
+        build(tmp_path, gds, values=values, names=["DIV3_WN"], limits=limits)
+
+
+def test_lowest_frequency_row_in_another_unit_fails(gds, tmp_path):
+    limits = tmp_path / "unit.limits.toml"
+    limits.write_text(LIMITS.read_text() + LOWEST_ROWS.replace('unit    = "MHz"',
+                                                               'unit    = "GHz"', 1))
+    with pytest.raises(ValueError, match="spec row div3_wn_lowest of div3_wn.lowest_mhz is in "
+                                         "'GHz', not 'MHz'"):
+        build(tmp_path, gds, names=["DIV3_WN"], limits=limits)
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
+
+def test_missing_constraint_table_fails(gds, tmp_path):
+    libs = edited_libs(tmp_path, "removal_rising;", "removal_rising;")
+    for path in libs:
+        path.write_text(re.sub(r"(removal_rising;\n)        rise_constraint[^\n]*\n", r"\1",
+                               path.read_text()))
+    with pytest.raises(ValueError, match="removal_rising of RN against CLK of TFF_R has "
+                                         "neither rise_constraint nor fall_constraint"):
+        build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])
+
+
+def test_listed_constraint_missing_fails(gds, tmp_path):
+    libs = edited_libs(tmp_path, "timing_type : hold_falling;", "timing_type : hold_rising;")
+    with pytest.raises(ValueError, match="DIV23 has no hold_falling of MC against CLK, which "
+                                         "its cell description lists"):
+        build(tmp_path / "out", gds, libs=libs, names=["DIV23"])
+
+
+def test_constraints_differing_between_corners_fail(gds, tmp_path):
+    slow = tmp_path / "slow.lib"
+    slow.write_text(SEQUENTIAL_LIBS[1].read_text().replace(
+        '        timing_type : removal_rising;\n        rise_constraint (scalar) '
+        '{ values ("0.1150"); }\n',
+        '        timing_type : removal_rising;\n        rise_constraint (scalar) '
+        '{ values ("0.1150"); }\n        fall_constraint (scalar) { values ("0.1"); }\n'))
+    with pytest.raises(ValueError, match="TFF_R: the constraints at slow_1p08V_125C differ"):
+        build(tmp_path / "out", gds, libs=[SEQUENTIAL_LIBS[0], slow], names=["TFF_R"])
+
+
+def test_two_points_of_one_pin_fail(gds, tmp_path):
+    libs = edited_libs(tmp_path, '        rise_transition (delay_3x4) {\n'
+                                 '          index_1 ("0.01, 0.02, 0.04");',
+                       '        rise_transition (delay_3x4) {\n'
+                       '          index_1 ("0.01, 0.025, 0.04");')
+    with pytest.raises(ValueError, match="TFF_R: the tables of CLK at typ_1p20V_25C put the "
+                                         "stated point at more than one input transition"):
+        build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])
+
+
+def test_ff_without_next_state_fails(gds, tmp_path):
+    libs = edited_libs(tmp_path, '      next_state : "IQN";\n', "")
+    with pytest.raises(ValueError, match="ff \\(IQ, IQN\\) of TFF_R has no next_state"):
+        build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])
+
 
 def test_missing_values_fail(gds, tmp_path):
     with pytest.raises(ValueError, match="no such values file"):
@@ -244,3 +486,37 @@ def test_pin_without_its_limit_fails(tmp_path, gds):
         stripped.append(target)
     with pytest.raises(datasheet.DatasheetError, match="has no max_capacitance"):
         build(tmp_path / "out", gds, libs=stripped)
+
+
+# ----------------------------------------------------------------------------
+# Limits and the project's own rows
+# ----------------------------------------------------------------------------
+
+OWN_ROW = """
+[[spec]]
+name   = "own_row"
+figure = "tff_r.min_pulse_ps"
+max    = 150
+"""
+
+
+def test_own_rows_follow_the_limits_file(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text(OWN_ROW)
+    merged = datasheet.read_limits([LIMITS, own])
+    names = [spec["name"] for spec in merged["spec"]]
+    assert names[-1] == "own_row"
+    assert names[:-1] == [spec["name"] for spec in datasheet.read_limits(LIMITS)["spec"]]
+    assert merged["corner"] == datasheet.read_limits(LIMITS)["corner"]
+
+
+def test_a_row_written_twice_fails(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text(OWN_ROW + OWN_ROW)
+    with pytest.raises(datasheet.DatasheetError, match="own_row"):
+        datasheet.read_limits([LIMITS, own])
+
+
+def test_a_missing_own_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such limits file"):
+        datasheet.read_limits([LIMITS, tmp_path / "none.toml"])

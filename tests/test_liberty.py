@@ -142,3 +142,46 @@ def test_unclosed_comment_and_string_fail():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no such Liberty file"):
         liberty.read(tmp_path / "none.lib")
+
+
+# ----------------------------------------------------------------------------
+# Scalar and one-index tables
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def scalars():
+    return liberty.read(CASES / "scalar_tables.lib")
+
+
+def test_scalar_constraint(scalars):
+    pin = liberty.pin(scalars.cell("TFF_T"), "RN")
+    group = liberty.timing(pin, "CLK")[0]
+    assert group.attr("timing_type") == "recovery_rising"
+    table = scalars.table(group.subgroups("rise_constraint")[0])
+    assert table.scalar() == pytest.approx(0.0338)
+    assert table.at(0, 0) == pytest.approx(0.0338)
+    with pytest.raises(liberty.LibertyError, match="is 1 by 1 and has no entry \\(1, 2\\)"):
+        table.at(0, 1)
+
+
+def test_one_index_table_is_one_row(scalars):
+    group = liberty.timing(liberty.pin(scalars.cell("TFF_T"), "CLK"), "CLK")[0]
+    table = scalars.table(group.subgroups("fall_constraint")[0])
+    assert table.index_1 == [0.01, 0.03, 0.08]
+    assert table.at(0, 2) == pytest.approx(0.1013)
+    with pytest.raises(liberty.LibertyError, match="has an index, so it is not a scalar"):
+        table.scalar()
+
+
+def test_flip_flop_group_reads(scalars):
+    flop = scalars.cell("TFF_T").subgroups("ff")[0]
+    assert flop.names == ["IQ", "IQN"]
+    assert flop.attr("clear") == "!RN"
+
+
+def test_scalar_without_values_fails():
+    text = (CASES / "scalar_tables.lib").read_text().replace('values ("0.0338");', "")
+    library = liberty.parse(text, "inline.lib")
+    group = liberty.timing(liberty.pin(library.cell("TFF_T"), "RN"), "CLK")[0]
+    with pytest.raises(liberty.LibertyError, match="has no values"):
+        library.table(group.subgroups("rise_constraint")[0])

@@ -9,12 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from fulcrum import verilog
+from fulcrum import liberty, verilog
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TYP   = CASES / "case_typ.lib"
 CELLS = ["INV_X1", "TAP", "DIV3_WN"]
+
+SEQUENTIAL_TYP = CASES / "sequential_typ.lib"
+SEQUENTIAL     = ["DIV23", "TFF_R"]
 
 # entries (second input transition, first load) of the test tables, in ns
 INV_RISE = "0.050"
@@ -22,7 +25,15 @@ INV_FALL = "0.070"
 DIV_RISE = "0.090"
 DIV_FALL = "0.130"
 
-PATH = re.compile(r"^\s*\((.+)\) = \(([\d.]+), ([\d.]+)\);", re.MULTILINE)
+# entries of the sequential test tables, in ns
+DIV23_RISE = "0.095"
+DIV23_FALL = "0.125"
+TFF_RISE   = "0.115"
+TFF_FALL   = "0.135"
+TFF_CLEAR  = "0.075"
+
+PATH  = re.compile(r"^\s*\((.+)\) = \(([\d.]+), ([\d.]+)\);", re.MULTILINE)
+CHECK = re.compile(r"^\s*(\$\w+\(.*\);)", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -32,8 +43,27 @@ def views(tmp_path_factory):
     return {name: (out / f"{name}.v").read_text() for name in CELLS} | {"folder": out}
 
 
+@pytest.fixture(scope="module")
+def sequential(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sequential")
+    verilog.write_views(SEQUENTIAL_TYP, ROOT / "cells", out, SEQUENTIAL)
+    return {name: (out / f"{name}.v").read_text() for name in SEQUENTIAL} | {"folder": out}
+
+
 def specify_paths(text):
     return {head: (rise, fall) for head, rise, fall in PATH.findall(text)}
+
+
+def specify_checks(text):
+    return [line.split("  //")[0] for line in CHECK.findall(text)]
+
+
+def sequential_view(tmp_path, cell, text):
+    """View of one cell from the sequential test Liberty with text edited."""
+    lib = tmp_path / "edited.lib"
+    lib.write_text(text)
+    verilog.write_views(lib, ROOT / "cells", tmp_path, [cell])
+    return (tmp_path / f"{cell}.v").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -72,8 +102,228 @@ def test_header_names_the_generator(views):
 
 
 # ----------------------------------------------------------------------------
+# Sequential cells
+# ----------------------------------------------------------------------------
+
+def test_div23_paths_and_checks(sequential):
+    text = sequential["DIV23"]
+    assert specify_paths(text) == {
+        "posedge CLK => (Y : 1'b1)": (DIV23_RISE, DIV23_RISE),
+        "negedge CLK => (Y : 1'b0)": (DIV23_FALL, DIV23_FALL),
+    }
+    assert specify_checks(text) == ["$setup(MC, negedge CLK, 0.02);",
+                                    "$hold(negedge CLK, MC, 0.01);"]
+
+
+def test_tff_r_paths_and_checks(sequential):
+    text = sequential["TFF_R"]
+    assert specify_paths(text) == {
+        "posedge CLK => (Q : 1'bx)": (TFF_RISE, TFF_FALL),
+        "negedge RN => (Q +: 1'b0)": (TFF_CLEAR, TFF_CLEAR),
+    }
+    assert specify_checks(text) == ["$recovery(posedge RN, posedge CLK, 0.03);",
+                                    "$removal(posedge RN, posedge CLK, 0.015);",
+                                    "$width(posedge CLK, 0.06);",
+                                    "$width(negedge CLK, 0.05);",
+                                    "$width(negedge RN, 0.04);"]
+
+
+def test_paths_at_two_points_name_each(sequential):
+    # the CLK arcs of the test table have their own transition axis
+    text = sequential["TFF_R"]
+    assert "(posedge CLK => (Q : 1'bx)) = (0.115, 0.135);  // 0.020 ns input transition" in text
+    assert "(negedge RN => (Q +: 1'b0)) = (0.075, 0.075);  // 0.030 ns input transition" in text
+
+
+@pytest.mark.parametrize("rise", ["0.023", "0.017"], ids=["rise-longer", "rise-shorter"])
+def test_unequal_edges_are_checked_apart(tmp_path, rise):
+    text = SEQUENTIAL_TYP.read_text().replace(
+        'timing_type : setup_falling;\n        rise_constraint (scalar) { values ("0.0200"); }',
+        f'timing_type : setup_falling;\n        rise_constraint (scalar) {{ values ("{rise}"); }}')
+    checks = specify_checks(sequential_view(tmp_path, "DIV23", text))
+    assert checks == [f"$setup(posedge MC, negedge CLK, {rise});",
+                      "$hold(negedge CLK, posedge MC, 0.01);",
+                      "$setup(negedge MC, negedge CLK, 0.02);",
+                      "$hold(negedge CLK, negedge MC, 0.01);"]
+
+
+def test_garbled_constraint_table_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace('values ("0.0150")', 'values ("0.01x")')
+    with pytest.raises(ValueError, match="values of rise_constraint \\(scalar\\) holds "
+                                         "'0.01x', which is not a number"):
+        sequential_view(tmp_path, "TFF_R", text)
+
+
+@pytest.mark.parametrize("hold, expected", [
+    ("-0.0001", "$setuphold(negedge CLK, MC, 0.02, -0.0001);"),
+    ("0.0000", "$hold(negedge CLK, MC, 0);"),
+], ids=["negative", "zero"])
+def test_negative_hold_pairs_with_setup(tmp_path, hold, expected):
+    text = SEQUENTIAL_TYP.read_text().replace('values ("0.0100")', f'values ("{hold}")')
+    assert expected in specify_checks(sequential_view(tmp_path, "DIV23", text))
+
+
+def test_negative_removal_pairs_with_recovery(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace('values ("0.0150")', 'values ("-0.0150")')
+    checks = specify_checks(sequential_view(tmp_path, "TFF_R", text))
+    assert checks[0] == "$recrem(posedge RN, posedge CLK, 0.03, -0.015);"
+
+
+def test_negative_hold_without_setup_fails():
+    hold = verilog.Check("hold", "MC", "", "CLK", "negedge", -0.01, (), "hold_falling",
+                         "rise_constraint")
+    with pytest.raises(ValueError, match="DIV23: negative hold of MC against CLK needs a "
+                                         "setup to pair with it in \\$setuphold"):
+        verilog.check_lines([hold], "DIV23")
+
+
+@pytest.mark.parametrize("width, ok", [("0.0010", True), ("0.0000", False)],
+                         ids=["positive", "zero"])
+def test_pulse_width_must_be_positive(tmp_path, width, ok):
+    text = SEQUENTIAL_TYP.read_text().replace('values ("0.0400")', f'values ("{width}")')
+    if ok:
+        assert "$width(negedge RN, 0.001);" in specify_checks(
+            sequential_view(tmp_path, "TFF_R", text))
+    else:
+        with pytest.raises(ValueError, match="pulse width must be positive"):
+            sequential_view(tmp_path, "TFF_R", text)
+
+
+# ----------------------------------------------------------------------------
+# Stated point of a constraint table
+# ----------------------------------------------------------------------------
+
+CONSTRAINT_LIBRARY = """library (points) {{
+  lu_table_template (constraint_3x3) {{
+    variable_1 : {first};
+    variable_2 : {second};
+    index_1 ("0.01, 0.02, 0.04");
+    index_2 ("0.015, 0.03, 0.06");
+  }}
+  lu_table_template (constraint_3) {{
+    variable_1 : {second};
+    index_1 ("0.01, 0.02, 0.04");
+  }}
+  cell (c) {{ pin (D) {{ direction : input; timing () {{ related_pin : "CK";
+    timing_type : setup_rising;
+    rise_constraint (constraint_3x3) {{
+      values ("0.011, 0.012, 0.013", "0.021, 0.022, 0.023", "0.031, 0.032, 0.033"); }}
+    fall_constraint (constraint_3) {{ values ("0.5, 0.6, 0.7"); }}
+  }} }} }}
+}}"""
+
+
+def constraint_group(first, second):
+    library = liberty.parse(CONSTRAINT_LIBRARY.format(first=first, second=second))
+    pin = library.cell("c").subgroup("pin", "D")
+    return library, liberty.timing(pin)[0]
+
+
+@pytest.mark.parametrize("first, second", [
+    ("constrained_pin_transition", "related_pin_transition"),
+    ("related_pin_transition", "constrained_pin_transition"),
+], ids=["constrained-first", "related-first"])
+def test_constraint_point_of_a_table_whose_entries_differ(first, second):
+    library, group = constraint_group(first, second)
+    value, taken = verilog.constraint_point(library, group, "rise_constraint", "D", "CK")
+    assert value == 0.022
+    names = {"constrained_pin_transition": "D", "related_pin_transition": "CK"}
+    assert taken == ((names[first], 0.02), (names[second], 0.03))
+
+
+@pytest.mark.parametrize("variable, pin", [("related_pin_transition", "CK"),
+                                           ("constrained_pin_transition", "D")])
+def test_constraint_point_of_one_index(variable, pin):
+    library, group = constraint_group("constrained_pin_transition", variable)
+    assert verilog.constraint_point(library, group, "fall_constraint", "D", "CK") == \
+        (0.6, ((pin, 0.02),))
+
+
+def test_constraint_point_needs_named_variables():
+    library, group = constraint_group("input_net_transition", "related_pin_transition")
+    with pytest.raises(ValueError, match="variable_1 of constraint_3x3 is input_net_transition"):
+        verilog.constraint_point(library, group, "rise_constraint", "D", "CK")
+
+
+def test_constraint_point_of_a_scalar():
+    library = liberty.parse('library (s) { cell (c) { pin (D) { timing () { '
+                            'rise_constraint (scalar) { values ("0.0125"); } } } } }')
+    group = liberty.timing(library.cell("c").subgroup("pin", "D"))[0]
+    assert verilog.constraint_point(library, group, "rise_constraint", "D", "CK") == (0.0125, ())
+    assert verilog.constraint_point(library, group, "fall_constraint", "D", "CK") is None
+
+
+# ----------------------------------------------------------------------------
+# Clear and preset arcs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, sense, edge", [
+    ("clear",  "positive_unate", "negedge"),
+    ("clear",  "negative_unate", "posedge"),
+    ("preset", "positive_unate", "posedge"),
+    ("preset", "negative_unate", "negedge"),
+])
+def test_asynchronous_edge(kind, sense, edge):
+    group = liberty.parse(f'library (a) {{ cell (c) {{ pin (Q) {{ timing () {{ '
+                          f'timing_type : {kind}; timing_sense : {sense}; }} }} }} }}')
+    timing = liberty.timing(group.cell("c").subgroup("pin", "Q"))[0]
+    assert verilog.asynchronous_edge(timing, kind) == edge
+
+
+def test_clear_arc_without_sense_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace("        timing_sense : positive_unate;\n", "")
+    with pytest.raises(ValueError, match="clear arc needs timing_sense"):
+        sequential_view(tmp_path, "TFF_R", text)
+
+
+def test_clear_arc_with_a_rise_delay_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text()
+    head = "        timing_type : clear;\n        cell_fall"
+    assert head in text
+    text = text.replace(head, "        timing_type : clear;\n        cell_rise (delay_3x4) { "
+                              'values ("0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1", '
+                              '"0.1, 0.1, 0.1, 0.1"); }\n        cell_fall')
+    with pytest.raises(ValueError, match="clear arc RN to Q of TFF_R needs cell_fall and no "
+                                         "other delay table"):
+        sequential_view(tmp_path, "TFF_R", text)
+
+
+# ----------------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------------
+
+def test_constraint_group_without_a_table_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace(
+        '        rise_constraint (scalar) { values ("0.0100"); }\n'
+        '        fall_constraint (scalar) { values ("0.0100"); }\n', "")
+    with pytest.raises(ValueError, match="hold_falling of MC against CLK of DIV23 has neither "
+                                         "rise_constraint nor fall_constraint"):
+        sequential_view(tmp_path, "DIV23", text)
+
+
+def test_listed_constraint_missing_from_liberty_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace("timing_type : removal_rising;",
+                                              "timing_type : removal_falling;")
+    with pytest.raises(ValueError, match="TFF_R has no removal_rising of RN against CLK, "
+                                         "which its cell description lists"):
+        sequential_view(tmp_path, "TFF_R", text)
+
+
+def test_listed_pulse_width_missing_from_liberty_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace(
+        '        fall_constraint (scalar) { values ("0.0500"); }\n', "")
+    with pytest.raises(ValueError, match="TFF_R has no fall_constraint of min_pulse_width of "
+                                         "CLK, which its cell description lists"):
+        sequential_view(tmp_path, "TFF_R", text)
+
+
+def test_unknown_check_type_fails(tmp_path):
+    text = SEQUENTIAL_TYP.read_text().replace("timing_type : hold_falling;",
+                                              "timing_type : skew_rising;")
+    with pytest.raises(ValueError, match="timing_type skew_rising on input MC of DIV23 has no "
+                                         "Verilog check here"):
+        sequential_view(tmp_path, "DIV23", text)
+
 
 def test_missing_cell_fails(tmp_path):
     text = TYP.read_text().replace("cell (DIV3_WN)", "cell (DIV3_WX)")
@@ -114,6 +364,26 @@ def test_icarus_compiles_the_view(views, name, tmp_path):
     assert result.stderr == ""
 
 
+# Icarus parses timing checks and warns that it does not run them; any
+# other message fails.
+@pytest.mark.parametrize("name", SEQUENTIAL)
+def test_icarus_compiles_the_sequential_view(sequential, name, tmp_path):
+    view = sequential["folder"] / f"{name}.v"
+    result = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "a.out"),
+                             str(view)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = view.read_text().splitlines()
+    warned = []
+    for message in result.stderr.splitlines():
+        match = re.fullmatch(rf"{re.escape(str(view))}:(\d+): warning: Timing checks are not "
+                             r"supported\.\s*", message)
+        assert match, message
+        warned.append(lines[int(match[1]) - 1].strip().split("(")[0])
+    assert len(warned) == len(specify_checks(sequential[name]))
+    assert set(warned) <= {"$setup", "$hold", "$setuphold", "$recovery", "$removal", "$recrem",
+                           "$width"}
+
+
 BENCH = """\
 `timescale 1ns/1ps
 module bench;
@@ -150,3 +420,47 @@ def test_icarus_delays_follow_the_edges(views, tmp_path):
             seen[fields[1]].add((last["edge"], f"{float(fields[2]) - last['time']:.3f}"))
     assert seen["1"] == {("rise", DIV_RISE)}
     assert seen["0"] == {("fall", DIV_FALL)}
+
+
+TFF_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+    reg clk = 1'b0;
+    reg rn  = 1'b0;
+    wire q;
+    TFF_R flop (.Q(q), .CLK(clk), .RN(rn));
+    always #2 clk = ~clk;
+    always @(posedge clk) $display("CLK rise %0.3f", $realtime);
+    always @(negedge rn) $display("RN fall %0.3f", $realtime);
+    always @(q) $display("Q %b %0.3f", q, $realtime);
+    initial begin
+        #3 rn = 1'b1;
+        #16 rn = 1'b0;
+        #3 rn = 1'b1;
+        #8.7 rn = 1'b0;
+        #2 $finish;
+    end
+endmodule
+"""
+
+
+def test_icarus_delays_of_the_flip_flop(sequential, tmp_path):
+    (tmp_path / "bench.v").write_text(TFF_BENCH)
+    binary = tmp_path / "bench.out"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(binary),
+                               str(tmp_path / "bench.v"), str(sequential["folder"] / "TFF_R.v")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+    # each change of Q against the CLK or RN edge before it
+    last = None
+    seen = set()
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if fields[0] in ("CLK", "RN"):
+            last = (fields[0], float(fields[2]))
+        elif fields[0] == "Q" and last:
+            seen.add((last[0], fields[1], f"{float(fields[2]) - last[1]:.3f}"))
+    assert seen == {("CLK", "1", TFF_RISE), ("CLK", "0", TFF_FALL), ("RN", "0", TFF_CLEAR)}

@@ -1,0 +1,250 @@
+# ============================================================================
+# DIV23.py    layout of the hardened E-TSPC divide-by-2/3
+# ============================================================================
+
+import sys
+
+from fulcrum.layout import CellLayout
+
+L      = 0.13
+M_DIFF = 0.18              # uncontacted diffusion of a series pair (Gat.b)
+W_DIFF = 0.42              # diffusion W1 between the Q2B and MC gates
+
+# ----------------------------------------------------------------------------
+# Device widths
+# ----------------------------------------------------------------------------
+# DIV23.spice holds the same widths and changes with this table.  Devices
+# drawn in one finger stack must keep one width.
+
+WP_OUT  = 0.70             # output stage pull-ups
+
+W_MN11  = 0.46
+W_MN12  = 0.46
+W_MN13  = 0.35
+W_MN14  = 0.35
+W_MN21  = 0.46
+W_MN22  = 0.46
+W_MN23  = 0.60
+W_MN24  = 0.60
+W_MN3   = 0.50
+
+W_MPMC  = 0.46
+W_MP11  = 0.46
+W_MP12  = 0.30
+W_MP13  = WP_OUT
+W_MPWIR = 0.30
+W_MP21  = 0.46
+W_MP22  = 0.30
+W_MP23  = WP_OUT
+W_MP3   = 0.80
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+# Same rows as DIV3_WN.  Clocked gates take their pads at the outer rows,
+# every other gate at the inner rows.  MC has its pad at the inner PMOS row
+# beside the Q2B pad of P11, and its pin is that pad widened on track 8.
+
+N_Y       = 0.87
+P_Y       = 3.66
+ROW_N_OUT = 0.65             # CLK pads below the NMOS
+ROW_N_IN  = 1.75             # pads above the NMOS, Metal2 level A
+LEVEL_B   = 2.25
+LEVEL_C   = 2.75
+ROW_P_IN  = 3.42             # pads below the PMOS
+ROW_P_OUT = 4.405            # CLK pads above the PMOS
+
+N_WINDOW  = (0.935, 1.45)
+P_WINDOW  = (3.68, 4.51)
+N_ROWS    = {"bottom": ROW_N_OUT, "top": ROW_N_IN}
+P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
+
+CLK_X     = 0.72             # CLK spine on Metal2
+MC_ACCESS = 2.45             # right end of the MC access bar
+Y_ACCESS  = 9.99             # right end of the Y access bar
+
+
+def shared(*widths):
+    """Width of a finger stack, from the widths of its devices."""
+    if len(set(widths)) != 1:
+        raise ValueError(f"DIV23: devices of one finger stack differ in width {widths}")
+    return widths[0]
+
+
+def nstack(cell, x, w, parts):
+    return cell.stack("n", x, N_Y, w, parts, window=N_WINDOW, pad_rows=N_ROWS)
+
+
+def pstack(cell, x, w, parts):
+    return cell.stack("p", x, P_Y, w, parts, window=P_WINDOW, pad_rows=P_ROWS)
+
+
+def strap(cell, x, y1, y2):
+    cell.box("Metal1", x - 0.08, y1, x + 0.08, y2)
+
+
+def link(cell, y, x1, x2):
+    """Metal2 link between two Via1 at the same height."""
+    cell.via1(x1, y)
+    cell.via1(x2, y)
+    cell.box("Metal2", min(x1, x2), y - 0.10, max(x1, x2), y + 0.10)
+
+
+def jog(cell, x1, y1, x2, y2):
+    """Metal1 up from (x1, y1), then across to the Via1 landing at (x2, y2)."""
+    strap(cell, x1, y1, y2)
+    cell.box("Metal1", x1 - 0.08, y2 - 0.105, x2, y2 + 0.105)
+
+
+def draw():
+    cell = CellLayout("DIV23", sites=21, hardened=True)
+    cell.frame()
+    cell.rings()
+
+    # ------------------------------------------------------------------------
+    # NMOS
+    # ------------------------------------------------------------------------
+    # Same-type state-node drains stay 1.02 apart, as in DIV3_WN.  The first
+    # pair's VSS diffusion is wider so that Z1 stays in line with its PMOS
+    # drain past the series pull-up of P11 and PMC.
+    #                   net    size   contact / net  length side  shift
+    n1 = nstack(cell, 1.06, shared(W_MN11, W_MN12), [
+        ("X1",  0.34, True), ("CLK", L, "bottom", -0.135),
+        ("VSS", 0.93, True), ("X1",  L, "top",    -0.18),
+        ("Z1",  0.34, True)])
+    n2 = nstack(cell, 3.14, shared(W_MN13, W_MN14), [
+        ("VSS", 0.37, True), ("Z1",  L, "top",    -0.18),
+        ("M1",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
+        ("Q1B", 0.34, True)])
+    n3 = nstack(cell, 5.35, shared(W_MN21, W_MN22), [
+        ("X2",  0.34, True), ("CLK", L, "bottom", -0.15),
+        ("VSS", 0.76, True, -0.19), ("X2", L, "top", -0.18),
+        ("Z2",  0.34, True)])
+    n4 = nstack(cell, 7.26, shared(W_MN23, W_MN24), [
+        ("VSS", 0.37, True), ("Z2",  L, "top",    -0.18),
+        ("M2",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
+        ("Q2B", 0.34, True)])
+    n5 = nstack(cell, 8.62, W_MN3, [
+        ("VSS", 0.34, True), ("Q2B", L, "top", -0.18),
+        ("Y",   0.34, True)])
+
+    # ------------------------------------------------------------------------
+    # PMOS
+    # ------------------------------------------------------------------------
+    # PMC and P12 share one VDD diffusion, drawn as two stacks whose Activ
+    # steps from 0.46 to 0.30 wide.  The step stays 0.08 clear of P12's gate
+    # (Gat.d), so each gate keeps the width of its own stack.  W1 is wide
+    # enough to hold the Q2B and MC pads side by side on the inner row.
+    # P21 is drawn the same way between P_WIR and P22.  Its 0.46 stack laps
+    # over the X2 and VDD diffusions of their 0.30 stacks, stops 0.08 short of
+    # both gates and leaves the contacts to the narrower stacks.  The long VDD
+    # diffusion keeps X2 and Z2 apart.
+    p1 = pstack(cell, 1.06, shared(W_MP11, W_MPMC), [
+        ("X1",  0.34, True), ("Q2B", L, "bottom", 0.15),
+        ("W1",  W_DIFF, False), ("MC", L, "bottom", 0.10),
+        ("VDD", 0.30, False)])
+    p2 = pstack(cell, 2.08, W_MP12, [
+        ("VDD", 0.38, True), ("CLK", L, "top",    0.15),
+        ("Z1",  0.34, True)])
+    p3 = pstack(cell, 3.14, W_MP13, [
+        ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
+        ("Q1B", 0.34, True)])
+    p4 = pstack(cell, 4.50, W_MPWIR, [
+        ("Q1B", 0.68, True), ("VSS", L, "bottom", -0.15),   # P_WIR
+        ("X2",  0.38, True)])
+    p5 = pstack(cell, 5.39, W_MP21, [
+        ("X2",  0.30, False), ("Q2B", L, "bottom", 0.15),
+        ("VDD", 0.68, False)])
+    p6 = pstack(cell, 5.82, W_MP22, [
+        ("VDD", 0.76, True, -0.19), ("CLK", L, "top", 0.15),
+        ("Z2",  0.34, True)])
+    p7 = pstack(cell, 7.26, W_MP23, [
+        ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
+        ("Q2B", 0.34, True)])
+    p8 = pstack(cell, 8.62, W_MP3, [
+        ("VDD", 0.34, True), ("Q2B", L, "bottom", -0.18),
+        ("Y",   0.34, True)])
+
+    # ------------------------------------------------------------------------
+    # Rails to sources
+    # ------------------------------------------------------------------------
+    for x in (n1[2], n2[0], n3[2], n4[0], n5[0]):
+        strap(cell, x, 0.0, 1.20)
+    for x in (p2[0], p3[0], p6[0], p7[0], p8[0]):
+        strap(cell, x, 3.80, 5.04)
+
+    # ------------------------------------------------------------------------
+    # Drain straps
+    # ------------------------------------------------------------------------
+    for net, x in (("X1", n1[0]), ("Z1", n1[4]), ("Q1B", n2[4]),
+                   ("X2", n3[0]), ("Z2", n3[4]), ("Q2B", n4[4])):
+        strap(cell, x, 1.00, 3.88)
+        cell.label(net, x, 2.00)
+    cell.box("Metal1", p3[2] - 0.08, 3.72, p4[0] + 0.08, 3.88)
+
+    # ------------------------------------------------------------------------
+    # Gate links
+    # ------------------------------------------------------------------------
+    # X1 and X2 into the second stages, level A
+    for drain, gate in ((n1[0], n1.pads[3]), (n3[0], n3.pads[3])):
+        strap(cell, gate, ROW_N_IN, 2.05)
+        link(cell, ROW_N_IN, drain, gate)
+
+    # Z1 and Z2 into the output stages, level B
+    for drain, gate, series in ((n1[4], p3.pads[1], n2.pads[1]),
+                                (n3[4], p7.pads[1], n4.pads[1])):
+        strap(cell, gate, LEVEL_B, ROW_P_IN)
+        link(cell, LEVEL_B, drain, gate)
+        jog(cell, series, ROW_N_IN, gate, LEVEL_B)
+
+    # P_WIR gate to the VSS source of the second NMOS pair
+    pwir = p4.pads[1]
+    strap(cell, pwir, LEVEL_B, ROW_P_IN)
+    strap(cell, n3[2], 1.20, LEVEL_B)
+    link(cell, LEVEL_B, pwir, n3[2])
+
+    # Q2B to P11, P21 and the output inverter, level C
+    out_gate = p8.pads[1]
+    q2b_gates = [p1.pads[1], p5.pads[1]]
+    for x in q2b_gates:
+        strap(cell, x, LEVEL_C, ROW_P_IN)
+    strap(cell, out_gate, ROW_N_IN, ROW_P_IN)
+    cell.box("Metal2", q2b_gates[0], LEVEL_C - 0.10, out_gate, LEVEL_C + 0.10)
+    for x in q2b_gates + [n4[4], out_gate]:
+        cell.via1(x, LEVEL_C)
+
+    # CLK: outer rows on Metal2, joined by a spine at the left
+    n_clk = [n1.pads[1], n2.pads[3], n3.pads[1], n4.pads[3]]
+    p_clk = [p2.pads[1], p6.pads[1]]
+    for row, xs in ((ROW_N_OUT, n_clk), (ROW_P_OUT, p_clk)):
+        for x in xs:
+            cell.via1(x, row)
+        cell.box("Metal2", CLK_X - 0.10, row - 0.10, max(xs), row + 0.10)
+    cell.box("Metal2", CLK_X - 0.10, ROW_N_OUT - 0.10, CLK_X + 0.10, ROW_P_OUT + 0.10)
+
+    # Metal1 area of the CLK pads, widened away from their neighbours
+    for x, left, right in ((n_clk[0], 0.225, 0.225), (n_clk[1], 0.145, 0.305),
+                           (n_clk[2], 0.305, 0.145), (n_clk[3], 0.145, 0.305)):
+        cell.box("Metal1", x - left, ROW_N_OUT - 0.105, x + right, ROW_N_OUT + 0.105)
+    for x, left, right in ((p_clk[0], 0.145, 0.305), (p_clk[1], 0.305, 0.145)):
+        cell.box("Metal1", x - left, ROW_P_OUT - 0.105, x + right, ROW_P_OUT + 0.105)
+
+    # ------------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------------
+    cell.pin("CLK", 0.095, 2.39, 0.94, 2.65)
+    cell.via1(CLK_X, 2.52)
+
+    # Level C below and the PMOS CLK row above cross the Metal2 track over
+    # the MC bar, so a router reaches MC through a Via2 stacked on its Via1.
+    mc = p1.pads[3]
+    cell.pin("MC", mc - 0.13, ROW_P_IN - 0.08, mc + 0.13, ROW_P_IN + 0.08)
+    cell.pin("MC", mc - 0.13, 3.255, MC_ACCESS, 3.465)
+
+    cell.pin("Y", n5[2] - 0.08, 1.00, n5[2] + 0.08, 3.80)
+    cell.pin("Y", n5[2] - 0.08, 2.39, Y_ACCESS, 2.65)
+    return cell
+
+
+if __name__ == "__main__":
+    draw().write(sys.argv[1])

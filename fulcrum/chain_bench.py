@@ -1,0 +1,294 @@
+# ============================================================================
+# chain_bench.py    divide-by-12 and divide-by-8/12 chain benches
+# ============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from fulcrum import bench, divider as dv, ratio, spice
+
+ROOT   = spice.ROOT
+DIV12  = ROOT / "benches" / "div12.sp"
+CHAIN  = ROOT / "benches" / "chain.sp"
+EDGE   = bench.EDGE
+
+RN_RELEASE = 4.25     # input periods, in the middle of a CLK-high phase
+SETTLE     = 2        # output periods from the release before judging
+MEASURED   = 4        # output periods judged in a steady run
+PHASES     = 4        # MC steps in each direction
+STEP_AT    = 1.25     # input periods from the start of a DIV23 period to its MC step
+STEPS      = 30       # least time steps in an input period
+COARSEST   = 20e-12   # largest time step
+
+DIV12_RATIO = 12
+MODES       = {"high": 8, "low": 12}      # chain ratio at each MC level
+STAGES      = 4                           # DIV23 periods in one chain output period
+
+# The tff_r_min_pulse limit: the changing output period must keep both
+# phases longer than the shortest clock pulse that TFF_R is held to.
+#             corner               pulse
+MIN_PULSE = {"typ_1p20V_25C":   150e-12,
+             "slow_1p08V_125C": 300e-12}
+
+PROBES = ["v(y)", "v(q2)"]
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+def clock_params(vdd, clock):
+    """PULSE parameters of the bench clock, which starts high as bench.clock_for says."""
+    half = clock.period / 2
+    return {"clk_low":    vdd,
+            "clk_high":   0.0,
+            "clk_delay":  half - EDGE,
+            "clk_edge":   EDGE,
+            "clk_width":  half - EDGE,
+            "clk_period": clock.period}
+
+
+def max_step(period):
+    """Largest time step of a ratio run: a thirtieth of the input period, at most 20 ps.
+
+    The output edges need no finer step than that.  Against 5 ps, a 10 ps
+    step at 3 GHz moved no DIV23 or chain output edge by more than 0.6 ps,
+    20 ps at 1.5 GHz (slow corner) by more than 1.3 ps and 20 ps at f_floor
+    by more than 1.5 ps, with 40 % to 70 % fewer time steps.
+    """
+    return min(COARSEST, period / STEPS)
+
+
+def deck(setup, template, frequency, params, initial, stop, probes, step=None):
+    """Run deck: a bench circuit with models, cells, parameters, state and analysis.
+
+    initial maps hierarchical node names (xdiv.q1b) to starting voltages;
+    step is the largest time step, max_step of the input period unless given.
+    """
+    lines = Path(template).read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise spice.SpiceError(f"{template} must end with .end")
+    clock = bench.clock_for(frequency)
+    values = {"vdd": setup.vdd, **clock_params(setup.vdd, clock), **params}
+    text = [lines[0], f".include {Path(setup.header).resolve()}"]
+    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
+    text += [f".param {name}={value:.6g}" for name, value in values.items()]
+    text += lines[1:-1]
+    if initial:
+        text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+    step = step or max_step(clock.period)
+    text += [f".tran 1p {stop:.6g} 0 {step:.3g}",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run",
+             f"wrdata wave.txt {' '.join(probes)}",
+             ".endc",
+             ".end"]
+    return "\n".join(text) + "\n", clock
+
+
+def simulate(setup, template, name, frequency, params, initial, stop, probes, step=None):
+    """Run one transient in its own folder; return its waveforms and clock."""
+    folder = setup.folder / name
+    text, clock = deck(setup, template, frequency, params, initial, stop, probes, step)
+    spice.run(folder, text)
+    wave = spice.read_wrdata(folder / "wave.txt", ["time", *probes])
+    setup.runs.append(name)
+    return wave, clock
+
+
+def divider_state(instance, vdd):
+    """State 11 of an E-TSPC divider instance, as the DIV3_WN bench starts it."""
+    return {f"{instance}.{node}": value for node, value in bench.start_state("11", vdd).items()}
+
+
+def reset_params(period):
+    release = RN_RELEASE * period
+    return {"rn_release": release, "rn_rise": release + EDGE}
+
+
+def mc_params(first, second, at, vdd):
+    """MC at level first, ramping to level second centred on time at."""
+    return {"mc_first":  vdd if first == "high" else 0.0,
+            "mc_second": vdd if second == "high" else 0.0,
+            "mc_step":   at - EDGE / 2,
+            "mc_ramp":   at + EDGE / 2}
+
+
+def window(period, divide):
+    """Start of the judged window and the stop of a steady run."""
+    start = (RN_RELEASE + SETTLE * divide) * period
+    return start, start + (MEASURED + 1.5) * divide * period
+
+
+# ----------------------------------------------------------------------------
+# Divide-by-12
+# ----------------------------------------------------------------------------
+
+def div12_run(setup, label, frequency):
+    """One steady run of the divide-by-12; returns the Reading of its output."""
+    period = 1 / frequency
+    start, stop = window(period, DIV12_RATIO)
+    wave, _ = simulate(setup, DIV12, f"div12_{label}", frequency, reset_params(period),
+                       divider_state("xdiv", setup.vdd), stop, PROBES)
+    return ratio.read(wave["time"], wave["v(q2)"], setup.vdd, period, start)
+
+
+def div12_figures(setup):
+    values = {"ratio_ok": 1}
+    for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
+        reading = div12_run(setup, label, frequency)
+        ok, why = ratio.steady(reading, DIV12_RATIO, MEASURED)
+        if not ok:
+            print(f"# div12 at f_{label}: {why}")
+            values["ratio_ok"] = 0
+        record(values, f"ratio_{label}", reading, MEASURED)
+    return values
+
+
+def record(values, name, reading, count):
+    """Mean output period for the record; left out, with a note, when the output stops."""
+    available = min(count, len(reading.periods))
+    if available < 1:
+        print(f"# {name}: no complete output period to read")
+        return
+    values[name] = ratio.mean_ratio(reading, available)
+
+
+# ----------------------------------------------------------------------------
+# Divide-by-8/12 chain
+# ----------------------------------------------------------------------------
+
+def chain_run(setup, name, frequency, first, second, at, stop):
+    """One run of the chain; MC changes from first to second at time at."""
+    period = 1 / frequency
+    params = {**reset_params(period), **mc_params(first, second, at, setup.vdd)}
+    wave, _ = simulate(setup, CHAIN, name, frequency, params,
+                       divider_state("xdiv", setup.vdd), stop, PROBES)
+    return wave
+
+
+def steady_chain(setup, label, frequency, level):
+    """Steady run with MC at level; returns its waveforms and the output Reading."""
+    period = 1 / frequency
+    start, stop = window(period, MODES[level])
+    wave = chain_run(setup, f"chain_{label}_mc_{level}", frequency, level, level, stop, stop)
+    return wave, ratio.read(wave["time"], wave["v(q2)"], setup.vdd, period, start)
+
+
+def step_times(wave, reading, stage_ratio, period, vdd):
+    """Times of the MC steps, one in each DIV23 period of one output period,
+    and the lag of the output behind the clock edge that starts that period.
+
+    The output period is the one after ratio.BEFORE steady periods.  Each
+    step comes one input period and a quarter after the rising clock edge
+    that starts its DIV23 period, in the middle of a CLK-high phase, clear of
+    DIV23's setup and hold on MC.  At that point DIV23 finishes its current
+    period in the old mode, so the four steps give four different changing
+    periods (9 to 12 input periods going to MC high, 11 to 8 going to MC
+    low).  The output edge trails the clock edge by the delays of DIV23 and
+    both TFF_R, so a step belongs to the output period that holds it plus
+    that lag.
+    """
+    if len(reading.edges) <= ratio.BEFORE:
+        raise dv.JudgeError("the steady run has too few output edges to place the MC steps")
+    edge = reading.edges[ratio.BEFORE]
+    stage = dv.crossings(wave["time"], wave["v(y)"], vdd / 2)
+    stage = stage[stage <= edge]
+    if len(stage) == 0:
+        raise dv.JudgeError("no DIV23 output edge before the chain output edge")
+    launch = math.floor(stage[-1] / period) * period
+    times = [launch + (k * stage_ratio + STEP_AT) * period for k in range(PHASES)]
+    return times, edge - launch
+
+
+def chain_figures(setup, shortest):
+    """ratio_ok of the chain, the mean ratios and the shortest phase of the
+    changing periods that pass; shortest is the tff_r_min_pulse limit."""
+    values = {"ratio_ok": 1}
+    rated = {}
+
+    # steady runs in both modes
+    for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
+        for level, divide in MODES.items():
+            wave, reading = steady_chain(setup, label, frequency, level)
+            ok, why = ratio.steady(reading, divide, MEASURED)
+            if not ok:
+                print(f"# chain at f_{label}, MC {level}: {why}")
+                values["ratio_ok"] = 0
+            record(values, f"ratio_{label}_mc_{level}", reading, MEASURED)
+            if label == "rated":
+                rated[level] = (wave, reading, ok)
+
+    # MC steps at f_rated, four phases each way
+    period = 1 / setup.f_rated
+    phases = []
+    for first, second in (("low", "high"), ("high", "low")):
+        wave, reading, ok = rated[first]
+        if not ok:
+            print(f"# MC {first} to {second}: not stepped, MC {first} does not divide steadily")
+            values["ratio_ok"] = 0
+            continue
+        old, new = MODES[first], MODES[second]
+        start, _ = window(period, old)
+        times, lag = step_times(wave, reading, old // STAGES, period, setup.vdd)
+        for phase, at in enumerate(times):
+            # rest of the old period, the changing one and the steady ones after it
+            stop = at + lag + (old + max(old, new) + (ratio.AFTER + 0.5) * new) * period
+            name = f"chain_mc_{first}_{second}_{phase}"
+            changed = chain_run(setup, name, setup.f_rated, first, second, at, stop)
+            seen = ratio.read(changed["time"], changed["v(q2)"], setup.vdd, period, start)
+            result = ratio.across_change(seen, at + lag, old, new, shortest)
+            print(f"# MC {first} to {second}, phase {phase}: {result.reason}")
+            if result.ok:
+                phases.append(result.shortest)
+            else:
+                values["ratio_ok"] = 0
+    if phases:
+        values["shortest_phase_ps"] = min(phases) * 1e12
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Command line: one corner, as signoff runs it
+# ----------------------------------------------------------------------------
+
+def pulse_limit(environ=os.environ):
+    """The tff_r_min_pulse limit of the corner that signoff names."""
+    name = environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise SystemExit("chain_bench: SIGNOFF_CORNER is not set; run it from signoff")
+    if name not in MIN_PULSE:
+        raise SystemExit(f"chain_bench: no tff_r_min_pulse limit for corner {name!r}; "
+                         f"known: {', '.join(MIN_PULSE)}")
+    return MIN_PULSE[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="divide-by-12 or chain bench for one corner")
+    parser.add_argument("bench", choices=["div12", "chain"])
+    args = parser.parse_args(argv)
+    setup = bench.environment_setup()
+    shortest = pulse_limit() if args.bench == "chain" else None
+    for path in [setup.header, *setup.netlist]:
+        if not path.is_file():
+            raise SystemExit(f"chain_bench: missing {path}")
+    try:
+        if args.bench == "div12":
+            values = div12_figures(setup)
+        else:
+            values = chain_figures(setup, shortest)
+    except (spice.SpiceError, dv.JudgeError) as error:
+        print(f"chain_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

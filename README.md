@@ -17,6 +17,8 @@ row of `signoff/pending`.
 | Cell    | Function                                               | Ports  | Hardened |
 |---------|--------------------------------------------------------|--------|----------|
 | DIV3_WN | E-TSPC divide-by-3 with the wired NAND through P_WIR   | CLK, Y | yes      |
+| DIV23   | E-TSPC divide-by-2/3, by 2 with MC high, by 3 with MC low | CLK, MC, Y | yes  |
+| TFF_R   | static toggle flip-flop with active-low reset          | CLK, RN, Q | yes  |
 | INV_X1  | inverter, the sizing load of every circuit             | A, Y   | no       |
 | TAP     | well and substrate tie, also the row end cap           | none   | no       |
 
@@ -24,9 +26,12 @@ Every cell also has VDD and VSS. Each cell folder `cells/CELL/` holds the
 hand-written schematic (`CELL.spice`), description (`CELL.toml`: ports,
 functions, state nodes, timing arcs), layout source (`CELL.py`, on
 klayout.db) and functional model (`CELL.v`). Each cell has a generated
-datasheet, `doc/cells/CELL.rst`, with a picture of its layout. The state sequence of DIV3_WN is derived in
-`doc/div3_wn_states.rst`, and its design, flip-flop form study, figures at
-five corners and comparison with the kit are in `doc/cells/DIV3_WN_study.rst`.
+datasheet, `doc/cells/CELL.rst`, with a picture of its layout. The state
+sequences of DIV3_WN and DIV23 are derived in `doc/div3_wn_states.rst` and
+`doc/div23_states.rst`, and the circuit of TFF_R is described in
+`doc/tff_r_design.rst`. The design, flip-flop form study, figures at five
+corners and comparison with the kit of DIV3_WN are in
+`doc/cells/DIV3_WN_study.rst`.
 
 ## 2. Building and checking
 
@@ -58,6 +63,7 @@ Three studies run outside CI and write generated tables into `doc/cells/`:
 
     make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 3 min)
     make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 50 min)
+    make sizing-div23  # DIV23 sized from its drawn widths at five corners (about 25 min)
     make kit-compare   # a divide-by-3 of kit cells, measured as DIV3_WN (about 15 min)
 
 The project needs the sign-off command `signoff`, which is installed on the
