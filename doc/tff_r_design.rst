@@ -68,3 +68,22 @@ high through TG2 from B. Both latches then hold a consistent state, A low
 and B high in the master and C high and E low in the slave, so releasing RN
 in either clock phase changes no node, and the first rising edge after the
 release sets Q high.
+
+4. Results
+----------
+
+The cell is 19 sites wide (9.12 um, 45.97 um2). The figures below were
+measured on the extracted cell by the tff_r bench of ``signoff run
+signoff/fulcrum.toml``, with Q into one INV_X1.
+
+==================================  ===========  ========  =========
+Figure                              Limit        typical   slow
+==================================  ===========  ========  =========
+highest toggle frequency (GHz)      1.9 / 0.95   2.89      1.78
+shortest high clock pulse (ps)      150 / 300    93.6      153.7
+reset in either clock phase         1            1         1
+==================================  ===========  ========  =========
+
+The shortest high pulse was 78 ps (typical) and 123 ps (slow) on the
+schematic. The wiring of B, C, E and the two clock nets adds the rest, as
+probe runs with that wiring removed from the extracted netlist showed.
