@@ -196,8 +196,9 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - The row demands 8 or 12 in steady state and, in the one output period in which MC changes, a
        whole number from 8 to 12 with both phases longer than the tff_r_min_pulse limit. MC is
        stepped at four phases in both directions.
-     - Covered by the chain bench and row chain_ratio (the changing periods read 9, 10, 11 and 12
-       with MC rising and 11, 10, 9 and 8 with MC falling, ``signoff sim``), and by
+     - Covered by the chain bench and row chain_ratio, which pass at both CI corners in ``signoff run
+       signoff/fulcrum.toml`` (the changing periods read 9, 10, 11 and 12 with MC rising and 11, 10,
+       9 and 8 with MC falling, at both corners), and by
        ``tests/test_ratio.py``, in which a period of 10 across the change passes and 7, 13 and 10.3
        fail.
    * - R15
