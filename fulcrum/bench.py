@@ -75,19 +75,39 @@ def clock_for(frequency):
     return dv.Clock(period=period, edge=EDGE, first=-EDGE)
 
 
+def circuit(setup, template, params, initial, stop, vectors, max_step=spice.MAX_STEP):
+    """Run deck of every bench: the circuit of template with models, cells,
+    parameters, initial node voltages (hierarchical names, xdut.q1b) and a
+    transient to stop that writes vectors to wave.txt."""
+    lines = Path(template).read_text().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise spice.SpiceError(f"{template} must end with .end")
+    text = [lines[0], f".include {Path(setup.header).resolve()}"]
+    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
+    text += [f".param {name}={value:.9g}" for name, value in params.items()]
+    text += lines[1:-1]
+    if initial:
+        text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
+    text += [f".tran 1p {stop:.9g} 0 {max_step:.4g}",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "run",
+             f"wrdata wave.txt {' '.join(vectors)}",
+             ".endc",
+             ".end"]
+    return "\n".join(text) + "\n"
+
+
 def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
          max_step=spice.MAX_STEP):
-    """Run deck: the bench circuit with models, cells, clock, state and analysis.
+    """Run deck of DIV3_WN's bench circuit, with its clock, and the clock.
 
     initial maps DIV3_WN's inner nodes to their starting voltages; an empty
     one leaves the start to the operating point.
     """
-    lines = Path(template).read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise spice.SpiceError(f"{template} must end with .end")
     clock = clock_for(frequency)
     period = clock.period
-    stop = periods * period
     params = {
         "vdd":        setup.vdd,
         "clk_low":    setup.vdd,          # PULSE starts at its first value: CLK high
@@ -97,22 +117,8 @@ def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
         "clk_width":  period / 2 - EDGE,
         "clk_period": period,
     }
-    text = [lines[0], f".include {Path(setup.header).resolve()}"]
-    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
-    text += [f".param {name}={value:.6g}" for name, value in params.items()]
-    text += lines[1:-1]
-    if initial:
-        nodes = " ".join(f"v(xdut.{node})={value:.4g}" for node, value in initial.items())
-        text.append(f".ic {nodes}")
-    text += [f".tran 1p {stop:.6g} 0 {max_step:.3g}",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run",
-             f"wrdata wave.txt {' '.join(probes[1:])}",
-             ".endc",
-             ".end"]
-    return "\n".join(text) + "\n", clock
+    nodes = {f"xdut.{node}": value for node, value in initial.items()}
+    return circuit(setup, template, params, nodes, periods * period, probes[1:], max_step), clock
 
 
 def simulate(setup, name, frequency, pair, periods, max_step=spice.MAX_STEP):

@@ -6,7 +6,7 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
+import tomllib
 
 from fulcrum import bench, divider as dv, ratio, spice
 
@@ -27,11 +27,10 @@ DIV12_RATIO = 12
 MODES       = {"high": 8, "low": 12}      # chain ratio at each MC level
 STAGES      = 4                           # DIV23 periods in one chain output period
 
-# The tff_r_min_pulse limit: the changing output period must keep both
-# phases longer than the shortest clock pulse that TFF_R is held to.
-#             corner               pulse
-MIN_PULSE = {"typ_1p20V_25C":   150e-12,
-             "slow_1p08V_125C": 300e-12}
+# The changing output period must keep both phases longer than the shortest
+# clock pulse that TFF_R is held to, the limit of the rows on this figure.
+CONFIG      = ROOT / "signoff" / "fulcrum.toml"
+PULSE_ROWS  = "tff_r.min_pulse_ps"
 
 PROBES = ["v(y)", "v(q2)"]
 
@@ -63,32 +62,15 @@ def max_step(period):
 
 
 def deck(setup, template, frequency, params, initial, stop, probes, step=None):
-    """Run deck: a bench circuit with models, cells, parameters, state and analysis.
+    """Run deck and clock of a bench circuit at frequency.
 
     initial maps hierarchical node names (xdiv.q1b) to starting voltages;
     step is the largest time step, max_step of the input period unless given.
     """
-    lines = Path(template).read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise spice.SpiceError(f"{template} must end with .end")
     clock = bench.clock_for(frequency)
     values = {"vdd": setup.vdd, **clock_params(setup.vdd, clock), **params}
-    text = [lines[0], f".include {Path(setup.header).resolve()}"]
-    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
-    text += [f".param {name}={value:.6g}" for name, value in values.items()]
-    text += lines[1:-1]
-    if initial:
-        text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
     step = step or max_step(clock.period)
-    text += [f".tran 1p {stop:.6g} 0 {step:.3g}",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run",
-             f"wrdata wave.txt {' '.join(probes)}",
-             ".endc",
-             ".end"]
-    return "\n".join(text) + "\n", clock
+    return bench.circuit(setup, template, values, initial, stop, probes, step), clock
 
 
 def simulate(setup, template, name, frequency, params, initial, stop, probes, step=None):
@@ -257,15 +239,35 @@ def chain_figures(setup, shortest):
 # Command line: one corner, as signoff runs it
 # ----------------------------------------------------------------------------
 
-def pulse_limit(environ=os.environ):
+def pulse_limits(config=CONFIG):
+    """The max of each tff_r_min_pulse row by corner, in seconds."""
+    try:
+        with open(config, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"chain_bench: {config} can't be read: {error}") from None
+    limits = {}
+    for row in rows:
+        if row.get("figure") != PULSE_ROWS:
+            continue
+        if row.get("unit") != "ps" or "max" not in row or not row.get("corners"):
+            raise SystemExit(f"chain_bench: row {row.get('name')} of {config} needs a max in ps "
+                             f"and its corners")
+        for corner in row["corners"]:
+            limits[corner] = row["max"] * 1e-12
+    return limits
+
+
+def pulse_limit(environ=os.environ, config=CONFIG):
     """The tff_r_min_pulse limit of the corner that signoff names."""
     name = environ.get("SIGNOFF_CORNER")
     if not name:
         raise SystemExit("chain_bench: SIGNOFF_CORNER is not set; run it from signoff")
-    if name not in MIN_PULSE:
+    limits = pulse_limits(config)
+    if name not in limits:
         raise SystemExit(f"chain_bench: no tff_r_min_pulse limit for corner {name!r}; "
-                         f"known: {', '.join(MIN_PULSE)}")
-    return MIN_PULSE[name]
+                         f"known: {', '.join(limits)}")
+    return limits[name]
 
 
 def main(argv=None):

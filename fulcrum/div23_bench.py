@@ -5,7 +5,6 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from fulcrum import bench, divider as dv, lowest, spice
 
@@ -58,27 +57,9 @@ MODES = (Mode("div3", 0, 3, ("11", "10", "00")),
 # ----------------------------------------------------------------------------
 
 def deck(setup, template, params, initial, stop, probes, max_step=spice.MAX_STEP):
-    """Run deck: the bench circuit with models, cells, parameters, initial
-    node voltages of XDUT and a transient to stop that writes probes."""
-    lines = Path(template).read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise spice.SpiceError(f"{template} must end with .end")
-    text = [lines[0], f".include {Path(setup.header).resolve()}"]
-    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
-    text += [f".param {name}={value:.9g}" for name, value in params.items()]
-    text += lines[1:-1]
-    if initial:
-        nodes = " ".join(f"v(xdut.{node})={value:.4g}" for node, value in initial.items())
-        text.append(f".ic {nodes}")
-    text += [f".tran 1p {stop:.9g} 0 {max_step:.4g}",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run",
-             f"wrdata wave.txt {' '.join(probes[1:])}",
-             ".endc",
-             ".end"]
-    return "\n".join(text) + "\n"
+    """Run deck of a bench circuit around XDUT, whose inner nodes start at initial."""
+    nodes = {f"xdut.{node}": value for node, value in initial.items()}
+    return bench.circuit(setup, template, params, nodes, stop, probes[1:], max_step)
 
 
 def clock_params(clock, vdd):

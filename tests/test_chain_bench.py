@@ -37,6 +37,33 @@ def test_missing_corner_fails():
         chain_bench.pulse_limit({})
 
 
+def test_limits_come_from_the_rows(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "tff_r.min_pulse_ps"\nmax = 120\n'
+                      'unit = "ps"\ncorners = ["typ_1p20V_25C"]\n')
+    assert chain_bench.pulse_limit({"SIGNOFF_CORNER": "typ_1p20V_25C"}, config) == \
+        pytest.approx(120e-12, rel=1e-12, abs=0)
+    with pytest.raises(SystemExit, match="no tff_r_min_pulse limit"):
+        chain_bench.pulse_limit({"SIGNOFF_CORNER": "slow_1p08V_125C"}, config)
+
+
+def test_row_without_a_unit_fails(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "tff_r.min_pulse_ps"\nmax = 120\n'
+                      'corners = ["typ_1p20V_25C"]\n')
+    with pytest.raises(SystemExit, match="needs a max in ps"):
+        chain_bench.pulse_limits(config)
+
+
+def test_missing_or_garbled_rows_fail(tmp_path):
+    with pytest.raises(SystemExit, match="can't be read"):
+        chain_bench.pulse_limits(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    with pytest.raises(SystemExit, match="can't be read"):
+        chain_bench.pulse_limits(garbled)
+
+
 @pytest.mark.parametrize("corner, high, passes", [
     ("typ_1p20V_25C",   0.1485, False),
     ("typ_1p20V_25C",   0.1515, True),
