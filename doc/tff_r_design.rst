@@ -84,6 +84,6 @@ shortest high clock pulse (ps)      150 / 300    93.6      153.7
 reset in either clock phase         1            1         1
 ==================================  ===========  ========  =========
 
-The shortest high pulse was 78 ps (typical) and 123 ps (slow) on the
-schematic. The wiring of B, C, E and the two clock nets adds the rest, as
-probe runs with that wiring removed from the extracted netlist showed.
+The same bench on the schematic (``signoff sim signoff/fulcrum.toml tff_r
+--schematic``) gave a shortest high pulse of 78 ps (typical) and 123 ps
+(slow), so the wiring of the drawn cell adds about 16 ps and 31 ps.
