@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -32,6 +33,9 @@ RAIL_Y     = {"power": template.VDD_Y, "ground": template.VSS_Y}
 
 GDS_HEADER = b"\x00\x06\x00\x02"                # HEADER record, first in every GDS
 
+KIT      = "ihp-sg13g2"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
 
 class AbstractError(ValueError):
     """A cell GDS that cannot be turned into a LEF abstract."""
@@ -39,6 +43,27 @@ class AbstractError(ValueError):
 
 class MissingGds(FileNotFoundError):
     """No GDS file where the cell's GDS should be."""
+
+
+class MissingKitFile(FileNotFoundError):
+    """A file of the process kit that the machine should have installed."""
+
+
+# ----------------------------------------------------------------------------
+# Kit files
+# ----------------------------------------------------------------------------
+
+def tech_lef(pdk_root=None, kit=KIT):
+    """Path of the kit's technology LEF under pdk_root (default $PDK_ROOT)."""
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise MissingKitFile(f"PDK_ROOT is not set, so the technology LEF of {kit} "
+                                 "can't be found")
+    path = Path(pdk_root) / kit / TECH_LEF
+    if not path.is_file():
+        raise MissingKitFile(f"missing kit technology LEF {path}")
+    return path
 
 
 # ----------------------------------------------------------------------------

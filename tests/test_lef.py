@@ -2,7 +2,6 @@
 # test_lef.py    LEF abstracts written from small test GDS files
 # ============================================================================
 
-import os
 import random
 import re
 import subprocess
@@ -15,9 +14,7 @@ import pytest
 from fulcrum import lef, template
 from fulcrum.layout.layers import LAYERS, PIN_TEXT
 
-ROOT     = Path(__file__).resolve().parents[1]
-KIT_LEF  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-TECH_LEF = Path(os.environ.get("PDK_ROOT", "")) / KIT_LEF
+ROOT = Path(__file__).resolve().parents[1]
 
 NAME  = "INV_T"
 WIDTH = 1.44
@@ -133,7 +130,7 @@ def lef_pin_rects(text):
 def klayout_lef(lef_path):
     """The macro layout KLayout's LEF reader makes of lef_path."""
     config = db.LEFDEFReaderConfiguration()
-    config.lef_files = [str(TECH_LEF)]
+    config.lef_files = [str(lef.tech_lef())]
     config.pin_property_name = "pin"
     options = db.LoadLayoutOptions()
     options.lefdef_config = config
@@ -185,7 +182,6 @@ def test_pin_rects_equal_gds_boxes(tmp_path):
     assert "NX" not in text
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="kit tech LEF not installed")
 def test_klayout_reads_back_the_gds_pins(tmp_path):
     cell_toml, gds = make(tmp_path)
     out = tmp_path / f"{NAME}.lef"
@@ -219,16 +215,30 @@ def test_klayout_reads_back_the_gds_pins(tmp_path):
     assert (layer_region(lef_layout, lef_top, "OUTLINE") ^ gds_region("prBoundary")).is_empty()
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="kit tech LEF not installed")
 def test_layer_names_are_the_kit_names(tmp_path):
     cell_toml, gds = make(tmp_path)
     out = tmp_path / f"{NAME}.lef"
     lef.write_macro(cell_toml, gds, out)
 
-    kit = set(re.findall(r"^LAYER\s+(\S+)", TECH_LEF.read_text(), re.MULTILINE))
+    kit = set(re.findall(r"^LAYER\s+(\S+)", lef.tech_lef().read_text(), re.MULTILINE))
     used = set(re.findall(r"LAYER (\S+) ;", out.read_text()))
     assert used == {"Metal1", "Via1", "Metal2"}
     assert used <= kit
+
+
+def test_missing_tech_lef_names_the_file(tmp_path):
+    with pytest.raises(lef.MissingKitFile, match=r"missing kit technology LEF .*nokit/libs\.ref/"):
+        lef.tech_lef(tmp_path, kit="nokit")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(lef.MissingKitFile, match="PDK_ROOT is not set"):
+        lef.tech_lef()
+
+
+def test_installed_tech_lef_is_found():
+    assert lef.tech_lef().name == "sg13g2_tech.lef"
 
 
 def test_output_is_byte_identical(tmp_path):
