@@ -78,6 +78,7 @@ views: all
 # the spec figures of the last signoff run, for the datasheets
 spec-record:
 	$(PYTHON) -m fulcrum.spec_record build/signoff/fulcrum/spec/values.csv --config $(SIGNOFF) \
+		--extracted build/extracted --simulated build/signoff/fulcrum/netlists \
 		--out views/spec/values.csv
 
 # ----------------------------------------------------------------------------
@@ -113,7 +114,9 @@ corners: all
 	signoff sim signoff/corners.toml div3_wn
 	mkdir -p doc/cells
 	$(PYTHON) -m fulcrum.corner_table build/signoff/fulcrum.sim.div3_wn/spec/div3_wn \
-		$(EXTRA_CORNERS) --out doc/cells/DIV3_WN_corners.rst
+		$(EXTRA_CORNERS) --netlist build/extracted/DIV3_WN.spice \
+		--netlist build/extracted/INV_X1.spice \
+		--simulated build/signoff/fulcrum.sim.div3_wn/netlists --out doc/cells/DIV3_WN_corners.rst
 
 # the three forms with Y from Q2b as the reference document has it, then the
 # chosen form again from its result with Y from Q1b

@@ -769,7 +769,7 @@ def write_pages(names, lib_paths, limits_path, values_path, gds_folder, cells_fo
     paths = [limits_path] if isinstance(limits_path, (str, Path)) else list(limits_path)
     limits_shown = " and ".join(shown(path) for path in paths)
     corners = read_libraries(lib_paths, limits)
-    run, values = spec_record.read(values_path)
+    run, _, values = spec_record.read(values_path)
     known = {spec["name"] for spec in limits.get("spec", [])}
     for value in values:
         if value.row not in known:

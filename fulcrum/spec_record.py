@@ -5,8 +5,11 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 from typing import NamedTuple
+
+from fulcrum import netlist_hash
 
 HEADER = "row,where,value,unit,netlist"
 ROW    = re.compile(r"[a-z][a-z0-9_]*")
@@ -19,6 +22,12 @@ class Value(NamedTuple):
     value:   float
     unit:    str
     netlist: str
+
+
+class Recorded(NamedTuple):
+    run:      str
+    netlists: dict
+    values:   list
 
 
 def parse_rows(lines, path, first):
@@ -51,20 +60,38 @@ def parse_rows(lines, path, first):
     return values
 
 
-def record(values, config):
-    """Text of the committed values: the run's comment line, then the rows."""
-    path = Path(values)
-    if not Path(config).is_file():
+def library_cells(config):
+    """Cells of the [library] of a sign-off configuration."""
+    path = Path(config)
+    if not path.is_file():
         raise ValueError(f"{config}: no such sign-off configuration")
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    cells = table.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ValueError(f"{path}: no list of cells in [library]")
+    return cells
+
+
+def record(values, config, extracted, simulated):
+    """Text of the committed values: the run's comment line, the hash of each
+    library cell's netlist, then the rows."""
+    path = Path(values)
+    cells = library_cells(config)
     if not path.is_file():
         raise ValueError(f"{path}: no such values file; run signoff run {config} first")
     lines = path.read_text().splitlines()
     parse_rows(lines, path, 1)
-    return f"# signoff run {config}\n" + "\n".join(lines) + "\n"
+    found = netlist_hash.hashes(cells, extracted, simulated)
+    stamps = "".join(f"# {netlist_hash.line(cell, value)}\n" for cell, value in found.items())
+    return f"# signoff run {config}\n" + stamps + "\n".join(lines) + "\n"
 
 
 def read(path):
-    """Run and values of a committed values file."""
+    """Run, netlist hashes and values of a committed values file."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such values file; make spec-record writes it")
@@ -73,17 +100,27 @@ def read(path):
     if match is None:
         raise ValueError(f"{path}:1: expected a comment line naming the run "
                          "('# signoff run CONFIG')")
-    return match[1], parse_rows(lines[1:], path, 2)
+    entries = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.startswith("#"):
+            break
+        entries.append((number, line[1:].strip()))
+    netlists = netlist_hash.parse(entries, path)
+    first = len(entries) + 1
+    return Recorded(match[1], netlists, parse_rows(lines[first:], path, first + 1))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="record the measured spec values")
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("--config", required=True, help="configuration of that run")
+    parser.add_argument("--extracted", required=True, help="folder of the extracted netlists")
+    parser.add_argument("--simulated", required=True,
+                        help="folder of the netlists that the run simulated")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = record(args.values, args.config)
+        text = record(args.values, args.config, args.extracted, args.simulated)
     except ValueError as error:
         print(f"spec_record: {error}", file=sys.stderr)
         return 1

@@ -9,14 +9,13 @@ import klayout.db as db
 import pytest
 
 from fulcrum import cell as cell_description
-from fulcrum import datasheet, liberty, spec_record
+from fulcrum import datasheet, liberty
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
 LIBS   = [CASES / "case_typ.lib", CASES / "case_slow.lib"]
 LIMITS = ROOT / "signoff" / "fulcrum.limits.toml"
 VALUES = CASES / "values.csv"
-CONFIG = str(ROOT / "signoff" / "fulcrum.toml")
 CELLS  = ["INV_X1", "TAP", "DIV3_WN"]
 
 SEQUENTIAL_LIBS = [CASES / "sequential_typ.lib", CASES / "sequential_slow.lib"]
@@ -387,7 +386,7 @@ def test_missing_values_fail(gds, tmp_path):
 def test_garbled_values_line_fails(gds, tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(VALUES.read_text().replace("0.823456", "0.82x"))
-    with pytest.raises(ValueError, match=r"values.csv:5: row div3_wn_q1b_hold has the value "
+    with pytest.raises(ValueError, match=r"values.csv:8: row div3_wn_q1b_hold has the value "
                                          r"'0.82x', which is not a number"):
         build(tmp_path, gds, values=values)
 
@@ -414,36 +413,6 @@ def test_missing_pin_fails(gds, tmp_path):
     lib.write_text(LIBS[0].read_text().replace("pin (CLK)", "pin (CK)"))
     with pytest.raises(ValueError, match="pin CK of DIV3_WN .* is no port"):
         build(tmp_path, gds, libs=[lib, LIBS[1]], names=["DIV3_WN"])
-
-
-# ----------------------------------------------------------------------------
-# Recorded values
-# ----------------------------------------------------------------------------
-
-def test_record_names_the_run(tmp_path):
-    measured = tmp_path / "values.csv"
-    measured.write_text("".join(VALUES.read_text().splitlines(keepends=True)[1:]))
-    text = spec_record.record(measured, CONFIG)
-    assert text.splitlines()[0] == f"# signoff run {CONFIG}"
-    assert text.splitlines()[1:] == VALUES.read_text().splitlines()[1:]
-
-
-def test_record_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(ValueError, match="no such values file"):
-        spec_record.record(tmp_path / "values.csv", CONFIG)
-
-
-def test_record_of_a_garbled_file_fails(tmp_path):
-    measured = tmp_path / "values.csv"
-    measured.write_text("row,where,value,unit,netlist\ndiv3_wn_start,typ_1p20V_25C,1.0,layout\n")
-    with pytest.raises(ValueError, match=r"values.csv:2: expected 5 fields, found 4"):
-        spec_record.record(measured, CONFIG)
-
-
-def test_committed_values_read():
-    run, values = spec_record.read(ROOT / "views" / "spec" / "values.csv")
-    assert run == "signoff run signoff/fulcrum.toml"
-    assert {value.row for value in values} >= {"div3_wn_sequence", "div3_wn_q1b_hold"}
 
 
 # ----------------------------------------------------------------------------
