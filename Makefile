@@ -18,7 +18,7 @@ LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
 TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
 .PHONY: all gds lef extract lib verilog datasheet views spec-record cell test check signoff \
-	corners sizing sizing-div23 kit-compare c4m-trial clean
+	stamp corners sizing sizing-div23 kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -91,6 +91,12 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
+# committed results against this build
+STAMP := $(PYTHON) -m fulcrum.stamp --config $(SIGNOFF) --extracted build/extracted \
+		--simulated build/signoff/fulcrum/netlists --values views/spec/values.csv \
+		--run build/signoff/fulcrum/spec/values.csv --steps signoff/steps.toml \
+		--table doc/cells/DIV3_WN_corners.rst
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -103,6 +109,10 @@ check:
 	$(call timed,characterisation,$(CHARACTERISE))
 	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET))
 	$(call timed,signoff run,signoff run $(SIGNOFF))
+	$(call timed,stamp,$(STAMP))
+
+stamp:
+	$(STAMP)
 
 # ----------------------------------------------------------------------------
 # Studies outside CI
