@@ -40,7 +40,8 @@ kind, from the repository's root:
 
     make          # every view from source: GDS, LEF, extracted netlists,
                   # Liberty, Verilog and datasheets
-    make check    # unit tests, the build, then signoff run signoff/fulcrum.toml
+    make check    # unit tests, the build, signoff run signoff/fulcrum.toml,
+                  # then the stamp check of the committed results
 
 `.ci/run` installs what the checks use and calls `make check`, printing the
 time of each stage. The build writes every generated file under `build/`.
@@ -49,6 +50,17 @@ datasheets to `doc/cells/` for commit, and the sign-off compares each
 committed view with its rebuilt twin. `make spec-record` copies the
 specification figures of the last `signoff run` into `views/spec/values.csv`,
 from which the datasheets take them.
+
+Each committed results file names the sha256 of every extracted netlist that
+its run simulated: `views/spec/values.csv` those of all library cells, and
+`doc/cells/DIV3_WN_corners.rst` those of DIV3_WN and INV_X1. The last stage of
+`make check`, also run alone as `make stamp`, fails when a named hash differs
+from the netlist in `build/extracted/` or that netlist is missing, when a
+results file is missing or garbled, and when a figure of the run just made
+differs from the committed one by more than the row's search step. The steps
+are listed with their reasons in `signoff/steps.toml`, and a row without a
+step fails. A netlist that changes therefore needs a new `signoff run` and
+`make spec-record`, and `make corners` for DIV3_WN or INV_X1.
 
 The Liberty files `views/lib/fulcrum_rh_typ_1p20V_25C.lib` and
 `fulcrum_rh_slow_1p08V_125C.lib` are written by `fulcrum/characterise.py`
@@ -61,7 +73,7 @@ typical delays.
 
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
-    make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 3 min)
+    make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 7 min)
     make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 50 min)
     make sizing-div23  # DIV23 sized from its drawn widths at five corners (about 25 min)
     make kit-compare   # a divide-by-3 of kit cells, measured as DIV3_WN (about 15 min)
@@ -107,7 +119,7 @@ The folders below hold the project.
 | `cells/`   | one folder a cell, with the hand-written sources                   |
 | `fulcrum/` | Python package: template, layout, LEF, characteriser, Verilog and datasheet writers, bench drivers, sizer |
 | `benches/` | ngspice decks of the specification rows and the kit comparison     |
-| `signoff/` | sign-off configuration, locked limits and the pending list         |
+| `signoff/` | sign-off configuration, locked limits, the pending list and the spec rows' search steps |
 | `views/`   | committed LEF, Liberty, Verilog and spec figures, written by `make views` and `make spec-record` |
 | `doc/`     | template, state derivation, datasheets, design study, design review |
 | `flow/`    | the c4m generator trial                                            |
