@@ -58,6 +58,7 @@ VERILOG      := $(PYTHON) -m fulcrum.verilog --lib $(TYPICAL) --out build/views/
 DATASHEET    := $(PYTHON) -m fulcrum.datasheet $(LIBS:%=--lib %) \
 		--limits signoff/fulcrum.limits.toml --limits $(SIGNOFF) --values views/spec/values.csv \
 		--gds build/gds --out build/views/doc $(CELLS)
+DRIVE        := $(PYTHON) -m fulcrum.drive $(LIBS:%=--lib %) --out build/views/doc/drive.rst
 
 lib: extract
 	$(CHARACTERISE)
@@ -67,6 +68,7 @@ verilog: lib
 
 datasheet: lib gds
 	$(DATASHEET)
+	$(DRIVE)
 
 views: all
 	mkdir -p views/lef views/lib views/verilog doc/cells
@@ -107,7 +109,7 @@ check:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory lef extract)
 	$(call timed,characterisation,$(CHARACTERISE))
-	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET))
+	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET) && $(DRIVE))
 	$(call timed,signoff run,signoff run $(SIGNOFF))
 	$(call timed,stamp,$(STAMP))
 

@@ -2,9 +2,10 @@ Design Review
 =============
 
 The findings below come from the design review of the architecture plan (R1 to R10), from a second
-review of the plan (S1 and S2) and from the review of the changed plan after the first drawing (R11 to
-R15). Each row names the test or run that covers the finding or, where that part is not built yet, the
-row of ``signoff/pending`` that stands for it.
+review of the plan (S1 and S2), from the review of the changed plan after the first drawing (R11 to
+R15) and from the third review of the landed library (R16, R17 and R19). Each row names the test or
+run that covers the finding or, where that part is not built yet, the row of ``signoff/pending``
+that stands for it.
 
 1. Findings
 -----------
@@ -209,6 +210,32 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        widths stays the same from period to period.
      - Not built yet. The block bench waits for the PFD and the block, pending rows
        ``own:cell:PFD`` and ``fulcrum:routed``.
+
+   * - R16
+     - DIV23's Y max_capacitance (9.6 fF typical, 12.4 fF slow) lay below TFF_R's clock pin alone
+       (10.5 fF), so the net DIV23.Y to TFF_R.CLK of the first block was illegal in Liberty terms
+       before any wire.
+     - High
+     - Y is driven by three inverters, the last of two fingers (section 10 of
+       ``doc/div23_states.rst``). Y max_capacitance is now 25.6 fF typical and 37.2 fF slow, against
+       20.5 fF and 20.3 fF of pin plus 10 fF of wire.
+     - Covered by ``fulcrum/drive.py`` in the Verilog and datasheets stage of ``make check``, which
+       fails when a net that clocks a TFF_R is over its driver's limit, with its table
+       ``doc/cells/drive.rst`` under ``[[rebuilt]]``, by ``tests/test_drive.py`` (a limit just past
+       the load fails, an equal one passes) and by ``tests/test_drive_hand.py``, in which DIV23's
+       schematic swings within 10 % of the rails into the pin and the wire and falls short at twice
+       its max_capacitance.
+   * - R19
+     - The datasheets read their spec values and DIV3_WN's study its corner figures from runs
+       outside the build, so after a redrawing the rebuilt check passed with the old figures.
+     - Medium
+     - ``views/spec/values.csv`` and ``doc/cells/DIV3_WN_corners.rst`` name the sha256 of every
+       netlist their run simulated, and ``signoff/steps.toml`` gives each spec row's search step.
+     - Covered by the stamp stage of ``make check`` (``fulcrum/stamp.py``), which fails when a
+       committed hash differs from this build's extraction or a figure of this build's ``signoff
+       run`` differs from the committed one by more than its step, and by ``tests/test_stamp.py``
+       (a changed netlist fails, one step off passes, two steps off fails, a missing or garbled
+       file fails). The critical-charge results have no stamp yet, pending row ``own:qcrit``.
 
 R1, R2, R5, R8, R10, R11, R12, S1 and R14 are covered now, and R4 and R13 are covered but for the two
 fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is set in the cell

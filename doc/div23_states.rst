@@ -13,8 +13,8 @@ DIV23 divides CLK by 2 when MC is high and by 3 when MC is low. It holds two
 E-TSPC flip-flops, FF1 and FF2, with the non-ratioed output stages of
 DIV3_WN, and the always-on pMOS P_WIR that joins Q1b to the first-stage node
 X2 of FF2. MC gates a pMOS (PMC) in series with the first-stage pull-up P11 of
-FF1. An output inverter inside the cell buffers Q2b onto Y. The cell has 18
-transistors.
+FF1. A buffer of three inverters inside the cell drives Y from Q2b
+(section 10). The cell has 24 transistors.
 
 The cell has the ports listed below.
 
@@ -57,8 +57,8 @@ current. The choices below fill in what it leaves open.
        exactly the state equations of DIV3_WN, and both dividers share one
        characterised core.
    * - Output node
-     - Q2b, through an inverter. Q1b is held low in the divide-by-2 mode and
-       cannot carry the output there.
+     - Q2b, through an inverting buffer. Q1b is held low in the divide-by-2
+       mode and cannot carry the output there.
    * - Flip-flop form
      - The non-ratioed output stage of DIV3_WN (a clocked nMOS in series with
        an nMOS gated by the second-stage node). The reference counts 16
@@ -85,7 +85,7 @@ FF2 is the FF2 of DIV3_WN:
 
    Q2b' = \overline{Q2b} + Q1b
 
-and the output inverter gives
+and the inverting output buffer gives
 
 .. math::
 
@@ -191,3 +191,71 @@ The sign-off logic check (``signoff run signoff/fulcrum.toml --only logic``)
 compared Y of the model and of the Liberty state table with Y of the
 extracted netlist, starting in state 11 and changing CLK every 0.5 ns. It
 passed at both CI corners.
+
+10. Output Buffer
+-----------------
+
+In the block, Y clocks a TFF_R through a routed wire, so Y must drive
+TFF_R's clock pin plus 10 fF of wire within its Liberty max_capacitance at
+both corners. That limit is the largest load, in steps of one INV_X1 input,
+at which Y still swings within 10 % of both rails at f_rated with the clock
+edge at either end of its slew axis. The first drawing buffered Q2b with one
+0.80/0.50 um inverter, and its limit (9.6 fF typical, 12.4 fF slow) lay
+below the clock pin alone (10.5 fF).
+
+Y is now driven by three inverters, listed below. The first sees Q2b with
+about the gate load of the former inverter, so the clock edges that DIV23
+divides with are unchanged. Its pull-up and the second stage's pull-down are
+the wider devices, because the characteriser needs Y to finish a rising edge
+within one 0.5 ns clock phase at the first load, and at the slow corner with
+160 ps clock edges the buffer of equal ratios missed that by 2 ps.
+
+=======  =========  ==========  =============  ==========
+Stage    Input      Output      pMOS (um)      nMOS (um)
+=======  =========  ==========  =============  ==========
+1        Q2B        YB1         0.85           0.40
+2        YB1        YB2         0.85           0.60
+3        YB2        Y           2 x 0.85       2 x 0.60
+=======  =========  ==========  =============  ==========
+
+Two other forms were simulated on the extracted netlist before this one was
+drawn. A single inverter of twice the width reached six unit loads (19.2 fF)
+but not eight, and the heavier Q2b cut the slowest clock edge proven in one
+mode from 100 ps to 80 ps at the typical corner, which would lower CLK's
+max_transition below the 66 ps edge of the block's clock buffer. A lighter
+TFF_R clock pin does not help alone, because a single 0.80/0.50 inverter
+stops at three or four unit loads and the next step of the load axis is six.
+
+The buffer costs the figures below. Liberty figures are those of
+``make lib`` at the datasheet's stated point (the second clock slew and the
+first load). The energy per input period and the highest frequency are
+printed by the div23 bench, for the first drawing in the ``signoff run`` of
+commit dbf846f and for this one by ``signoff sim signoff/fulcrum.toml
+div23``.
+
+============================================  ===============  ===============
+Figure                                        Before           After
+============================================  ===============  ===============
+Area (um2), sites, transistors                50.80, 21, 18    62.90, 26, 24
+Y max_capacitance, typical / slow (fF)        9.6 / 12.4       25.6 / 37.2
+CLK to Y rise, typical / slow (ps)            101 / 164        168 / 274
+CLK to Y fall, typical / slow (ps)            177 / 295        259 / 429
+Y transition, typical / slow (ps)             39 / 61          22 / 34
+Energy at f_rated, divide by 3 (fJ)           31.4 / 30.0      38.7 / 35.9
+Energy at f_rated, divide by 2 (fJ)           25.6 / 23.9      36.5 / 32.7
+Energy at f_floor, divide by 3 (fJ)           154.7 / 79.1     162.1 / 85.0
+Highest frequency, typical / slow (GHz)       4.95 / 3.03      4.95 / 3.19
+============================================  ===============  ===============
+
+The energies are given as typical / slow. The highest frequency does not
+fall, because Q2b carries the same load. The clock-to-Y delays grow by two
+inverter delays and the wider last stage's self-load. The clock pin
+capacitance is unchanged (7.4 fF typical).
+
+Every net of the first block that clocks a TFF_R is listed below against its
+driver's max_capacitance, from the Liberty of ``make lib``.
+``fulcrum/drive.py`` writes the table and fails when a net is over its
+limit, and ``tests/test_drive_hand.py`` simulates DIV23's schematic into
+TFF_R's clock pin and the wire in a deck of its own.
+
+.. include:: cells/drive.rst

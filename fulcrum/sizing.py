@@ -90,6 +90,8 @@ BOUNDS = {("p3",):               (0.30, 0.90),
 # FF1's, so it is a variable of its own (n3_ff2, nz_ff2).
 DIV23_VARIABLES = (("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"), ("n1", "n2"), ("pmc", "p11"))
 
+# DIV23's buffer stage on Q2B stands for the sizer's output inverter; the
+# later stages of its output buffer are not modelled.
 #               device    width
 DIV23_WIDTHS = {"MPMC":  "pmc",
                 "MP11":  "p11",
@@ -107,8 +109,8 @@ DIV23_WIDTHS = {"MPMC":  "pmc",
                 "MP23":  "p3",
                 "MN23":  "n3_ff2",
                 "MN24":  "nz_ff2",
-                "MP3":   "pout",
-                "MN3":   "nout"}
+                "MPB1":  "pout",
+                "MNB1":  "nout"}
 
 
 def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTACTED,

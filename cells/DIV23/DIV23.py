@@ -26,7 +26,8 @@ W_MN21  = 0.46
 W_MN22  = 0.46
 W_MN23  = 0.60
 W_MN24  = 0.60
-W_MN3   = 0.50
+W_NB1   = 0.40             # output buffer, first stage
+W_NBUF  = 0.60             # output buffer, every finger of the later stages
 
 W_MPMC  = 0.46
 W_MP11  = 0.46
@@ -36,7 +37,8 @@ W_MPWIR = 0.30
 W_MP21  = 0.46
 W_MP22  = 0.30
 W_MP23  = WP_OUT
-W_MP3   = 0.80
+W_PB1   = 0.85
+W_PBUF  = 0.85
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -61,7 +63,14 @@ P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
 
 CLK_X     = 0.72             # CLK spine on Metal2
 MC_ACCESS = 2.45             # right end of the MC access bar
-Y_ACCESS  = 9.99             # right end of the Y access bar
+Y_ACCESS  = 2.10             # pin track 5
+Y_TRACK   = 10.80            # Metal2 track over the Y access
+
+BUF_X      = 8.62            # first buffer stage
+BUF_GAP    = 0.21            # Act.b between the two buffer stacks
+PAD_SHIFT  = 0.19            # buffer gate pads over the next rail diffusion
+PAD_NEAR   = 0.11            # the same, Gat.b clear of the next finger's end
+BRIDGE_GAP = 0.18            # poly joining two fingers, Gat.c past the active
 
 
 def shared(*widths):
@@ -97,7 +106,7 @@ def jog(cell, x1, y1, x2, y2):
 
 
 def draw():
-    cell = CellLayout("DIV23", sites=21, hardened=True)
+    cell = CellLayout("DIV23", sites=26, hardened=True)
     cell.frame()
     cell.rings()
 
@@ -124,9 +133,21 @@ def draw():
         ("VSS", 0.37, True), ("Z2",  L, "top",    -0.18),
         ("M2",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q2B", 0.34, True)])
-    n5 = nstack(cell, 8.62, W_MN3, [
-        ("VSS", 0.34, True), ("Q2B", L, "top", -0.18),
-        ("Y",   0.34, True)])
+
+    # Output buffer: three inverters, the last of two fingers, so that Q2B
+    # carries one small gate and Y drives a TFF_R clock pin and its wire.
+    # The two fingers of the last stage are joined in poly beyond the active,
+    # which leaves one gate strap for them over the outer rail diffusion.
+    # YB2's contact sits 0.10 out in a wider diffusion to keep Metal1 clear
+    # of the YB1 gate strap beside it.
+    nb1 = nstack(cell, BUF_X, W_NB1, [
+        ("VSS", 0.34, True), ("Q2B", L, "top", -PAD_SHIFT),
+        ("YB1", 0.34, True)])
+    nb2 = nstack(cell, nb1.end + BUF_GAP, W_NBUF, [
+        ("YB2", 0.44, True, -0.10), ("YB1", L, "top", PAD_NEAR),
+        ("VSS", 0.38, True), ("YB2", L, None, 0),
+        ("Y",   0.38, True), ("YB2", L, "top", PAD_SHIFT),
+        ("VSS", 0.34, True)])
 
     # ------------------------------------------------------------------------
     # PMOS
@@ -161,16 +182,21 @@ def draw():
     p7 = pstack(cell, 7.26, W_MP23, [
         ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
-    p8 = pstack(cell, 8.62, W_MP3, [
-        ("VDD", 0.34, True), ("Q2B", L, "bottom", -0.18),
-        ("Y",   0.34, True)])
+    pb1 = pstack(cell, BUF_X, W_PB1, [
+        ("VDD", 0.34, True), ("Q2B", L, "bottom", -PAD_SHIFT),
+        ("YB1", 0.34, True)])
+    pb2 = pstack(cell, pb1.end + BUF_GAP, W_PBUF, [
+        ("YB2", 0.44, True, -0.10), ("YB1", L, "bottom", PAD_NEAR),
+        ("VDD", 0.38, True), ("YB2", L, None, 0),
+        ("Y",   0.38, True), ("YB2", L, "bottom", PAD_SHIFT),
+        ("VDD", 0.34, True)])
 
     # ------------------------------------------------------------------------
     # Rails to sources
     # ------------------------------------------------------------------------
-    for x in (n1[2], n2[0], n3[2], n4[0], n5[0]):
+    for x in (n1[2], n2[0], n3[2], n4[0], nb1[0], nb2[2], nb2[6]):
         strap(cell, x, 0.0, 1.20)
-    for x in (p2[0], p3[0], p6[0], p7[0], p8[0]):
+    for x in (p2[0], p3[0], p6[0], p7[0], pb1[0], pb2[2], pb2[6]):
         strap(cell, x, 3.80, 5.04)
 
     # ------------------------------------------------------------------------
@@ -203,8 +229,8 @@ def draw():
     strap(cell, n3[2], 1.20, LEVEL_B)
     link(cell, LEVEL_B, pwir, n3[2])
 
-    # Q2B to P11, P21 and the output inverter, level C
-    out_gate = p8.pads[1]
+    # Q2B to P11, P21 and the first buffer stage, level C
+    out_gate = pb1.pads[1]
     q2b_gates = [p1.pads[1], p5.pads[1]]
     for x in q2b_gates:
         strap(cell, x, LEVEL_C, ROW_P_IN)
@@ -212,6 +238,19 @@ def draw():
     cell.box("Metal2", q2b_gates[0], LEVEL_C - 0.10, out_gate, LEVEL_C + 0.10)
     for x in q2b_gates + [n4[4], out_gate]:
         cell.via1(x, LEVEL_C)
+
+    # Output buffer: drains, gate straps, the poly joining the last stage's
+    # fingers, YB1 on level B and YB2 on level C
+    for net, x in (("YB1", nb1[2]), ("YB2", nb2[0])):
+        strap(cell, x, 1.00, 3.88)
+        cell.label(net, x, 2.00)
+    for x in (nb2.pads[1], nb2.pads[5]):
+        strap(cell, x, ROW_N_IN, ROW_P_IN)
+    left, right = nb2[3] - L / 2, nb2[5] + L / 2
+    cell.box("GatPoly", left, N_Y - BRIDGE_GAP - L, right, N_Y - BRIDGE_GAP)
+    cell.box("GatPoly", left, P_Y + W_PBUF + BRIDGE_GAP, right, P_Y + W_PBUF + BRIDGE_GAP + L)
+    link(cell, LEVEL_B, nb1[2], nb2.pads[1])
+    link(cell, LEVEL_C, nb2[0], nb2.pads[5])
 
     # CLK: outer rows on Metal2, joined by a spine at the left
     n_clk = [n1.pads[1], n2.pads[3], n3.pads[1], n4.pads[3]]
@@ -241,8 +280,9 @@ def draw():
     cell.pin("MC", mc - 0.13, ROW_P_IN - 0.08, mc + 0.13, ROW_P_IN + 0.08)
     cell.pin("MC", mc - 0.13, 3.255, MC_ACCESS, 3.465)
 
-    cell.pin("Y", n5[2] - 0.08, 1.00, n5[2] + 0.08, 3.80)
-    cell.pin("Y", n5[2] - 0.08, 2.39, Y_ACCESS, 2.65)
+    # Y's access sits below level B, clear of the YB2 link on level C
+    cell.pin("Y", nb2[4] - 0.08, 1.00, nb2[4] + 0.08, 3.80)
+    cell.pin("Y", Y_TRACK - 0.145, Y_ACCESS - 0.105, nb2[4] + 0.08, Y_ACCESS + 0.105)
     return cell
 
 

@@ -45,7 +45,7 @@ module DIV23 (Y, CLK, MC);
         end
     end
 
-    // Output inverter on Q2b, high from the rising edge that clears Q2b
+    // Inverting output buffer on Q2b, high from the rising edge that clears Q2b
     // until Q2b rises again in the CLK-low phase that follows
     assign Y = ~q2b;
 

@@ -35,11 +35,13 @@ def um(value):
 
 
 class Centres(list):
-    """Part centres of a finger stack, with the pad x of each padded gate."""
+    """Part centres of a finger stack, with the pad x of each padded gate
+    and the x of the stack's right end."""
 
     def __init__(self):
         super().__init__()
         self.pads = {}
+        self.end = None
 
 
 # ----------------------------------------------------------------------------
@@ -184,6 +186,7 @@ class CellLayout:
         for part in parts:
             centres.append(cursor + part[1] / 2)
             cursor += part[1]
+        centres.end = cursor
         self.box("Activ", x, y, cursor, y + w)
         if kind == "p":
             self.box("pSD", x - PSD_PACT, y - PSD_GATE, cursor + PSD_PACT, y + w + PSD_GATE)

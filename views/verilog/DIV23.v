@@ -47,14 +47,14 @@ module DIV23 (Y, CLK, MC);
         end
     end
 
-    // Output inverter on Q2b, high from the rising edge that clears Q2b
+    // Inverting output buffer on Q2b, high from the rising edge that clears Q2b
     // until Q2b rises again in the CLK-low phase that follows
     assign Y = ~q2b;
 
     specify
         // typical corner, 0.017 ns input transition, 3.2 fF load
-        (posedge CLK => (Y : 1'b1)) = (0.101, 0.101);
-        (negedge CLK => (Y : 1'b0)) = (0.177, 0.177);
+        (posedge CLK => (Y : 1'b1)) = (0.168, 0.168);
+        (negedge CLK => (Y : 1'b0)) = (0.258, 0.258);
 
         // timing checks, typical corner
         $setuphold(negedge CLK, MC, -0.0249652, 0.0349412);
