@@ -12,6 +12,7 @@ import numpy as np
 
 from fulcrum import divider as dv
 from fulcrum import lowest
+from fulcrum import runs
 from fulcrum import spice
 
 ROOT     = spice.ROOT
@@ -79,29 +80,18 @@ def circuit(setup, template, params, initial, stop, vectors, max_step=spice.MAX_
     """Run deck of every bench: the circuit of template with models, cells,
     parameters, initial node voltages (hierarchical names, xdut.q1b) and a
     transient to stop that writes vectors to wave.txt."""
-    lines = Path(template).read_text().splitlines()
-    if not lines or lines[-1].strip().lower() != ".end":
-        raise spice.SpiceError(f"{template} must end with .end")
-    text = [lines[0], f".include {Path(setup.header).resolve()}"]
-    text += [f".include {Path(path).resolve()}" for path in setup.netlist]
-    text += [f".param {name}={value:.9g}" for name, value in params.items()]
-    text += lines[1:-1]
-    if initial:
-        text.append(".ic " + " ".join(f"v({node})={value:.4g}" for node, value in initial.items()))
-    text += [f".tran 1p {stop:.9g} 0 {max_step:.4g}",
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "run",
-             f"wrdata wave.txt {' '.join(vectors)}",
-             ".endc",
-             ".end"]
-    return "\n".join(text) + "\n"
+    return transient(setup, template, params, initial, stop, vectors, max_step).text()
 
 
-def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
-         max_step=spice.MAX_STEP):
-    """Run deck of DIV3_WN's bench circuit, with its clock, and the clock.
+def transient(setup, template, params, initial, stop, vectors, max_step=spice.MAX_STEP):
+    """The run deck of circuit as a runs.Deck, which spice.run runs on a loaded circuit."""
+    return runs.deck_of(template, [setup.header, *setup.netlist], params, initial, stop,
+                        vectors, max_step)
+
+
+def run_deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
+             max_step=spice.MAX_STEP):
+    """Run deck of DIV3_WN's bench circuit, as a runs.Deck, and its clock.
 
     initial maps DIV3_WN's inner nodes to their starting voltages; an empty
     one leaves the start to the operating point.
@@ -118,15 +108,22 @@ def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
         "clk_period": period,
     }
     nodes = {f"xdut.{node}": value for node, value in initial.items()}
-    return circuit(setup, template, params, nodes, periods * period, probes[1:], max_step), clock
+    return transient(setup, template, params, nodes, periods * period, probes[1:], max_step), clock
+
+
+def deck(setup, frequency, initial, periods, template=TEMPLATE, probes=PROBES,
+         max_step=spice.MAX_STEP):
+    """run_deck as ngspice batch text, and the clock."""
+    run, clock = run_deck(setup, frequency, initial, periods, template, probes, max_step)
+    return run.text(), clock
 
 
 def simulate(setup, name, frequency, pair, periods, max_step=spice.MAX_STEP):
     """Run one transient; return its waveforms and clock."""
     folder = setup.folder / name
-    text, clock = deck(setup, frequency, start_state(pair, setup.vdd), periods,
-                       max_step=max_step)
-    spice.run(folder, text)
+    run, clock = run_deck(setup, frequency, start_state(pair, setup.vdd), periods,
+                          max_step=max_step)
+    spice.run(folder, run)
     wave = spice.read_wrdata(folder / "wave.txt", PROBES)
     setup.runs.append(name)
     return wave, clock

@@ -61,8 +61,8 @@ def max_step(period):
     return min(COARSEST, period / STEPS)
 
 
-def deck(setup, template, frequency, params, initial, stop, probes, step=None):
-    """Run deck and clock of a bench circuit at frequency.
+def run_deck(setup, template, frequency, params, initial, stop, probes, step=None):
+    """Run deck of a bench circuit at frequency, as a runs.Deck, and its clock.
 
     initial maps hierarchical node names (xdiv.q1b) to starting voltages;
     step is the largest time step, max_step of the input period unless given.
@@ -70,14 +70,20 @@ def deck(setup, template, frequency, params, initial, stop, probes, step=None):
     clock = bench.clock_for(frequency)
     values = {"vdd": setup.vdd, **clock_params(setup.vdd, clock), **params}
     step = step or max_step(clock.period)
-    return bench.circuit(setup, template, values, initial, stop, probes, step), clock
+    return bench.transient(setup, template, values, initial, stop, probes, step), clock
+
+
+def deck(setup, template, frequency, params, initial, stop, probes, step=None):
+    """run_deck as ngspice batch text, and the clock."""
+    run, clock = run_deck(setup, template, frequency, params, initial, stop, probes, step)
+    return run.text(), clock
 
 
 def simulate(setup, template, name, frequency, params, initial, stop, probes, step=None):
     """Run one transient in its own folder; return its waveforms and clock."""
     folder = setup.folder / name
-    text, clock = deck(setup, template, frequency, params, initial, stop, probes, step)
-    spice.run(folder, text)
+    run, clock = run_deck(setup, template, frequency, params, initial, stop, probes, step)
+    spice.run(folder, run)
     wave = spice.read_wrdata(folder / "wave.txt", ["time", *probes])
     setup.runs.append(name)
     return wave, clock

@@ -223,8 +223,9 @@ class Session:
     """ngspice in pipe mode with the corner's circuits loaded once, one
     circuit a cell, so that each run solves its own cell alone."""
 
-    def __init__(self, folder, decks):
+    def __init__(self, folder, decks, wait=None):
         self.folder = Path(folder)
+        self.wait = wait
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(spice.spiceinit())
         if isinstance(decks, str):
@@ -295,9 +296,10 @@ class Session:
                 found = match.start() + (0 if match.group().startswith(marker) else
                                          len(match.group()) - len(marker) - 1)
                 break
-            ready, _, _ = select.select([descriptor], [], [], COMMAND_WAIT)
+            wait = COMMAND_WAIT if self.wait is None else self.wait
+            ready, _, _ = select.select([descriptor], [], [], wait)
             if not ready:
-                raise spice.SpiceError(f"ngspice gave no answer for {COMMAND_WAIT} s "
+                raise spice.SpiceError(f"ngspice gave no answer for {wait} s "
                                        f"in {self.folder}")
             chunk = os.read(descriptor, 65536)
             if not chunk:

@@ -56,10 +56,16 @@ MODES = (Mode("div3", 0, 3, ("11", "10", "00")),
 # Run decks
 # ----------------------------------------------------------------------------
 
-def deck(setup, template, params, initial, stop, probes, max_step=spice.MAX_STEP):
-    """Run deck of a bench circuit around XDUT, whose inner nodes start at initial."""
+def run_deck(setup, template, params, initial, stop, probes, max_step=spice.MAX_STEP):
+    """Run deck of a bench circuit around XDUT, whose inner nodes start at
+    initial, as a runs.Deck."""
     nodes = {f"xdut.{node}": value for node, value in initial.items()}
-    return bench.circuit(setup, template, params, nodes, stop, probes[1:], max_step)
+    return bench.transient(setup, template, params, nodes, stop, probes[1:], max_step)
+
+
+def deck(setup, template, params, initial, stop, probes, max_step=spice.MAX_STEP):
+    """run_deck as ngspice batch text."""
+    return run_deck(setup, template, params, initial, stop, probes, max_step).text()
 
 
 def clock_params(clock, vdd):
@@ -108,8 +114,9 @@ def simulate(setup, name, frequency, mode, periods, pair="11", steps=(),
     stop = periods * clock.period
     params = {"vdd": setup.vdd, **clock_params(clock, setup.vdd),
               **step_params("mc", mode.mc, steps, stop, setup.vdd, MC_SLOTS)}
-    text = deck(setup, TEMPLATE, params, start_state(pair, setup.vdd), stop, PROBES, max_step)
-    spice.run(folder, text)
+    run = run_deck(setup, TEMPLATE, params, start_state(pair, setup.vdd), stop, PROBES,
+                   max_step)
+    spice.run(folder, run)
     wave = spice.read_wrdata(folder / "wave.txt", PROBES)
     setup.runs.append(name)
     return wave, clock

@@ -20,6 +20,7 @@ from fulcrum import bench
 from fulcrum import corners as cn
 from fulcrum import divider as dv
 from fulcrum import rst
+from fulcrum import runs
 from fulcrum import spice
 
 ROOT      = spice.ROOT
@@ -515,7 +516,9 @@ def search(form, caps, folder, workers=4, start=None, output="q2b"):
     size = dict(BASE, **FORM_START.get(form, {})) if start is None else dict(start)
     for group in VARIABLES[form]:
         size.update({name: size[group[0]] for name in group})
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    # one run at a time in each worker process, which the pool already spreads
+    with ProcessPoolExecutor(max_workers=workers, initializer=runs.set_workers,
+                             initargs=(1,)) as pool:
         def trial(candidate, name, full=False, node=output):
             return evaluate(pool, form, candidate, caps, Path(folder) / name, full=full,
                             output=node)
@@ -538,7 +541,9 @@ def search_div23(caps, folder, start, workers=3):
         if len({size[name] for name in group}) != 1:
             widths = ", ".join(f"{name} {size[name]:.2f}" for name in group)
             raise ValueError(f"start: one finger stack, unequal widths ({widths} um)")
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    # one run at a time in each worker process, which the pool already spreads
+    with ProcessPoolExecutor(max_workers=workers, initializer=runs.set_workers,
+                             initargs=(1,)) as pool:
         def trial(candidate, name, full=False):
             return evaluate_div23(pool, candidate, caps, Path(folder) / name, full=full)
 

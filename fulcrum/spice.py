@@ -40,7 +40,10 @@ def spiceinit():
 
 
 def run(folder, deck, timeout=TIMEOUT):
-    """Run deck (text) in folder with ngspice; return the log text."""
+    """Run deck in folder with ngspice; return the log text.  A deck that is
+    not text but a runs.Deck runs on a loaded copy of its circuit."""
+    if not isinstance(deck, str):
+        return deck.run(folder)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())

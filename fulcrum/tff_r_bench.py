@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from fulcrum import bench, divider as dv, lowest, spice
-from fulcrum.div23_bench import EDGE, clock_params, deck, step_params
+from fulcrum.div23_bench import EDGE, clock_params, run_deck, step_params
 
 ROOT     = spice.ROOT
 TEMPLATE = ROOT / "benches" / "tff_r.sp"
@@ -57,8 +57,7 @@ def simulate(setup, name, clock_values, steps, stop, max_step=spice.MAX_STEP):
     folder = setup.folder / name
     params = {"vdd": setup.vdd, **clock_values,
               **step_params("rn", 0, steps, stop, setup.vdd, RN_SLOTS)}
-    text = deck(setup, TEMPLATE, params, {}, stop, PROBES, max_step)
-    spice.run(folder, text)
+    spice.run(folder, run_deck(setup, TEMPLATE, params, {}, stop, PROBES, max_step))
     wave = spice.read_wrdata(folder / "wave.txt", PROBES)
     setup.runs.append(name)
     return wave
