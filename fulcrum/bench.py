@@ -33,6 +33,7 @@ FMAX_SCAN   = 16                   # points checked below the bisection's result
 LOW_MEASURED = 4                   # output cycles judged below f_floor
 
 PROBES = ["time", "v(clk)", "v(y)", "v(xdut.q1b)", "v(xdut.q2b)", "i(vdut)"]
+STARTS = ("11", "10", "00", "01", "mid")
 
 
 @dataclass
@@ -181,9 +182,10 @@ def bisect_highest(passes, low, high, steps):
     Returns 0.0 when low fails and high when high passes; otherwise the last
     passing point after steps halvings.
     """
-    if not passes(low):
+    ends = runs.in_order(passes, [low, high], lambda ok: not ok)
+    if not ends[0]:
         return 0.0
-    if passes(high):
+    if ends[1]:
         return high
     return narrow(passes, low, high, steps)
 
@@ -195,15 +197,16 @@ def highest_contiguous(passes, low, high, steps=FMAX_STEPS, scan=FMAX_SCAN):
     bisection alone reports as a pass.  The bisection's result is therefore
     checked at scan evenly spaced points from low; at the first failure, a
     second bisection of steps between it and the point below gives the result.
+    The two ends of the bisection, and the scan's points in turn, run side by
+    side.
     """
     top = bisect_highest(passes, low, high, steps)
     if top == 0.0:
         return 0.0
-    below = low
-    for point in np.linspace(low, top, scan + 2)[1:-1]:
-        if not passes(point):
-            return narrow(passes, below, point, steps)
-        below = point
+    points = [low, *np.linspace(low, top, scan + 2)[1:-1]]
+    checked = runs.in_order(passes, points[1:], lambda ok: not ok)
+    if not checked[-1]:
+        return narrow(passes, points[len(checked) - 1], points[len(checked)], steps)
     return top
 
 
@@ -222,26 +225,56 @@ def lowest_frequency(setup, floor_divides):
     return lowest.lowest_working(passes, setup.f_floor)
 
 
-def start_figure(setup):
-    """Worst output cycles to the legal cycle over every start state, at f_rated."""
+def start_figure(setup, rated=None):
+    """Worst output cycles to the legal cycle over every start state, at f_rated.
+
+    rated, the steady run at f_rated, serves as the start from state 11: it
+    is the same deck run longer, and ngspice's steps up to the end of the
+    start run do not depend on where the run stops.  A start that never
+    reaches the legal cycle sets the figure to START_RUN, the most it can
+    be, so the starts after it are not run.
+    """
     reads = RATIO * START_RUN + 1
+
+    def cycles(pair):
+        if pair == "11" and rated is not None:
+            states = rated["states"][:reads]
+        else:
+            wave, clock = simulate(setup, f"start_{pair}", setup.f_rated, pair, reads + 1)
+            states = dv.state_pairs(wave["time"], wave["v(xdut.q2b)"], wave["v(xdut.q1b)"],
+                                    clock, reads, setup.vdd)
+        return pair, dv.start_cycles(states, CYCLE, RATIO)
+
     worst = 0
-    for pair in ("11", "10", "00", "01", "mid"):
-        wave, clock = simulate(setup, f"start_{pair}", setup.f_rated, pair, reads + 1)
-        states = dv.state_pairs(wave["time"], wave["v(xdut.q2b)"], wave["v(xdut.q1b)"],
-                                clock, reads, setup.vdd)
-        cycles = dv.start_cycles(states, CYCLE, RATIO)
-        if cycles is None:
+    for pair, count in runs.in_order(cycles, STARTS, lambda found: found[1] is None):
+        if count is None:
             print(f"# start from {pair}: no legal cycle within {START_RUN} output cycles")
-            cycles = START_RUN
-        worst = max(worst, cycles)
+            count = START_RUN
+        worst = max(worst, count)
     return worst
 
 
 def figures(setup, with_fmax=True, with_start=True, with_lowest=True):
-    """Every figure of the bench, as a dict of name to value."""
-    floor = steady(setup, "floor", setup.f_floor)
-    rated = steady(setup, "rated", setup.f_rated)
+    """Every figure of the bench, as a dict of name to value.  The speed
+    search, the floor run with the lowest-frequency search after it, and the
+    rated run with the start runs after it go side by side."""
+    def speed():
+        return fmax(setup) if with_fmax else None
+
+    def floor_runs():
+        floor = steady(setup, "floor", setup.f_floor)
+        if not with_lowest:
+            return floor, None
+        try:
+            return floor, lowest_frequency(setup, floor["divides"])
+        except lowest.NoWorkingFrequency as error:
+            return floor, error
+
+    def rated_runs():
+        rated = steady(setup, "rated", setup.f_rated)
+        return rated, start_figure(setup, rated) if with_start else None
+
+    top, (floor, lowest_found), (rated, start) = runs.side_by_side(speed, floor_runs, rated_runs)
     for label, result in (("f_floor", floor), ("f_rated", rated)):
         if not (result["divides"] and result["ordered"]):
             print(f"# {label}: {result['why_div']}; {result['why_seq']}")
@@ -255,14 +288,13 @@ def figures(setup, with_fmax=True, with_start=True, with_lowest=True):
         "y_high_periods":  rated["pulse"],
     }
     if with_fmax:
-        values["fmax_ghz"] = fmax(setup) / 1e9
+        values["fmax_ghz"] = top / 1e9
     if with_start:
-        values["start_cycles"] = start_figure(setup)
-    if with_lowest:
-        try:
-            values["lowest_mhz"] = lowest_frequency(setup, floor["divides"]) / 1e6
-        except lowest.NoWorkingFrequency as error:
-            print(f"# lowest_mhz: {error}")
+        values["start_cycles"] = start
+    if isinstance(lowest_found, lowest.NoWorkingFrequency):
+        print(f"# lowest_mhz: {lowest_found}")
+    elif lowest_found is not None:
+        values["lowest_mhz"] = lowest_found / 1e6
     return values
 
 

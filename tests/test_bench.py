@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from fulcrum import bench, divider as dv, lowest, spice
+from fulcrum import bench, divider as dv, lowest, runs, spice
 
 VDD   = 1.2
 CYCLE = bench.CYCLE
@@ -309,3 +309,111 @@ def test_lowest_reuses_the_floor_run(tmp_path, monkeypatch):
     assert bench.lowest_frequency(lowest_setup(tmp_path), True) == 15.625e6
     with pytest.raises(lowest.NoWorkingFrequency):
         bench.lowest_frequency(lowest_setup(tmp_path), False)
+
+
+# ----------------------------------------------------------------------------
+# Start runs beside the rated run
+# ----------------------------------------------------------------------------
+
+READS = bench.RATIO * bench.START_RUN + 1
+
+
+@pytest.fixture
+def one_at_a_time():
+    runs.set_workers(1)
+    yield
+    runs.set_workers(runs.WORKERS)
+
+
+def start_case(monkeypatch, sequences):
+    """Start runs replaced by state sequences keyed by run name; returns the names run."""
+    made = []
+
+    def simulate(setup, name, *args, **kwargs):
+        made.append(name)
+        return dict.fromkeys(("time", "v(xdut.q2b)", "v(xdut.q1b)"), name), clock()
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench.dv, "state_pairs", lambda name, *args: sequences[name])
+    return made
+
+
+def entering_at(index):
+    """States that enter the legal cycle at read index and stay in it."""
+    return (["01"] * index + CYCLE * bench.START_RUN)[:READS]
+
+
+def test_start_from_eleven_is_read_from_the_rated_run(monkeypatch, tmp_path, one_at_a_time):
+    made = start_case(monkeypatch, {f"start_{pair}": entering_at(0) for pair in bench.STARTS})
+    rated = {"states": entering_at(3) + CYCLE * 4}
+    assert bench.start_figure(lowest_setup(tmp_path), rated) == 1
+    assert made == ["start_10", "start_00", "start_01", "start_mid"]
+
+
+def test_start_without_the_rated_run_makes_every_start(monkeypatch, tmp_path, one_at_a_time):
+    made = start_case(monkeypatch, {f"start_{pair}": entering_at(0) for pair in bench.STARTS})
+    assert bench.start_figure(lowest_setup(tmp_path)) == 0
+    assert made == [f"start_{pair}" for pair in bench.STARTS]
+
+
+@pytest.mark.parametrize("late, expected", [(READS - 4, 9), (READS - 3, bench.START_RUN)])
+def test_start_that_never_settles_ends_the_sweep(monkeypatch, tmp_path, one_at_a_time, late,
+                                                  expected, capsys):
+    # entering at READS - 4 is the last start that start_cycles still finds
+    sequences = {f"start_{pair}": entering_at(0) for pair in bench.STARTS}
+    sequences["start_10"] = (["01"] * late + CYCLE * 4)[:READS]
+    made = start_case(monkeypatch, sequences)
+    assert bench.start_figure(lowest_setup(tmp_path), {"states": entering_at(0)}) == expected
+    if expected == bench.START_RUN:
+        assert made == ["start_10"]
+        assert "no legal cycle" in capsys.readouterr().out
+    else:
+        assert made == ["start_10", "start_00", "start_01", "start_mid"]
+
+
+@pytest.mark.parametrize("slow, quick", [("start_00", "start_mid"), ("start_mid", "start_00")])
+def test_start_is_the_worst_of_unequal_starts(monkeypatch, tmp_path, slow, quick):
+    sequences = {f"start_{pair}": entering_at(0) for pair in bench.STARTS}
+    sequences[slow], sequences[quick] = entering_at(6), entering_at(3)
+    start_case(monkeypatch, sequences)
+    assert bench.start_figure(lowest_setup(tmp_path), {"states": entering_at(0)}) == 2
+
+
+# ----------------------------------------------------------------------------
+# Speed search side by side against the search in turn
+# ----------------------------------------------------------------------------
+
+def in_turn(passes, low, high, steps, scan):
+    """The speed search made one check at a time, as the bench first wrote it."""
+    if not passes(low):
+        return 0.0
+    if passes(high):
+        top = high
+    else:
+        top = bench.narrow(passes, low, high, steps)
+    below = low
+    for point in np.linspace(low, top, scan + 2)[1:-1]:
+        if not passes(point):
+            return bench.narrow(passes, below, point, steps)
+        below = point
+    return top
+
+
+@pytest.mark.parametrize("passes", [
+    lambda f: f <= 5.3e9,
+    lambda f: f <= 3.1e9 or 3.25e9 < f <= 3.9e9,
+    lambda f: f <= 1.2e9 or 1.3e9 < f <= 6e9,
+    lambda f: 1.2e9 < f <= 6e9,
+    lambda f: True,
+    lambda f: False,
+], ids=["plain", "band-near-top", "band-near-low", "low-end-fails", "never-fails", "dead"])
+def test_search_side_by_side_gives_the_search_in_turn(passes):
+    assert bench.highest_contiguous(passes, 1e9, 12e9, 8, 16) == in_turn(passes, 1e9, 12e9, 8, 16)
+
+
+def test_scan_checks_at_most_one_point_past_the_band():
+    def band(f):
+        return f <= 3.1e9 or 3.25e9 < f <= 3.9e9
+    asked, reference = [], []
+    bench.highest_contiguous(lambda f: asked.append(f) or band(f), 1e9, 12e9, 8, 16)
+    in_turn(lambda f: reference.append(f) or band(f), 1e9, 12e9, 8, 16)
+    assert set(reference) <= set(asked) and len(asked) <= len(reference) + runs.workers() - 1
