@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from fulcrum import bench, divider as dv, lowest, spice
+from fulcrum import bench, divider as dv, lowest, runs, spice
 
 ROOT     = spice.ROOT
 TEMPLATE = ROOT / "benches" / "div23.sp"
@@ -210,38 +210,58 @@ def fmax(setup):
     return lowest_of_modes([search(mode) for mode in MODES])
 
 
+def lowest_of_mode(setup, mode, floor_divides):
+    """Lowest working input frequency of mode by halving from f_floor;
+    floor_divides is the division result of its steady run at f_floor, which
+    is not run again."""
+    def passes(frequency):
+        if frequency == setup.f_floor:
+            return floor_divides
+        return divides_at(setup, frequency, mode, settle=SETTLE, measured=LOW_MEASURED,
+                          label="lowest")
+    return lowest.lowest_working(passes, setup.f_floor)
+
+
 def lowest_frequency(setup, floor_divides):
-    """Lowest working input frequency of each mode by halving from f_floor,
-    and the higher of the two.  floor_divides maps each mode's name to the
-    division result of its steady run at f_floor, which is not run again."""
-    found = {}
-    for mode in MODES:
-        def passes(frequency, mode=mode):
-            if frequency == setup.f_floor:
-                return floor_divides[mode.name]
-            return divides_at(setup, frequency, mode, settle=SETTLE, measured=LOW_MEASURED,
-                              label="lowest")
-        found[mode.name] = lowest.lowest_working(passes, setup.f_floor)
+    """Lowest working input frequency of each mode, side by side, and the
+    higher of the two.  floor_divides maps each mode's name to the division
+    result of its steady run at f_floor."""
+    found = runs.side_by_side(*[lambda mode=mode: lowest_of_mode(setup, mode, floor_divides[mode.name])
+                                for mode in MODES])
+    found = dict(zip((mode.name for mode in MODES), found))
     return max(found.values()), found
 
 
-def start_figure(setup):
+def start_figure(setup, rated=None):
     """Worst output cycles to the legal cycle over both modes and every start
-    state, at f_rated."""
-    worst = 0
-    for mode in MODES:
+    state, at f_rated.
+
+    rated maps each mode's name to its steady run at f_rated, which serves as
+    that mode's start from state 11: it is the same deck run longer, and
+    ngspice's steps up to the end of the start run do not depend on where the
+    run stops.  A start that never reaches the legal cycle sets the figure to
+    START_RUN, the most it can be, so the starts after it are not run.
+    """
+    def cycles(start):
+        mode, pair = start
         reads = mode.ratio * START_RUN + 1
-        for pair in STARTS:
+        if pair == "11" and rated is not None:
+            states = rated[mode.name]["states"][:reads]
+        else:
             wave, clock = simulate(setup, f"start_{mode.name}_{pair}", setup.f_rated, mode,
                                    reads + 1, pair=pair)
             states = dv.state_pairs(wave["time"], wave["v(xdut.q2b)"], wave["v(xdut.q1b)"],
                                     clock, reads, setup.vdd)
-            cycles = dv.start_cycles(states, mode.cycle, mode.ratio)
-            if cycles is None:
-                print(f"# start {mode.name} from {pair}: no legal cycle within "
-                      f"{START_RUN} output cycles")
-                cycles = START_RUN
-            worst = max(worst, cycles)
+        return mode, pair, dv.start_cycles(states, mode.cycle, mode.ratio)
+
+    starts = [(mode, pair) for mode in MODES for pair in STARTS]
+    worst = 0
+    for mode, pair, count in runs.in_order(cycles, starts, lambda found: found[2] is None):
+        if count is None:
+            print(f"# start {mode.name} from {pair}: no legal cycle within "
+                  f"{START_RUN} output cycles")
+            count = START_RUN
+        worst = max(worst, count)
     return worst
 
 
@@ -251,44 +271,70 @@ def start_figure(setup):
 
 def figures(setup, with_fmax=True, with_start=True, with_lowest=True):
     """Every figure of the bench as a dict, and a list of figures that could
-    not be found."""
-    runs = {}
+    not be found.  The speed search, each mode's floor run with its
+    lowest-frequency search after it, the rated runs with the start runs
+    after them, and the two change runs go side by side."""
+    def speed():
+        return fmax(setup) if with_fmax else None
+
+    def floor_runs(mode):
+        floor = steady(setup, f"floor_{mode.name}", setup.f_floor, mode)
+        if not with_lowest:
+            return floor, None
+        try:
+            return floor, lowest_of_mode(setup, mode, floor["divides"])
+        except lowest.NoWorkingFrequency as error:
+            return floor, error
+
+    def rated_runs():
+        rated = runs.side_by_side(*[lambda mode=mode: steady(setup, f"rated_{mode.name}",
+                                                             setup.f_rated, mode)
+                                    for mode in MODES])
+        rated = dict(zip((mode.name for mode in MODES), rated))
+        return rated, start_figure(setup, rated) if with_start else None
+
+    def change(label, frequency):
+        return lambda: change_run(setup, f"change_{label}", frequency)
+
+    top, (rated, start), *rest = runs.side_by_side(
+        speed, rated_runs, *[lambda mode=mode: floor_runs(mode) for mode in MODES],
+        change("floor", setup.f_floor), change("rated", setup.f_rated))
+    floors = dict(zip((mode.name for mode in MODES), rest[:len(MODES)]))
+    changed = dict(zip(("floor", "rated"), rest[len(MODES):]))
+
+    steady_runs = {}
     for mode in MODES:
-        for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
-            result = steady(setup, f"{label}_{mode.name}", frequency, mode)
-            runs[label, mode.name] = result
+        for label in ("floor", "rated"):
+            result = floors[mode.name][0] if label == "floor" else rated[mode.name]
+            steady_runs[label, mode.name] = result
             if not (result["divides"] and result["ordered"]):
                 print(f"# {mode.name} at f_{label}: {result['why_div']}; {result['why_seq']}")
-    changed = {}
-    for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
-        changed[label] = change_run(setup, f"change_{label}", frequency)
-        if not changed[label][0]:
-            print(f"# MC steps at f_{label}: {changed[label][1]}")
+    for label, (ok, why) in changed.items():
+        if not ok:
+            print(f"# MC steps at f_{label}: {why}")
 
-    steady_ok = all(run["divides"] and run["ordered"] for run in runs.values())
+    steady_ok = all(run["divides"] and run["ordered"] for run in steady_runs.values())
     values = {
         "ratio_ok":             int(steady_ok and all(ok for ok, _ in changed.values())),
-        "energy_floor_fj":      runs["floor", "div3"]["energy"] * 1e15,
-        "energy_rated_fj":      runs["rated", "div3"]["energy"] * 1e15,
-        "energy_floor_div2_fj": runs["floor", "div2"]["energy"] * 1e15,
-        "energy_rated_div2_fj": runs["rated", "div2"]["energy"] * 1e15,
-        "y_high_periods":       min(runs["rated", mode.name]["pulse"] for mode in MODES),
+        "energy_floor_fj":      steady_runs["floor", "div3"]["energy"] * 1e15,
+        "energy_rated_fj":      steady_runs["rated", "div3"]["energy"] * 1e15,
+        "energy_floor_div2_fj": steady_runs["floor", "div2"]["energy"] * 1e15,
+        "energy_rated_div2_fj": steady_runs["rated", "div2"]["energy"] * 1e15,
+        "y_high_periods":       min(steady_runs["rated", mode.name]["pulse"] for mode in MODES),
     }
     missing = []
     if with_fmax:
-        values["fmax_ghz"] = fmax(setup) / 1e9
+        values["fmax_ghz"] = top / 1e9
     if with_start:
-        values["start_cycles"] = start_figure(setup)
+        values["start_cycles"] = start
     if with_lowest:
-        try:
-            highest, found = lowest_frequency(
-                setup, {mode.name: runs["floor", mode.name]["divides"] for mode in MODES})
-        except lowest.NoWorkingFrequency as error:
-            missing.append(f"lowest_mhz: {error}")
+        errors = [found for _, found in floors.values() if isinstance(found, Exception)]
+        if errors:
+            missing.append(f"lowest_mhz: {errors[0]}")
         else:
-            for name, frequency in found.items():
+            for name, (_, frequency) in floors.items():
                 print(f"# lowest working frequency, {name}: {frequency / 1e6:.4g} MHz")
-            values["lowest_mhz"] = highest / 1e6
+            values["lowest_mhz"] = max(frequency for _, frequency in floors.values()) / 1e6
     return values, missing
 
 

@@ -381,3 +381,55 @@ def test_y_period_is_the_ratio_over_the_clock_frequency(tmp_path, mode, ratio):
     assert len(rises) >= 8
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     assert period == pytest.approx(ratio / frequency, rel=0.01, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Start runs beside the rated runs
+# ----------------------------------------------------------------------------
+
+def legal_from(mode, index):
+    """States of mode that enter its legal cycle at read index."""
+    reads = mode.ratio * d.START_RUN + 1
+    return (["01"] * index + list(mode.cycle) * d.START_RUN)[:reads]
+
+
+def recorded_starts(monkeypatch, sequences):
+    made = []
+
+    def simulate(setup, name, *args, **kwargs):
+        made.append(name)
+        return dict.fromkeys(("time", "v(xdut.q2b)", "v(xdut.q1b)"), name), clock()
+    monkeypatch.setattr(d, "simulate", simulate)
+    monkeypatch.setattr(d.dv, "state_pairs", lambda name, *args: sequences[name])
+    return made
+
+
+@pytest.fixture
+def one_at_a_time():
+    d.runs.set_workers(1)
+    yield
+    d.runs.set_workers(d.runs.WORKERS)
+
+
+def test_starts_from_eleven_are_read_from_the_rated_runs(monkeypatch, tmp_path, one_at_a_time):
+    sequences = {f"start_{mode.name}_{pair}": legal_from(mode, 0)
+                 for mode in d.MODES for pair in d.STARTS}
+    made = recorded_starts(monkeypatch, sequences)
+    rated = {mode.name: {"states": legal_from(mode, 2 * mode.ratio) + list(mode.cycle) * 5}
+             for mode in d.MODES}
+    assert d.start_figure(setup_for(tmp_path), rated) == 2
+    assert made == [f"start_{mode.name}_{pair}" for mode in d.MODES for pair in d.STARTS
+                    if pair != "11"]
+
+
+@pytest.mark.parametrize("stuck", ["start_div3_10", "start_div2_mid"])
+def test_start_that_never_settles_ends_both_sweeps(monkeypatch, tmp_path, one_at_a_time,
+                                                    stuck):
+    sequences = {f"start_{mode.name}_{pair}": legal_from(mode, 0)
+                 for mode in d.MODES for pair in d.STARTS}
+    mode = d.MODES[0] if "div3" in stuck else d.MODES[1]
+    sequences[stuck] = ["01"] * (mode.ratio * d.START_RUN + 1)
+    made = recorded_starts(monkeypatch, sequences)
+    rated = {mode.name: {"states": legal_from(mode, 0)} for mode in d.MODES}
+    assert d.start_figure(setup_for(tmp_path), rated) == d.START_RUN
+    assert made[-1] == stuck
