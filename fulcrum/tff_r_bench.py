@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from fulcrum import bench, divider as dv, lowest, spice
+from fulcrum import bench, divider as dv, lowest, runs, spice
 from fulcrum.div23_bench import EDGE, clock_params, run_deck, step_params
 
 ROOT     = spice.ROOT
@@ -105,12 +105,13 @@ def shortest_passing(passes, short, long, stop=PULSE_STOP):
     """Shortest width that passes, by a bisection of fixed length that ends
     within stop of it.  The long end must pass and the short end fail, or the
     search raises JudgeError, because the result would then be an end of the
-    range and not a measurement."""
+    range and not a measurement.  The two ends run side by side."""
     if not short < long:
         raise ValueError(f"the search needs short < long, not {short:.4g} and {long:.4g}")
-    if not passes(long):
+    ends = runs.in_order(passes, [long, short], lambda ok: not ok)
+    if not ends[0]:
         raise dv.JudgeError(f"no toggle at the long end of the search ({long * 1e12:.4g} ps)")
-    if passes(short):
+    if ends[1]:
         raise dv.JudgeError(f"a toggle at the short end of the search ({short * 1e12:.4g} ps)")
     for _ in range(math.ceil(math.log2((long - short) / stop))):
         middle = (short + long) / 2
@@ -210,21 +211,32 @@ def reset_run(setup):
 
 def figures(setup, with_fmax=True, with_pulse=True, with_lowest=True):
     """Every figure of the bench as a dict, and a list of figures that could
-    not be found."""
-    reset_ok, why = reset_run(setup)
+    not be found.  The reset run and the three searches go side by side."""
+    def lowest_run():
+        try:
+            return lowest_frequency(setup)
+        except lowest.NoWorkingFrequency as error:
+            return error
+
+    chosen = {"fmax": (with_fmax, lambda: fmax(setup)),
+              "pulse": (with_pulse, lambda: min_pulse(setup)),
+              "lowest": (with_lowest, lowest_run)}
+    calls = [lambda: reset_run(setup)] + [call for wanted, call in chosen.values() if wanted]
+    (reset_ok, why), *found = runs.side_by_side(*calls)
+    found = dict(zip([name for name, (wanted, _) in chosen.items() if wanted], found))
     if not reset_ok:
         print(f"# reset: {why}")
     values = {"reset_ok": int(reset_ok)}
     missing = []
     if with_fmax:
-        values["fmax_ghz"] = fmax(setup) / 1e9
+        values["fmax_ghz"] = found["fmax"] / 1e9
     if with_pulse:
-        values["min_pulse_ps"] = min_pulse(setup) * 1e12
+        values["min_pulse_ps"] = found["pulse"] * 1e12
     if with_lowest:
-        try:
-            values["lowest_mhz"] = lowest_frequency(setup) / 1e6
-        except lowest.NoWorkingFrequency as error:
-            missing.append(f"lowest_mhz: {error}")
+        if isinstance(found["lowest"], lowest.NoWorkingFrequency):
+            missing.append(f"lowest_mhz: {found['lowest']}")
+        else:
+            values["lowest_mhz"] = found["lowest"] / 1e6
     return values, missing
 
 
