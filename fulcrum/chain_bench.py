@@ -8,7 +8,7 @@ import os
 import sys
 import tomllib
 
-from fulcrum import bench, divider as dv, ratio, spice
+from fulcrum import bench, divider as dv, ratio, runs, spice
 
 ROOT   = spice.ROOT
 DIV12  = ROOT / "benches" / "div12.sp"
@@ -128,8 +128,11 @@ def div12_run(setup, label, frequency):
 
 def div12_figures(setup):
     values = {"ratio_ok": 1}
-    for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
-        reading = div12_run(setup, label, frequency)
+    frequencies = {"floor": setup.f_floor, "rated": setup.f_rated}
+    readings = runs.side_by_side(*[lambda label=label, frequency=frequency:
+                                   div12_run(setup, label, frequency)
+                                   for label, frequency in frequencies.items()])
+    for label, reading in zip(frequencies, readings):
         ok, why = ratio.steady(reading, DIV12_RATIO, MEASURED)
         if not ok:
             print(f"# div12 at f_{label}: {why}")
@@ -194,43 +197,78 @@ def step_times(wave, reading, stage_ratio, period, vdd):
     return times, edge - launch
 
 
+def change_stop(at, lag, old, new, period):
+    """End of a run with MC stepped at time at: the last output edge that
+    across_change reads, at its latest in a run that passes, and half an
+    input period.
+
+    The period that holds at + lag starts at or before it and, to pass, is at
+    most the longer ratio and the tolerance; each of the ratio.AFTER periods
+    after it is at most new and the tolerance.  ngspice's steps up to a time
+    do not depend on where the run stops, so a later stop reads the same
+    edges up to there, and a run that fails here fails there too.
+    """
+    longest = max(old, new) + ratio.AFTER * new + (1 + ratio.AFTER) * ratio.TOLERANCE
+    return at + lag + (longest + 0.5) * period
+
+
 def chain_figures(setup, shortest):
     """ratio_ok of the chain, the mean ratios and the shortest phase of the
-    changing periods that pass; shortest is the tff_r_min_pulse limit."""
+    changing periods that pass; shortest is the tff_r_min_pulse limit.
+
+    The steady runs at f_floor go side by side with those at f_rated, and
+    each of these is followed by its four MC steps, also side by side.
+    """
     values = {"ratio_ok": 1}
-    rated = {}
+    period = 1 / setup.f_rated
+    steps = {"low": "high", "high": "low"}
+
+    def floor_run(level):
+        return steady_chain(setup, "floor", setup.f_floor, level)
+
+    def rated_run(first):
+        wave, reading = steady_chain(setup, "rated", setup.f_rated, first)
+        ok, _ = ratio.steady(reading, MODES[first], MEASURED)
+        if not ok:
+            return (wave, reading), None
+        second = steps[first]
+        old, new = MODES[first], MODES[second]
+        start, _ = window(period, old)
+        times, lag = step_times(wave, reading, old // STAGES, period, setup.vdd)
+
+        def change(phase, at):
+            name = f"chain_mc_{first}_{second}_{phase}"
+            changed = chain_run(setup, name, setup.f_rated, first, second, at,
+                                change_stop(at, lag, old, new, period))
+            seen = ratio.read(changed["time"], changed["v(q2)"], setup.vdd, period, start)
+            return ratio.across_change(seen, at + lag, old, new, shortest)
+        return (wave, reading), runs.side_by_side(*[lambda phase=phase, at=at: change(phase, at)
+                                                    for phase, at in enumerate(times)])
+
+    found = runs.side_by_side(*[lambda level=level: floor_run(level) for level in MODES],
+                              *[lambda level=level: rated_run(level) for level in MODES])
+    floors = dict(zip(MODES, found[:len(MODES)]))
+    rated = dict(zip(MODES, found[len(MODES):]))
 
     # steady runs in both modes
-    for label, frequency in (("floor", setup.f_floor), ("rated", setup.f_rated)):
+    for label in ("floor", "rated"):
         for level, divide in MODES.items():
-            wave, reading = steady_chain(setup, label, frequency, level)
+            wave, reading = floors[level] if label == "floor" else rated[level][0]
             ok, why = ratio.steady(reading, divide, MEASURED)
             if not ok:
                 print(f"# chain at f_{label}, MC {level}: {why}")
                 values["ratio_ok"] = 0
             record(values, f"ratio_{label}_mc_{level}", reading, MEASURED)
-            if label == "rated":
-                rated[level] = (wave, reading, ok)
 
     # MC steps at f_rated, four phases each way
-    period = 1 / setup.f_rated
     phases = []
-    for first, second in (("low", "high"), ("high", "low")):
-        wave, reading, ok = rated[first]
-        if not ok:
+    for first, second in steps.items():
+        results = rated[first][1]
+        if results is None:
             print(f"# MC {first} to {second}: not stepped, MC {first} does not divide steadily")
             values["ratio_ok"] = 0
             continue
-        old, new = MODES[first], MODES[second]
-        start, _ = window(period, old)
-        times, lag = step_times(wave, reading, old // STAGES, period, setup.vdd)
-        for phase, at in enumerate(times):
-            # rest of the old period, the changing one and the steady ones after it
-            stop = at + lag + (old + max(old, new) + (ratio.AFTER + 0.5) * new) * period
-            name = f"chain_mc_{first}_{second}_{phase}"
-            changed = chain_run(setup, name, setup.f_rated, first, second, at, stop)
-            seen = ratio.read(changed["time"], changed["v(q2)"], setup.vdd, period, start)
-            result = ratio.across_change(seen, at + lag, old, new, shortest)
+        for phase, result in enumerate(results):
             print(f"# MC {first} to {second}, phase {phase}: {result.reason}")
             if result.ok:
                 phases.append(result.shortest)

@@ -245,3 +245,46 @@ def test_output_that_stops_leaves_the_ratio_out(capsys):
     chain_bench.record(values, "ratio_floor", seen, 4)
     assert values == {}
     assert "no complete output period" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# End of a run with an MC step
+# ----------------------------------------------------------------------------
+
+def changing_output(old, new, change, after, period=1e-9, step=1e-12):
+    """Two old periods, the changing one, after-length new periods and a tail."""
+    lengths = [old, old, change, *[after] * ratio.AFTER, new, new, new]
+    edges = 0.5 + np.concatenate([[0], np.cumsum(lengths)])
+    time = np.arange(0, (edges[-1] + 1) * period, step)
+    out = np.zeros_like(time)
+    for begin, length in zip(edges, [*lengths, 1]):
+        out[(time >= begin * period) & (time < (begin + length / 2) * period)] = VDD
+    return time, out
+
+
+@pytest.mark.parametrize("old, new", [(12, 8), (8, 12)])
+@pytest.mark.parametrize("stretch, passes", [(0.19, True), (0.21, False)])
+def test_change_run_ends_after_every_edge_the_judge_reads(old, new, stretch, passes):
+    # the changing period starts at the step and every period is as long as a
+    # pass allows (0.19) or just longer (0.21)
+    period = 1e-9
+    time, out = changing_output(old, new, max(old, new) + stretch, new + stretch)
+    whole = ratio.read(time, out, VDD, period, 0.0)
+    at = whole.edges[ratio.BEFORE]
+    stop = chain_bench.change_stop(at, 0.0, old, new, period)
+    assert stop < time[-1]
+    kept = time <= stop
+    cut = ratio.read(time[kept], out[kept], VDD, period, 0.0)
+    full = ratio.across_change(whole, at, old, new, 150e-12)
+    short = ratio.across_change(cut, at, old, new, 150e-12)
+    assert full.ok is passes and short.ok is passes, short.reason
+    assert (short.index, short.periods, short.shortest) == (full.index, full.periods,
+                                                            full.shortest)
+
+
+def test_change_run_end_follows_the_lag_and_the_longer_ratio():
+    period = 1e-9
+    base = chain_bench.change_stop(0.0, 0.0, 12, 8, period)
+    assert chain_bench.change_stop(0.0, 0.3e-9, 12, 8, period) == pytest.approx(base + 0.3e-9)
+    assert chain_bench.change_stop(0.0, 0.0, 8, 12, period) > base
+    assert chain_bench.change_stop(0.0, 0.0, 8, 12, period) - base == pytest.approx(12e-9)
