@@ -3,11 +3,13 @@
 # ============================================================================
 
 import argparse
+import collections
 import sys
+import threading
 
 import numpy as np
 
-from fulcrum import bench, chain_bench, divider as dv, spice
+from fulcrum import bench, chain_bench, divider as dv, runs, spice
 from fulcrum.characterise import HIGH, LOW, PROOF_CYCLES, PROOF_SETTLE
 
 TEMPLATE = spice.ROOT / "benches" / "clock_edge.sp"
@@ -137,6 +139,8 @@ class Runs:
     def __init__(self, setup):
         self.setup = setup
         self.kept = {}
+        self.locks = collections.defaultdict(threading.Lock)
+        self.lock = threading.Lock()
 
     def run(self, name, frequency, params, stop, probes):
         """One run from state 11 of both dividers.
@@ -153,12 +157,18 @@ class Runs:
         return chain_bench.simulate(self.setup, TEMPLATE, name, frequency, params, initial,
                                     stop, probes, step=step)
 
+    def once(self, key, make):
+        """make(), run once for key however many searches ask for it at a time."""
+        with self.lock:
+            lock = self.locks[key]
+        with lock:
+            if key not in self.kept:
+                self.kept[key] = make()
+            return self.kept[key]
+
     def dividers(self, level, load):
         """DIV3_WN and DIV23 at f_rated with MC at level; (divides, edge) of each."""
-        key = ("dividers", level, load)
-        if key not in self.kept:
-            self.kept[key] = self.divider_run(level, load)
-        return self.kept[key]
+        return self.once(("dividers", level, load), lambda: self.divider_run(level, load))
 
     def toggle(self, load):
         """TFF_R at half of f_rated on the same buffer; (divides, edge).
@@ -167,10 +177,7 @@ class Runs:
         input frequency, and its own row rates it at 1.9 GHz typical and
         0.95 GHz slow, so it is proven at half of f_rated.
         """
-        key = ("toggle", load)
-        if key not in self.kept:
-            self.kept[key] = self.toggle_run(load)
-        return self.kept[key]
+        return self.once(("toggle", load), lambda: self.toggle_run(load))
 
     def divider_run(self, level, load):
         setup = self.setup
@@ -187,7 +194,7 @@ class Runs:
             start = clock.rising(ratio * PROOF_SETTLE + 1)[-1]
             ok, why = dv.divides(time, wave[node], clock, ratio, start, PROOF_CYCLES, vdd)
             if not ok:
-                print(f"# {cell}, MC {level}, {load * 1e15:.3g} fF extra: {why}")
+                runs.say(f"# {cell}, MC {level}, {load * 1e15:.3g} fF extra: {why}")
             results[cell] = judged(ok, time, wave["v(clk_buf)"], vdd, start,
                                    f"{cell}, MC {level}, {load * 1e15:.3g} fF extra")
         return results
@@ -204,7 +211,7 @@ class Runs:
         time = wave["time"]
         ok, why = dv.divides(time, wave["v(q)"], clock, TFF_RATIO, start, PROOF_CYCLES, vdd)
         if not ok:
-            print(f"# tff_r, {load * 1e15:.3g} fF extra: {why}")
+            runs.say(f"# tff_r, {load * 1e15:.3g} fF extra: {why}")
         return judged(ok, time, wave["v(clk_buf)"], vdd, start,
                       f"tff_r, {load * 1e15:.3g} fF extra")
 
@@ -220,7 +227,7 @@ def judged(divides, time, clock, vdd, start, label):
         edge = slowest_transition(time, clock, vdd, start)
     except NoSwing as error:
         if divides:
-            print(f"# {label}: divides, but {error}")
+            runs.say(f"# {label}: divides, but {error}")
         return False, None
     return divides, edge
 
@@ -229,32 +236,58 @@ def judged(divides, time, clock, vdd, start, label):
 # Figures
 # ----------------------------------------------------------------------------
 
-def trials(runs):
-    """Step function of each cell: DIV3_WN and DIV23 in both MC modes, TFF_R alone."""
+def trials(buffered):
+    """Step function of each cell: DIV3_WN and DIV23 in both MC modes, side by
+    side, and TFF_R alone.  A failing mode ends the step, so the other mode's
+    run can only have been made ahead of need."""
     def divider(cell):
         def trial(load):
-            return worst(runs.dividers(level, load)[cell] for level in MODES)
+            return worst(runs.in_order(lambda level: buffered.dividers(level, load)[cell],
+                                       MODES, lambda result: not result[0]))
         return trial
     return {"div3_wn": divider("div3_wn"),
             "div23":   divider("div23"),
-            "tff_r":   runs.toggle}
+            "tff_r":   buffered.toggle}
+
+
+def search(cell, trial, loads):
+    """Buffered step and slowest-edge search of one cell: its values, the
+    error that ended the search or None, and the last passing load."""
+    values = {}
+    divides, edge = trial(min(loads))
+    if edge is not None:
+        values[f"buffered_edge_ps_{cell}"] = edge * 1e12
+    values[f"buffered_ok_{cell}"] = int(divides)
+    try:
+        load, slowest = slowest_edge(trial, loads)
+    except ClockEdgeError as error:
+        return values, ClockEdgeError(f"{cell}: {error}"), None
+    values[f"slowest_edge_ps_{cell}"] = slowest * 1e12
+    return values, None, load
 
 
 def figures(setup, loads=EXTRA_LOADS):
     """Buffered edge, division and slowest edge of each cell, with the first
-    error met, if any, once every figure that can be found is in."""
+    error met, if any, once every figure that can be found is in.
+
+    The two dividers share their runs, so their searches follow each other;
+    TFF_R's search goes beside them.
+    """
+    steps = trials(Runs(setup))
+
+    def dividers():
+        return [search(cell, steps[cell], loads) for cell in ("div3_wn", "div23")]
+
+    def toggle():
+        return [search("tff_r", steps["tff_r"], loads)]
+
+    found = [result for part in runs.side_by_side(dividers, toggle) for result in part]
     values, failure = {}, None
-    for cell, trial in trials(Runs(setup)).items():
-        divides, edge = trial(min(loads))
-        if edge is not None:
-            values[f"buffered_edge_ps_{cell}"] = edge * 1e12
-        values[f"buffered_ok_{cell}"] = int(divides)
-        try:
-            load, slowest = slowest_edge(trial, loads)
-        except ClockEdgeError as error:
-            failure = failure or ClockEdgeError(f"{cell}: {error}")
+    for cell, (cell_values, error, load) in zip(steps, found):
+        values.update(cell_values)
+        if error is not None:
+            failure = failure or error
             continue
-        values[f"slowest_edge_ps_{cell}"] = slowest * 1e12
         print(f"# {cell}: last passing step {load * 1e15:.3g} fF extra")
     return values, failure
 

@@ -2,10 +2,13 @@
 # test_clock_edge.py    buffered clock edges and the slowest-edge search
 # ============================================================================
 
+import threading
+import time
+
 import numpy as np
 import pytest
 
-from fulcrum import clock_edge, divider as dv
+from fulcrum import clock_edge, divider as dv, runs
 
 VDD    = 1.2
 PERIOD = 1 / 3e9
@@ -201,3 +204,38 @@ def test_missing_netlist_fails(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(value))
     with pytest.raises(SystemExit, match="missing"):
         clock_edge.main([])
+
+
+# ----------------------------------------------------------------------------
+# Shared runs asked for side by side
+# ----------------------------------------------------------------------------
+
+def test_a_shared_run_is_made_once_however_many_ask():
+    buffered = clock_edge.Runs(setup=None)
+    made = []
+    lock = threading.Lock()
+
+    def make():
+        with lock:
+            made.append(1)
+        time.sleep(0.05)
+        return {"div3_wn": (True, 50 * ps), "div23": (True, 50 * ps)}
+    results = runs.side_by_side(*[lambda: buffered.once(("dividers", "high", 0.0), make)] * 4)
+    assert len(made) == 1 and all(result is results[0] for result in results)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((False, None), (True, 60 * ps), (False, None)),
+    ((True, 60 * ps), (False, None), (False, None)),
+    ((True, 50 * ps), (True, 70 * ps), (True, 70 * ps)),
+    ((True, 70 * ps), (True, 50 * ps), (True, 70 * ps)),
+])
+def test_divider_step_over_both_modes_side_by_side(first, second, expected):
+    class Buffered:
+        def dividers(self, level, load):
+            result = first if level == "high" else second
+            return {"div3_wn": result, "div23": result}
+
+        def toggle(self, load):
+            return True, 10 * ps
+    assert clock_edge.trials(Buffered())["div3_wn"](0.0) == expected
