@@ -69,10 +69,12 @@ The state sequence is derived in ``doc/div3_wn_states.rst``. Read as
 The bench ``benches/div3_wn.sp`` holds the extracted DIV3_WN with Y into one
 extracted INV_X1. The divider has a supply of its own, so its energy leaves
 out the clock source and the load. ``fulcrum/bench.py`` adds the models,
-the clock and the initial state of each run, runs ngspice with one thread in
-a folder of its own, and prints the figures listed below. signoff runs it as
-the bench ``div3_wn`` at each corner. The clock has 20 ps edges and a 50 %
-duty, and the largest time step is 5 ps.
+the clock and the initial state of each run, and prints the figures listed
+below. Each run has a folder of its own with its batch deck, and runs with
+one thread on an ngspice session that keeps the circuit loaded and sets the
+run's parameters, which gives the batch deck's waveforms; two runs go side by
+side. signoff runs it as the bench ``div3_wn`` at each corner. The clock has
+20 ps edges and a 50 % duty, and the largest time step is 5 ps.
 
 ==================  ==========================================================
 Figure              Definition
@@ -94,7 +96,10 @@ fmax_ghz            highest frequency with exact division (8 output cycles to
                     second bisection at the first failure
 start_cycles        output cycles at f_rated until the legal cycle begins and
                     holds, from each of the four states and from Q1b, Q2b, Z1
-                    and Z2 at VDD/2, the worst of the five
+                    and Z2 at VDD/2, the worst of the five; the start from
+                    state 11 is read from the first 31 reads of the steady
+                    run at f_rated, and a start that never reaches the cycle
+                    ends the sweep at 10
 energy_floor_fj,    energy drawn from the divider's supply per input cycle,
 energy_rated_fj     over the 36 judged input periods
 y_high_periods      shortest high pulse of Y at f_rated, in input periods
