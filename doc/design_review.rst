@@ -225,6 +225,22 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        the load fails, an equal one passes) and by ``tests/test_drive_hand.py``, in which DIV23's
        schematic swings within 10 % of the rails into the pin and the wire and falls short at twice
        its max_capacitance.
+   * - R17
+     - With five cells ``signoff run`` took 22.5 of its 28 minutes on two cores, the spec benches
+       902 s of check time, and the fault entries ran those benches again. Abutment grows with
+       pairs of cells, so the sign-off projected to 50 to 55 minutes at twelve cells.
+     - High
+     - Each bench keeps its circuit loaded in one ngspice session and runs two transients side by
+       side (``fulcrum/runs.py``). DIV3_WN and DIV23 read the start from state 11 from their runs at
+       f_rated, and the chain's MC-step runs end after the last edge that the judge reads. The fault
+       entries name ``fails = "spec:ROW"``, which already limits a run to that row's bench and
+       corners; ``signoff help`` documents no narrower key. Every figure that a bench prints was the
+       same before and after.
+     - Covered by ``tests/test_runs.py`` (a session run equals the batch run), the bench tests of the
+       shared starts and the chain's stop, and the stage times of ``.ci/run`` on a fresh clone with
+       ``taskset -c 0,1``: ``signoff run`` took 774 s on commit 3252b3c (spec 561 s, faults 204 s)
+       against 865 s on commit 96cd481 (spec 568 s, faults 296 s). The projection for twelve cells
+       is in pending row ``own:ci_budget``, which stays until the full library is measured.
    * - R19
      - The datasheets read their spec values and DIV3_WN's study its corner figures from runs
        outside the build, so after a redrawing the rebuilt check passed with the old figures.
@@ -237,6 +253,6 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        (a changed netlist fails, one step off passes, two steps off fails, a missing or garbled
        file fails). The critical-charge results have no stamp yet, pending row ``own:qcrit``.
 
-R1, R2, R5, R8, R10, R11, R12, S1 and R14 are covered now, and R4 and R13 are covered but for the two
-fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is set in the cell
-descriptions but waits for the QA deck, and R7, R9 and R15 are not built yet.
+R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17 and R19 are covered now, and R4 and R13 are covered
+but for the two fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is set
+in the cell descriptions but waits for the QA deck, and R7, R9 and R15 are not built yet.

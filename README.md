@@ -71,6 +71,12 @@ input ramps, on 5 by 5 tables whose load axis starts at one INV_X1 input.
 The Verilog views add to each functional model a `specify` block with the
 typical delays.
 
+`fulcrum/drive.py` writes `doc/cells/drive.rst` from the same Liberty: every
+net of the first block that clocks a TFF_R, with its driver's
+max_capacitance against the clock pin plus 10 fF of wire at both corners. It
+fails the Verilog and datasheets stage of `make check` when a net is over its
+limit.
+
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
     make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 7 min)
