@@ -60,16 +60,22 @@ def parse_rows(lines, path, first):
     return values
 
 
+def read_toml(path, what):
+    """Table of a TOML file; what names the file in the message of a missing one."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such {what}")
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
 def library_cells(config):
     """Cells of the [library] of a sign-off configuration."""
     path = Path(config)
-    if not path.is_file():
-        raise ValueError(f"{config}: no such sign-off configuration")
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    table = read_toml(path, "sign-off configuration")
     cells = table.get("library", {}).get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise ValueError(f"{path}: no list of cells in [library]")

@@ -5,7 +5,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -50,13 +49,7 @@ def number(value):
 def read_steps(path):
     """Step of each spec row, from the [step] table of path."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such step table")
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+    table = spec_record.read_toml(path, "step table")
     if set(table) != {"step"} or not isinstance(table["step"], dict) or not table["step"]:
         raise ValueError(f"{path}: expected one [step] table and nothing else")
 
