@@ -18,7 +18,7 @@ LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
 TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
 .PHONY: all gds lef extract lib verilog datasheet views spec-record cell test check signoff \
-	stamp corners sizing sizing-div23 kit-compare c4m-trial clean
+	stamp qa corners sizing sizing-div23 kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -75,6 +75,7 @@ views: all
 	cp build/views/lef/*.lef views/lef/
 	cp $(LIBS) views/lib/
 	cp build/views/verilog/*.v views/verilog/
+	$(QA)
 	cp build/views/doc/*.rst build/views/doc/*.png doc/cells/
 
 # the spec figures of the last signoff run, for the datasheets
@@ -82,6 +83,17 @@ spec-record:
 	$(PYTHON) -m fulcrum.spec_record build/signoff/fulcrum/spec/values.csv --config $(SIGNOFF) \
 		--extracted build/extracted --simulated build/signoff/fulcrum/netlists \
 		--out views/spec/values.csv
+
+# ----------------------------------------------------------------------------
+# QA deck
+# ----------------------------------------------------------------------------
+
+HARDENED := DIV3_WN DIV23 TFF_R
+QA := $(PYTHON) -m fulcrum.qa cells --report build/views/doc/qa.rst \
+		$(HARDENED:%=--netlist build/extracted/%.spice)
+
+qa: extract
+	$(QA)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -108,6 +120,7 @@ signoff: all
 check:
 	$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory lef extract)
+	$(call timed,QA deck,$(QA))
 	$(call timed,characterisation,$(CHARACTERISE))
 	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET) && $(DRIVE))
 	$(call timed,signoff run,signoff run $(SIGNOFF))

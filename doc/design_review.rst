@@ -91,7 +91,13 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        joining two state nodes are exempt, and the QA deck lists each exemption.
      - The exemption of P_WIR is written under ``exempt`` in ``cells/DIV3_WN/DIV3_WN.toml`` and
        ``cells/DIV23/DIV23.toml``, and that of TG2 (B and C) in ``cells/TFF_R/TFF_R.toml``. The QA deck
-       is not built yet, pending row ``own:qa_deck``.
+       ``rules/qa.drc`` excuses only the two terminals of one gate whose nets are a listed pair, and
+       lists each beside its spacing in ``doc/cells/qa.rst`` (0.13 um, one gate length, for P_WIR and
+       both devices of TG2). Covered by the rows qa_ring_breaks and qa_spacing_violations of ``signoff
+       run signoff/fulcrum.toml`` on each hardened cell and every abutted pair (smallest spacing
+       1.02 um), by the fault entry ring_segment, and by ``tests/test_qa.py`` (the same joined pair
+       unlisted fails) and ``tests/test_qa_hand.py``. The run on the routed block waits for the block,
+       pending row ``own:qa_deck``.
    * - R7
      - The PFD dead-zone row read near 0 ps for any PFD meeting the reset-pulse row and missed mismatched
        REF and FB paths. The TAP and FILL leakage row read 0 A for any layout.
@@ -254,5 +260,6 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        file fails). The critical-charge results have no stamp yet, pending row ``own:qcrit``.
 
 R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17 and R19 are covered now, and R4 and R13 are covered
-but for the two fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is set
-in the cell descriptions but waits for the QA deck, and R7, R9 and R15 are not built yet.
+but for the two fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is covered
+on the cells and their abutted pairs and waits for the routed block, and R7, R9 and R15 are not
+built yet.

@@ -77,6 +77,23 @@ max_capacitance against the clock pin plus 10 fF of wire at both corners. It
 fails the Verilog and datasheets stage of `make check` when a net is over its
 limit.
 
+The library's own hardening rules are checked by the QA deck `rules/qa.drc`, a
+KLayout DRC script that `fulcrum/qa.py` runs and judges (`make qa`). In each
+hardened cell the p+ ring must hold every NMOS diffusion and the n+ ring every
+PMOS diffusion inside one of its holes, clipped to the cell, so each ring is
+closed inside its own cell; poly across a ring strip opens it. Drains of two
+different state nodes of one device type must be at least 1.00 um apart, edge
+to edge; only the two terminals of one transistor that joins a pair listed
+under `exempt` in the cell's description are excused. The deck finds the state
+nodes by their Metal1 labels, and `fulcrum/qa.py` checks each one's device
+types against the extracted netlist. It runs once over a test layout that holds
+each hardened cell alone and every ordered pair of them abutted side by side in
+four flips and row on flipped row at both rails, and writes
+`doc/cells/qa.rst`, the smallest spacing of each pair of state nodes. In
+`signoff run` the bench `qa` prints the ring breaks and spacing violations,
+which the project's rows `qa_ring_breaks` and `qa_spacing_violations` hold to
+zero.
+
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
     make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 7 min)
@@ -128,6 +145,7 @@ The folders below hold the project.
 | `signoff/` | sign-off configuration, locked limits, the pending list and the spec rows' search steps |
 | `views/`   | committed LEF, Liberty, Verilog and spec figures, written by `make views` and `make spec-record` |
 | `doc/`     | template, state derivation, datasheets, design study, design review |
+| `rules/`   | the QA deck of the hardening rules                                 |
 | `flow/`    | the c4m generator trial                                            |
 | `tests/`   | unit tests, the Icarus testbench and the planted faults            |
 
