@@ -17,7 +17,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
 TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
-.PHONY: all gds lef extract lib verilog datasheet views spec-record cell test check signoff \
+.PHONY: all gds lef extract lib verilog datasheet views spec-record cell block test check signoff \
 	stamp corners sizing sizing-div23 kit-compare c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
@@ -84,6 +84,27 @@ spec-record:
 		--out views/spec/values.csv
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+BLOCK  := build/block
+GRID   := $(PYTHON) -c 'from fulcrum import template as t; print(" ".join( \
+		f"{name}={getattr(t, name)}" for name in ("M2_OFFSET", "M2_PITCH", "TRACK_PITCH", "RAIL_WIDTH")))'
+
+block: $(BLOCK)/block.gds
+
+# track grids and rail width from the row template
+$(BLOCK)/block.def: flow/block.tcl flow/block.v fulcrum/template.py $(LEF)
+	@mkdir -p $(BLOCK)
+	grid=$$($(GRID)) && env $$grid openroad -no_init -exit -threads 2 \
+		-log $(BLOCK)/route.log flow/block.tcl > /dev/null \
+		|| { tail -n 20 $(BLOCK)/route.log >&2; exit 1; }
+	@grep '^block.tcl:' $(BLOCK)/route.log
+
+$(BLOCK)/block.gds: $(BLOCK)/block.def flow/stream.py $(GDS) $(LEF)
+	$(PYTHON) flow/stream.py $< $@ --gds $(GDS) --lef $(LEF)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -99,6 +120,8 @@ STAMP := $(PYTHON) -m fulcrum.stamp --config $(SIGNOFF) --extracted build/extrac
 		--run build/signoff/fulcrum/spec/values.csv --steps signoff/steps.toml \
 		--table doc/cells/DIV3_WN_corners.rst
 
+BLOCK_STAGE := block place, route and stream
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -110,6 +133,7 @@ check:
 	$(call timed,layout LEF extraction,$(MAKE) --no-print-directory lef extract)
 	$(call timed,characterisation,$(CHARACTERISE))
 	$(call timed,Verilog and datasheets,$(VERILOG) && $(DATASHEET) && $(DRIVE))
+	$(call timed,$(BLOCK_STAGE),$(MAKE) --no-print-directory block)
 	$(call timed,signoff run,signoff run $(SIGNOFF))
 	$(call timed,stamp,$(STAMP))
 

@@ -40,8 +40,9 @@ kind, from the repository's root:
 
     make          # every view from source: GDS, LEF, extracted netlists,
                   # Liberty, Verilog and datasheets
-    make check    # unit tests, the build, signoff run signoff/fulcrum.toml,
-                  # then the stamp check of the committed results
+    make check    # unit tests, the build, the routed block,
+                  # signoff run signoff/fulcrum.toml, then the stamp check
+                  # of the committed results
 
 `.ci/run` installs what the checks use and calls `make check`, printing the
 time of each stage. The build writes every generated file under `build/`.
@@ -76,6 +77,15 @@ net of the first block that clocks a TFF_R, with its driver's
 max_capacitance against the clock pin plus 10 fF of wire at both corners. It
 fails the Verilog and datasheets stage of `make check` when a net is over its
 limit.
+
+`make block` places and routes the first block, paths A and B of the
+architecture, in OpenROAD and writes `build/block/block.def`, `block.odb` and
+`block.gds`. The netlist `flow/block.v` is written by hand; `flow/block.tcl`
+builds four rows of `FulcrumSite` with TAP at both ends, fills the gaps with
+TAP and rings the core with Metal2 and Metal3 straps; `flow/stream.py` merges
+the routed DEF with the cell GDS in KLayout. The check `routed` of
+`signoff run` judges the block's DRC and LVS, and `doc/block.rst` records its
+figures.
 
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
@@ -128,7 +138,7 @@ The folders below hold the project.
 | `signoff/` | sign-off configuration, locked limits, the pending list and the spec rows' search steps |
 | `views/`   | committed LEF, Liberty, Verilog and spec figures, written by `make views` and `make spec-record` |
 | `doc/`     | template, state derivation, datasheets, design study, design review |
-| `flow/`    | the c4m generator trial                                            |
+| `flow/`    | block netlist, OpenROAD script, GDS streaming and the c4m generator trial |
 | `tests/`   | unit tests, the Icarus testbench and the planted faults            |
 
 `signoff/fulcrum.limits.toml` is the locked specification. It is copied from
