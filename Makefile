@@ -91,7 +91,10 @@ BLOCK  := build/block
 GRID   := $(PYTHON) -c 'from fulcrum import template as t; print(" ".join( \
 		f"{name}={getattr(t, name)}" for name in ("M2_OFFSET", "M2_PITCH", "TRACK_PITCH", "RAIL_WIDTH")))'
 
-block: $(BLOCK)/block.gds
+# the clock nets and every divider and TFF_R output
+WIRES  := clk_n clk_buf y3 q3 REF y23 q23 FB
+
+block: $(BLOCK)/block.gds $(BLOCK)/wires.csv
 
 # track grids and rail width from the row template
 $(BLOCK)/block.def: flow/block.tcl flow/block.v fulcrum/template.py $(LEF)
@@ -103,6 +106,9 @@ $(BLOCK)/block.def: flow/block.tcl flow/block.v fulcrum/template.py $(LEF)
 
 $(BLOCK)/block.gds: $(BLOCK)/block.def flow/stream.py $(GDS) $(LEF)
 	$(PYTHON) flow/stream.py $< $@ --gds $(GDS) --lef $(LEF)
+
+$(BLOCK)/wires.csv: $(BLOCK)/block.def fulcrum/wires.py
+	$(PYTHON) -m fulcrum.wires $(BLOCK)/block.spef --nets $(WIRES) --out $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -14,10 +14,12 @@ foreach name {M2_OFFSET M2_PITCH TRACK_PITCH RAIL_WIDTH} {
 # Settings
 # ----------------------------------------------------------------------------
 
-set tech_lef    $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set lef_folder  build/views/lef
-set netlist     flow/block.v
-set out         build/block
+set kit          $::env(PDK_ROOT)/ihp-sg13g2
+set tech_lef     $kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set rcx_rules    $kit/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
+set lef_folder   build/views/lef
+set netlist      flow/block.v
+set out          build/block
 
 set rows         4
 set row_sites    60
@@ -171,6 +173,15 @@ if {$violations > 0} {
     puts stderr "block.tcl: $violations routing violations left, listed in $out/route_drc.rpt"
     exit 1
 }
+
+# ----------------------------------------------------------------------------
+# Wire extraction and results
+# ----------------------------------------------------------------------------
+# The DEF is written last, so that make sees no result of a failed run.
+
+define_process_corner -ext_model_index 0 nominal
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $out/block.spef
 
 write_db  $out/block.odb
 write_def $out/block.def

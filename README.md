@@ -83,9 +83,11 @@ architecture, in OpenROAD and writes `build/block/block.def`, `block.odb` and
 `block.gds`. The netlist `flow/block.v` is written by hand; `flow/block.tcl`
 builds four rows of `FulcrumSite` with TAP at both ends, fills the gaps with
 TAP and rings the core with Metal2 and Metal3 straps; `flow/stream.py` merges
-the routed DEF with the cell GDS in KLayout. The check `routed` of
-`signoff run` judges the block's DRC and LVS, and `doc/block.rst` records its
-figures.
+the routed DEF with the cell GDS in KLayout. OpenRCX extracts the routed
+wires with the kit's rules, and `fulcrum/wires.py` writes the wire
+capacitance of the clock nets and of every divider and TFF_R output to
+`build/block/wires.csv`. The check `routed` of `signoff run` judges the
+block's DRC and LVS, and `doc/block.rst` records its figures.
 
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
