@@ -175,13 +175,18 @@ if {$violations > 0} {
 }
 
 # ----------------------------------------------------------------------------
-# Wire extraction and results
+# Results and wire extraction
 # ----------------------------------------------------------------------------
-# The DEF is written last, so that make sees no result of a failed run.
+# Extraction rewrites the routed wires in the database and drops the
+# router's minimum-area patches, so the database and DEF are written before
+# it.  The DEF takes its name last, so that make sees no result of a failed
+# run.
+
+write_db  $out/block.odb
+write_def $out/block.def.part
 
 define_process_corner -ext_model_index 0 nominal
 extract_parasitics -ext_model_file $rcx_rules
 write_spef $out/block.spef
 
-write_db  $out/block.odb
-write_def $out/block.def
+file rename -force $out/block.def.part $out/block.def
