@@ -99,7 +99,8 @@ block: $(BLOCK)/block.gds $(BLOCK)/wires.csv
 # track grids and rail width from the row template
 $(BLOCK)/block.def: flow/block.tcl flow/block.v fulcrum/template.py $(LEF)
 	@mkdir -p $(BLOCK)
-	grid=$$($(GRID)) && env $$grid openroad -no_init -exit -threads 2 \
+	@echo "openroad flow/block.tcl, log in $(BLOCK)/route.log"
+	@grid=$$($(GRID)) && env $$grid openroad -no_init -exit -threads 2 \
 		-log $(BLOCK)/route.log flow/block.tcl > /dev/null \
 		|| { tail -n 20 $(BLOCK)/route.log >&2; exit 1; }
 	@grep '^block.tcl:' $(BLOCK)/route.log
