@@ -16,6 +16,9 @@ from fulcrum import lef
 
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 
+# text layers of Metal1 to TopMetal2, where the kit's map puts pin names
+METAL_TEXT = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)}
+
 
 class StreamError(ValueError):
     """A routed DEF or cell GDS that the block GDS cannot be made from."""
@@ -111,7 +114,9 @@ def stream(def_path, gds_paths, out, lef_paths=(), pdk_root=None):
         target.copy_tree(drawn)
         target.ghost_cell = False
 
-    labelled = {shape.text.string for index in layout.layer_indexes()
+    texts = [index for index in layout.layer_indexes()
+             if (layout.get_info(index).layer, layout.get_info(index).datatype) in METAL_TEXT]
+    labelled = {shape.text.string for index in texts
                 for shape in layout.cell(top).shapes(index).each(db.Shapes.STexts)}
     if unlabelled := [pin for pin in pins if pin not in labelled]:
         raise StreamError(f"pins without a label on metal: {', '.join(unlabelled)}")
