@@ -96,8 +96,8 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        both devices of TG2). Covered by the rows qa_ring_breaks and qa_spacing_violations of ``signoff
        run signoff/fulcrum.toml`` on each hardened cell and every abutted pair (smallest spacing
        1.02 um), by the fault entry ring_segment, and by ``tests/test_qa.py`` (the same joined pair
-       unlisted fails) and ``tests/test_qa_hand.py``. The run on the routed block waits for the block,
-       pending row ``own:qa_deck``.
+       unlisted fails) and ``tests/test_qa_hand.py``, and on the routed block by the rows
+       qa_block_ring_breaks and qa_block_spacing_violations.
    * - R7
      - The PFD dead-zone row read near 0 ps for any PFD meeting the reset-pulse row and missed mismatched
        REF and FB paths. The TAP and FILL leakage row read 0 A for any layout.
@@ -261,5 +261,5 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
 
 R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17 and R19 are covered now, and R4 and R13 are covered
 but for the two fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is covered
-on the cells and their abutted pairs and waits for the routed block, and R7, R9 and R15 are not
-built yet.
+on the cells, their abutted pairs and the first routed block, and R7, R9 and R15 are not built
+yet.

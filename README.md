@@ -40,8 +40,9 @@ kind, from the repository's root:
 
     make          # every view from source: GDS, LEF, extracted netlists,
                   # Liberty, Verilog and datasheets
-    make check    # unit tests, the build, signoff run signoff/fulcrum.toml,
-                  # then the stamp check of the committed results
+    make check    # unit tests, the build, the routed block,
+                  # signoff run signoff/fulcrum.toml, then the stamp check
+                  # of the committed results
 
 `.ci/run` installs what the checks use and calls `make check`, printing the
 time of each stage. The build writes every generated file under `build/`.
@@ -93,6 +94,17 @@ four flips and row on flipped row at both rails, and writes
 `signoff run` the bench `qa` prints the ring breaks and spacing violations,
 which the project's rows `qa_ring_breaks` and `qa_spacing_violations` hold to
 zero.
+
+`make block` places and routes the first block, paths A and B of the
+architecture, in OpenROAD and writes `build/block/block.def`, `block.odb` and
+`block.gds`. The netlist `flow/block.v` is written by hand; `flow/block.tcl`
+builds four rows of `FulcrumSite` with TAP at both ends, fills the gaps with
+TAP and rings the core with Metal2 and Metal3 straps; `flow/stream.py` merges
+the routed DEF with the cell GDS in KLayout. OpenRCX extracts the routed
+wires with the kit's rules, and `fulcrum/wires.py` writes the wire
+capacitance of the clock nets and of every divider and TFF_R output to
+`build/block/wires.csv`. The check `routed` of `signoff run` judges the
+block's DRC and LVS, and `doc/block.rst` records its figures.
 
 Three studies run outside CI and write generated tables into `doc/cells/`:
 
@@ -146,7 +158,7 @@ The folders below hold the project.
 | `views/`   | committed LEF, Liberty, Verilog and spec figures, written by `make views` and `make spec-record` |
 | `doc/`     | template, state derivation, datasheets, design study, design review |
 | `rules/`   | the QA deck of the hardening rules                                 |
-| `flow/`    | the c4m generator trial                                            |
+| `flow/`    | block netlist, OpenROAD script, GDS streaming and the c4m generator trial |
 | `tests/`   | unit tests, the Icarus testbench and the planted faults            |
 
 `signoff/fulcrum.limits.toml` is the locked specification. It is copied from
