@@ -119,3 +119,14 @@ LEF gives Metal2 1.81e-5 pF/um2 of area and 4.47e-5 pF/um of edge
 capacitance, so 0.20 x 1.81e-5 + 2 x 4.47e-5 = 9.30e-5 pF/um, and the wire
 comes to 7.44 x 0.0930 = 0.69 fF. The extraction gives 0.735 fF, 6 % more,
 the difference being coupling and vias.
+
+6. QA deck
+----------
+
+``python3 -m fulcrum.qa block`` runs ``rules/qa.drc`` on ``build/block/block.gds``,
+as the bench qa_block of ``signoff run`` does. Run Q1, on commit d7deb9a with the
+block of ``make block`` at that commit, judged the six hardened instances
+(DIV3_WN, DIV23 and four TFF_R): no ring is open and no state-node drain pair is
+under 1.00 um. The smallest spacing inside a cell is 1.02 um, as in each cell
+alone (``doc/cells/qa.rst``), and the smallest between two placed cells is
+1.51 um, PMOS drains of Q2B in a divider and B in the TFF_R beside it.
