@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -62,16 +61,6 @@ def read_cells(paths):
     return {path.stem: lef.read_gds(path.stem, path) for path in map(Path, paths)}
 
 
-def kit_file(relative, pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise lef.MissingKitFile(f"PDK_ROOT is not set, so the kit's {relative} can't be found")
-    path = Path(root) / lef.KIT / relative
-    if not path.is_file():
-        raise lef.MissingKitFile(f"missing kit file {path}")
-    return path
-
-
 # ----------------------------------------------------------------------------
 # Merge
 # ----------------------------------------------------------------------------
@@ -92,7 +81,7 @@ def stream(def_path, gds_paths, out, lef_paths=(), pdk_root=None):
     # GDS then fill, so every cell keeps its drawn name and shapes.
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
-    config.map_file = str(kit_file(LAYER_MAP, pdk_root))
+    config.map_file = str(lef.kit_file(LAYER_MAP, "layer map", pdk_root))
     config.lef_files = [str(lef.tech_lef(pdk_root).resolve())] + [str(Path(p).resolve()) for p in lef_paths]
     config.read_lef_with_def = False
     config.macro_resolution_mode = 2

@@ -53,17 +53,21 @@ class MissingKitFile(FileNotFoundError):
 # Kit files
 # ----------------------------------------------------------------------------
 
-def tech_lef(pdk_root=None, kit=KIT):
-    """Path of the kit's technology LEF under pdk_root (default $PDK_ROOT)."""
+def kit_file(relative, what, pdk_root=None, kit=KIT):
+    """Path of one file of the kit under pdk_root (default $PDK_ROOT)."""
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
-            raise MissingKitFile(f"PDK_ROOT is not set, so the technology LEF of {kit} "
-                                 "can't be found")
-    path = Path(pdk_root) / kit / TECH_LEF
+            raise MissingKitFile(f"PDK_ROOT is not set, so the {what} of {kit} can't be found")
+    path = Path(pdk_root) / kit / relative
     if not path.is_file():
-        raise MissingKitFile(f"missing kit technology LEF {path}")
+        raise MissingKitFile(f"missing kit {what} {path}")
     return path
+
+
+def tech_lef(pdk_root=None, kit=KIT):
+    """Path of the kit's technology LEF under pdk_root (default $PDK_ROOT)."""
+    return kit_file(TECH_LEF, "technology LEF", pdk_root, kit)
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fulcrum import cell as cell_desc, rst
+from fulcrum import cell as cell_desc, lef, rst
 from fulcrum.template import ROW_HEIGHT
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -377,14 +377,12 @@ def _placements(layout, top, index):
 # ----------------------------------------------------------------------------
 
 def _read_cell(target, gds, name):
-    source = db.Layout()
-    source.read(str(gds))
-    if not source.has_cell(name):
-        raise QaError(f"{gds} has no cell {name}")
-    if target.has_cell(name):
-        return target.cell(name)
+    try:
+        _, drawn = lef.read_gds(name, gds)
+    except (lef.MissingGds, lef.AbstractError) as error:
+        raise QaError(str(error)) from None
     made = target.create_cell(name)
-    made.copy_tree(source.cell(name))
+    made.copy_tree(drawn)
     return made
 
 
