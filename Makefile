@@ -18,7 +18,8 @@ LIBS    := $(CORNERS:%=build/views/lib/fulcrum_rh_%.lib)
 TYPICAL := build/views/lib/fulcrum_rh_typ_1p20V_25C.lib
 
 .PHONY: all gds lef extract lib verilog datasheet views spec-record cell block test check signoff \
-	stamp qa corners sizing sizing-div23 kit-compare c4m-trial clean
+	stamp qa corners sizing sizing-div23 pdp-sizing pdp-measure pdp-tables kit-compare \
+	c4m-trial clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -189,6 +190,35 @@ sizing-div23: extract
 		--out build/sizing/div23.json
 	$(PYTHON) -m fulcrum.sizing --cell DIV23 --out build/sizing/div23.json \
 		--tables doc/cells/DIV23_sizing.rst
+
+# power-delay sizing of the drawn dividers from their schematics, every
+# device and the ratioed lengths free; then the tables, with the figures of
+# the drawn cells measured by pdp-measure (LABEL=start before a redraw,
+# LABEL=end after it)
+PDP_CELLS := DIV3_WN DIV23
+LABEL     ?= end
+
+pdp-sizing: extract
+	for cell in $(PDP_CELLS); do \
+		$(PYTHON) -m fulcrum.sizing --cell $$cell --pdp --workers 4 \
+			--folder build/sizing/pdp_$$cell --out build/sizing/pdp_$$cell.json || exit 1; \
+	done
+
+pdp-measure: extract lef
+	for cell in $(PDP_CELLS); do \
+		$(PYTHON) -m fulcrum.sizing --cell $$cell --measure build/extracted/$$cell.spice \
+			--lef build/views/lef/$$cell.lef --label $(LABEL) --workers 4 \
+			--folder build/sizing/measure_$${cell}_$(LABEL) \
+			--out build/sizing/measure_$${cell}_$(LABEL).json || exit 1; \
+	done
+
+pdp-tables:
+	for cell in $(PDP_CELLS); do \
+		$(PYTHON) -m fulcrum.sizing --cell $$cell --out build/sizing/pdp_$$cell.json \
+			--measured build/sizing/measure_$${cell}_start.json \
+			build/sizing/measure_$${cell}_end.json \
+			--pdp-tables doc/cells/$${cell}_pdp.rst || exit 1; \
+	done
 
 kit-compare:
 	$(PYTHON) -m fulcrum.kit_compare --corners $(EXTRA_CORNERS) --out doc/cells/DIV3_WN_kit.rst

@@ -9,6 +9,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -19,6 +20,8 @@ from time import monotonic
 from fulcrum import bench
 from fulcrum import corners as cn
 from fulcrum import divider as dv
+from fulcrum import lef
+from fulcrum import netlist_hash
 from fulcrum import rst
 from fulcrum import runs
 from fulcrum import spice
@@ -62,7 +65,13 @@ BASE = {
     "pwir": 0.30,   # P_WIR width
     "pout": 0.80,   # output inverter
     "nout": 0.50,
+    "lp1":  0.13,   # lengths: P11 and P21
+    "lp2":  0.13,   # P12 and P22
+    "lpwir": 0.13,  # P_WIR
+    "lpmc": 0.13,   # DIV23's MC pull-up
 }
+
+L_LEAST = 0.13
 
 # Each variable is a group of widths that share one finger stack in the
 # drawing, so they move together, with the bounds the drawn stacks take.
@@ -138,14 +147,18 @@ def devices(form, size, output="q2b", cell="DIV3_WN"):
         x, z, q = f"x{ff}", f"z{ff}", f"q{ff}b"
         if cell == "DIV23" and ff == 1:
             lines += [
-                device("MPMC", "w1", "MC", "VDD", "p", size["pmc"], drain_len=W1_HALF),
-                device("MP11", x, "q2b", "w1", "p", size["p11"], source_len=W1_HALF),
+                device("MPMC", "w1", "MC", "VDD", "p", size["pmc"], drain_len=W1_HALF,
+                       length=size.get("lpmc", L_LEAST)),
+                device("MP11", x, "q2b", "w1", "p", size["p11"], source_len=W1_HALF,
+                       length=size.get("lp1", L_LEAST)),
             ]
         else:
-            lines.append(device(f"MP{ff}1", x, "q2b", "VDD", "p", size["p1"]))
+            lines.append(device(f"MP{ff}1", x, "q2b", "VDD", "p", size["p1"],
+                                length=size.get("lp1", L_LEAST)))
         lines += [
             device(f"MN{ff}1", x, "CLK", "VSS", "n", size["n1"]),
-            device(f"MP{ff}2", z, "CLK", "VDD", "p", size["p2"]),
+            device(f"MP{ff}2", z, "CLK", "VDD", "p", size["p2"],
+                   length=size.get("lp2", L_LEAST)),
             device(f"MN{ff}2", z, x, "VSS", "n", size["n2"]),
             device(f"MP{ff}3", q, z, "VDD", "p", size["p3"]),
         ]
@@ -157,7 +170,8 @@ def devices(form, size, output="q2b", cell="DIV3_WN"):
             ]
         else:
             lines.append(device(f"MN{ff}3", q, "CLK", "VSS", "n", size["n3"]))
-    lines.append(device("MPWIR", "x2", "VSS", "q1b", "p", size["pwir"], drain_len=0.19))
+    lines.append(device("MPWIR", "x2", "VSS", "q1b", "p", size["pwir"], drain_len=0.19,
+                        length=size.get("lpwir", L_LEAST)))
     if form == "keeper":
         lines += [
             device("MPKI", "k1", "q1b", "VDD", "p", 0.30),
@@ -308,12 +322,18 @@ def corner_runs(job):
     return result
 
 
-def score(results):
+def rated_energy(typical):
+    """Objective of the form study: the typical energy at f_rated."""
+    return typical["energy_rated"]
+
+
+def score(results, objective=rated_energy):
     """Score of one candidate from its corner results.
 
     A result without a mode is DIV3_WN's.  DIV23's results carry the MC mode,
     and the Q1b hold applies in MC low mode only, because Q1b stays low while
-    MC is high.  The objective is the typical energy at f_rated, MC low.
+    MC is high.  The objective is a function of the typical result in MC low
+    mode, by default its energy at f_rated.
     """
     violation, feasible = 0.0, True
     for result in results:
@@ -324,8 +344,8 @@ def score(results):
             if short > 0:
                 violation += short
                 feasible = False
-        checked = ("floor_ok", "rated_ok", "margin_ok") if result["corner"] in CI_CORNERS \
-            else ("floor_ok",)
+        checked = ("floor_ok", "rated_ok", "margin_ok", "buffered_ok") \
+            if result["corner"] in CI_CORNERS else ("floor_ok",)
         for key in checked:
             if key in result and not result[key]:
                 violation += 1.0
@@ -333,7 +353,7 @@ def score(results):
     typical = [r for r in results if r["corner"] == TYPICAL and r.get("mode", "low") == "low"]
     if not typical:
         raise ValueError(f"no {TYPICAL} result in MC low mode to score")
-    return Score(feasible, violation, typical[0]["energy_rated"], {"corners": results})
+    return Score(feasible, violation, objective(typical[0]), {"corners": results})
 
 
 def evaluate(pool, form, size, caps, folder, full=False, output="q2b"):
@@ -607,7 +627,7 @@ def render(report):
 
 def sizes_table(report):
     """reStructuredText table of the chosen widths of each form, in um."""
-    names = [name for name in BASE if name != "lk"]
+    names = [name for name in BASE if not name.startswith("l")]
     rows = [["Form"] + names + ["Bars met"]]
     for form, entry in report.items():
         chosen = entry["chosen"]
@@ -714,8 +734,547 @@ def write_div23_tables(study, out):
 
 
 # ----------------------------------------------------------------------------
+# Power-delay sizing of the drawn cells
+# ----------------------------------------------------------------------------
+# Every device of DIV3_WN and DIV23 moves, with the gate lengths of the
+# ratioed pull-ups, of P_WIR and of PMC.  The nMOS stay 0.13 um long: a
+# ratioed stage's current is set by its pull-up in saturation, so a longer
+# nMOS only raises the stage's low level and slows it.
+
+LENGTH_STEP   = 0.03
+REPEAT        = 3                  # steps in one direction while each improves
+FIRST_SOURCE  = 0.76               # VDD diffusion between P11 and P12 as drawn
+BETWEEN_GATES = 0.38               # least contacted diffusion between two gates (Cnt.f)
+LENGTH_MOST   = round(L_LEAST + (FIRST_SOURCE - BETWEEN_GATES) / 2, 3)
+BAND_P        = 0.90               # top of the PMOS band
+BAND_N        = 0.66               # NMOS width under the Z pads
+CONTACTED_W   = 0.30               # one contact with Cnt.c on both sides
+
+SCHEMATICS = {"DIV3_WN": ROOT / "cells" / "DIV3_WN" / "DIV3_WN.spice", "DIV23": SCHEMATIC}
+
+DIV3_WN_WIDTHS = {"MP11":  "p1",
+                  "MN11":  "n1",
+                  "MP12":  "p2",
+                  "MN12":  "n2",
+                  "MP13":  "p3",
+                  "MN13":  "n3",
+                  "MN14":  "nz",
+                  "MP21":  "p1",
+                  "MPWIR": "pwir",
+                  "MN21":  "n1",
+                  "MP22":  "p2",
+                  "MN22":  "n2",
+                  "MP23":  "p3",
+                  "MN23":  "n3",
+                  "MN24":  "nz",
+                  "MP3":   "pout",
+                  "MN3":   "nout"}
+
+WIDTHS = {"DIV3_WN": DIV3_WN_WIDTHS, "DIV23": DIV23_WIDTHS}
+
+#                  device   length
+LENGTHS = {"DIV3_WN": {"MP11":  "lp1",
+                       "MP21":  "lp1",
+                       "MP12":  "lp2",
+                       "MP22":  "lp2",
+                       "MPWIR": "lpwir"},
+           "DIV23":   {"MP11":  "lp1",
+                       "MP21":  "lp1",
+                       "MP12":  "lp2",
+                       "MP22":  "lp2",
+                       "MPWIR": "lpwir",
+                       "MPMC":  "lpmc"}}
+
+# The lengths come first, because they set the ratioed current.  DIV3_WN
+# draws P11 with P12 and P_WIR with P21 in shared stacks, so its pull-up
+# widths move as one group.
+PDP_VARIABLES = {
+    "DIV3_WN": (("lp1",), ("lp2",), ("lpwir",), ("p1", "p2", "pwir"), ("n1", "n2"),
+                ("p3",), ("n3", "nz"), ("pout",), ("nout",)),
+    "DIV23":   (("lp1",), ("lp2",), ("lpwir",), ("lpmc",), ("pmc", "p11"), ("p1",), ("p2",),
+                ("pwir",), ("n1", "n2"), ("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"),
+                ("pout",), ("nout",)),
+}
+
+# Each pull-up length ends at LENGTH_MOST: in DIV3_WN's first stack the VDD
+# diffusion between P11 and P12 shrinks to its least contacted width as the
+# two gates grow, which keeps the X1 and Z1 drains in line with their NMOS
+# and 1.02 um apart.  The output inverter starts at its drawn width, which
+# the drive table of Y into a TFF_R clock pin sets, and the sizer does not
+# run that table.
+#              group                  least  most         step
+PDP_COMMON = {("lp1",):               (L_LEAST, 0.31,     LENGTH_STEP),
+              ("lp2",):               (L_LEAST, 0.31,     LENGTH_STEP),
+              ("lpwir",):             (L_LEAST, 0.31,     LENGTH_STEP),
+              ("lpmc",):              (L_LEAST, 0.31,     LENGTH_STEP),
+              ("n1", "n2"):           (0.30,    0.76,     GRID),
+              ("p3",):                (0.30,    BAND_P,   GRID),
+              ("n3", "nz"):           (0.35,    BAND_N,   GRID),
+              ("n3_ff2", "nz_ff2"):   (0.35,    BAND_N,   GRID),
+              ("p1", "p2", "pwir"):   (CONTACTED_W, 0.46, GRID),
+              ("pmc", "p11"):         (CONTACTED_W, 0.46, GRID),
+              ("p1",):                (CONTACTED_W, 0.46, GRID),
+              ("p2",):                (CONTACTED_W, 0.46, GRID),
+              ("pwir",):              (CONTACTED_W, 0.46, GRID)}
+
+PDP_BOUNDS = {"DIV3_WN": {**PDP_COMMON, ("pout",): (0.80, BAND_P, GRID),
+                          ("nout",): (0.50, BAND_N, GRID)},
+              "DIV23":   {**PDP_COMMON, ("pout",): (0.85, BAND_P, GRID),
+                          ("nout",): (0.40, BAND_N, GRID)}}
+
+
+class BoundError(ValueError):
+    """A sizing bound that the drawn stacks can't take, or a start outside its bounds."""
+
+
+def check_bounds(bounds, variables):
+    """Refuse a bound past what the drawn stacks take, or a group without one."""
+    for group in variables:
+        if group not in bounds:
+            raise BoundError(f"no bound for {', '.join(group)}")
+        least, most, step = bounds[group]
+        if not (least < most and step > 0):
+            raise BoundError(f"{', '.join(group)}: bound {least} to {most} by {step} is empty")
+        if group[0].startswith("l"):
+            if least < L_LEAST:
+                raise BoundError(f"{group[0]}: {least} um is below the least length {L_LEAST} um")
+            if most > LENGTH_MOST + 1e-9:
+                raise BoundError(f"{group[0]}: {most} um is past the {LENGTH_MOST} um that the "
+                                 f"drawn first stack takes")
+        elif least < CONTACTED_W - 1e-9:
+            raise BoundError(f"{', '.join(group)}: {least} um is narrower than one contacted "
+                             f"diffusion ({CONTACTED_W} um)")
+        elif most > BAND_P + 1e-9:
+            raise BoundError(f"{', '.join(group)}: {most} um is wider than the PMOS band "
+                             f"({BAND_P} um)")
+
+
+def check_start(size, bounds, variables):
+    """Refuse a start whose grouped values differ or lie outside their bounds."""
+    for group in variables:
+        values = {round(size[name], 3) for name in group}
+        if len(values) != 1:
+            shown_values = ", ".join(f"{name} {size[name]:.2f}" for name in group)
+            raise BoundError(f"start: one finger stack, unequal sizes ({shown_values} um)")
+        least, most, _ = bounds[group]
+        value = values.pop()
+        if not least - 1e-9 <= value <= most + 1e-9:
+            raise BoundError(f"start: {group[0]} {value} um is outside {least} to {most} um")
+
+
+def schematic_lengths(path, names):
+    """Lengths of a schematic by the sizer's names; every other device must be
+    of the least length, and devices sharing a name must agree."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing schematic {path}")
+    size = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^X(\S+)\s.*\bl=([0-9.]+)u\b", line.strip(), re.I)
+        if match is None:
+            continue
+        device_name, length = match[1].upper(), float(match[2])
+        key = names.get(device_name)
+        if key is None:
+            if abs(length - L_LEAST) > 1e-9:
+                raise ValueError(f"{path}: X{device_name} is {length:.2f} um long; the sizer "
+                                 f"holds it at {L_LEAST} um")
+            continue
+        if key in size and size[key] != length:
+            raise ValueError(f"{path}: X{device_name} is {length:.2f} um long, but the other "
+                             f"{key} device is {size[key]:.2f} um")
+        size[key] = length
+    missing = sorted(set(names.values()) - set(size))
+    if missing:
+        raise ValueError(f"{path}: no length for {', '.join(missing)}")
+    return size
+
+
+def schematic_start(cell, path=None):
+    """Start point of the power-delay search: the sizes of the cell's schematic."""
+    path = path or SCHEMATICS[cell]
+    variables = PDP_VARIABLES[cell]
+    width_groups = tuple(group for group in variables if not group[0].startswith("l"))
+    return dict(BASE, **schematic_widths(path, WIDTHS[cell], width_groups),
+                **schematic_lengths(path, LENGTHS[cell]))
+
+
+def walk_steps(size, best, variables, bounds, trial, passes=PASSES, repeat=REPEAT):
+    """Coordinate search of fixed length from size, whose score is best.
+
+    Each pass takes every group in turn: one step up, repeated while each
+    step improves, up to repeat steps; then, only if no step up was kept,
+    the same downwards.  A pass costs at most repeat + 1 evaluations a group,
+    however the scores fall.  Steps past a bound are not taken.
+    """
+    history, count = [], 0
+    for _ in range(passes):
+        for group in variables:
+            least, most, grid = bounds[group]
+            for sign in (1, -1):
+                moved = False
+                for _ in range(repeat):
+                    here = round(size[group[0]], 3)
+                    value = round(min(most, max(least, here + sign * grid)), 3)
+                    if value == here:
+                        break
+                    candidate = dict(size, **{name: value for name in group})
+                    count += 1
+                    result = trial(candidate, f"step{count}")
+                    history.append((dict(candidate), result))
+                    if not result.better(best):
+                        break
+                    size, best, moved = candidate, result, True
+                if moved:
+                    break
+    return size, best, history
+
+
+def most_evaluations(variables, passes=PASSES, repeat=REPEAT):
+    """Longest walk_steps can be, by count."""
+    return passes * len(variables) * (repeat + 1)
+
+
+def pdp_objective(typical):
+    """Geometric mean of the typical energies at f_floor and f_rated, so that
+    a share saved at either frequency counts alike."""
+    return math.sqrt(typical["energy_floor"] * typical["energy_rated"])
+
+
+# ----------------------------------------------------------------------------
+# Buffered clock
+# ----------------------------------------------------------------------------
+# The block's clock buffer (two INV_X1) drives the CLK pins of both
+# dividers, so each candidate runs beside the other divider's drawn cell.
+
+OTHER = {"DIV3_WN": "DIV23", "DIV23": "DIV3_WN"}
+
+
+def buffered_bench(cell, mode):
+    """Bench circuit of a candidate clocked through the block's buffer, for
+    bench.deck to complete."""
+    if cell not in CELLS:
+        raise ValueError(f"unknown cell {cell!r}; known: {', '.join(CELLS)}")
+    if mode not in MODES:
+        raise ValueError(f"unknown MC mode {mode!r}; known: {', '.join(MODES)}")
+    dut = {"DIV3_WN": "XDUT  clk_buf y   vdd_dut 0 DIV3_WN",
+           "DIV23":   "XDUT  clk_buf mc y vdd_dut 0 DIV23"}[cell]
+    other = {"DIV3_WN": "XOTHER clk_buf 0 y_other vdd_load 0 DIV23",
+             "DIV23":   "XOTHER clk_buf y_other vdd_load 0 DIV3_WN"}[cell]
+    return "\n".join([
+        f"{cell} sizing bench: candidate clocked through two INV_X1, MC {mode}",
+        "VDUT  vdd_dut  0 {vdd}",
+        "VLOAD vdd_load 0 {vdd}",
+        f"VMC   mc       0 {MC_SOURCE[mode]}",
+        "",
+        "* ideal clock, 20 ps edges, into the block's clock buffer",
+        "VCLK  clk 0 PULSE({clk_low} {clk_high} {clk_delay} {clk_edge} {clk_edge} "
+        "{clk_width} {clk_period})",
+        "XBUF1 clk   clk_n   vdd_load 0 INV_X1",
+        "XBUF2 clk_n clk_buf vdd_load 0 INV_X1",
+        "",
+        "* both dividers on the buffer, each output into one INV_X1",
+        dut,
+        other,
+        "XLOAD  y       y_b       vdd_load 0 INV_X1",
+        "XLOTH  y_other y_other_b vdd_load 0 INV_X1",
+        ".end",
+    ]) + "\n"
+
+
+def buffered_divides(setup, cell, mode, other_netlist):
+    """True when the candidate divides by its ratio at f_rated, clocked
+    through the buffer beside the other divider."""
+    ratio = MODES[mode][0] if cell == "DIV23" else bench.RATIO
+    folder = setup.folder / "buffered"
+    folder.mkdir(parents=True, exist_ok=True)
+    template = folder / "bench.sp"
+    template.write_text(buffered_bench(cell, mode))
+    other = Path(other_netlist)
+    if not other.is_file():
+        raise spice.SpiceError(f"missing netlist of {OTHER[cell]} for the buffered run: {other}")
+    buffered = bench.Setup(header=setup.header, netlist=[*setup.netlist, other], vdd=setup.vdd,
+                           f_rated=setup.f_rated, f_floor=setup.f_floor, folder=folder)
+    periods = ratio * (bench.SETTLE + bench.MEASURED + 1) + 2
+    text, clock = bench.deck(buffered, setup.f_rated, bench.start_state("11", setup.vdd),
+                             periods, template=template)
+    spice.run(folder / "run", text)
+    wave = spice.read_wrdata(folder / "run" / "wave.txt", bench.PROBES)
+    start = clock.rising(ratio * bench.SETTLE + 1)[-1]
+    ok, why = dv.divides(wave["time"], wave["v(y)"], clock, ratio, start, bench.MEASURED,
+                         setup.vdd)
+    if not ok:
+        runs.say(f"# {cell}, MC {mode}, buffered at {setup.f_rated / 1e9:.2f} GHz: {why}")
+    return ok
+
+
+# ----------------------------------------------------------------------------
+# Power-delay runs
+# ----------------------------------------------------------------------------
+
+def cell_modes(cell):
+    return tuple(MODES) if cell == "DIV23" else ("low",)
+
+
+def pdp_corner_runs(job):
+    """Figures of one netlist text at one corner in one MC mode (run in a worker)."""
+    cell, text, name, mode, folder, full, other = job
+    entry = cn.corner(name)
+    folder = Path(folder) / name / mode
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.spice"
+    path.write_text(text)
+    setup = bench.Setup(header=cn.write_header(entry, folder), netlist=[path, LOAD],
+                        vdd=entry.vdd, f_rated=entry.f_rated, f_floor=entry.f_floor,
+                        folder=folder)
+    result = {"corner": name}
+    if cell == "DIV23":
+        result["mode"] = mode
+        (folder / "bench.sp").write_text(div23_bench(mode))
+
+        def steady(label, frequency):
+            return div23_steady(setup, mode, label, frequency)
+
+        def divides(frequency):
+            return div23_divides_at(setup, mode, frequency)
+
+        def starts():
+            return div23_start(setup, mode)
+    else:
+        def steady(label, frequency):
+            return bench.steady(setup, label, frequency)
+
+        def divides(frequency):
+            return bench.divides_at(setup, frequency)
+
+        def starts():
+            return bench.start_figure(setup)
+    try:
+        floor = steady("floor", entry.f_floor)
+        if "hold" in floor and mode == "low":
+            result["hold"] = floor["hold"]
+        result["energy_floor"] = floor["energy"]
+        result["floor_ok"] = floor["divides"] and floor["ordered"]
+        if name in CI_CORNERS or full:
+            rated = steady("rated", entry.f_rated)
+            result["energy_rated"] = rated["energy"]
+            result["rated_ok"] = rated["divides"] and rated["ordered"]
+            result["margin_ok"] = divides(SPEED_MARGIN * entry.f_rated)
+            result["pulse"] = rated["pulse"]
+        if name in CI_CORNERS:
+            result["buffered_ok"] = buffered_divides(setup, cell, mode, other)
+        if full:
+            result["fmax"] = bench.highest_contiguous(divides, bench.FMAX_LOW, bench.FMAX_HIGH)
+            result["start"] = starts()
+    except (spice.SpiceError, dv.JudgeError) as error:
+        result["error"] = str(error)
+    return result
+
+
+def evaluate_text(pool, cell, text, folder, other, full=False, objective=pdp_objective):
+    """Score of one netlist text over every corner and mode, CI corners first."""
+    order = sorted(cn.CORNERS, key=lambda name: name not in CI_CORNERS)
+    jobs = [(cell, text, name, mode, folder, full, str(other))
+            for name in order for mode in cell_modes(cell)]
+    return score(list(pool.map(pdp_corner_runs, jobs)), objective)
+
+
+def search_pdp(cell, caps, folder, start, other, workers=4, bounds=None, passes=PASSES,
+               repeat=REPEAT):
+    """Power-delay search of one cell from start.  The start and the result
+    are evaluated in full; a result equal to the start keeps its figures."""
+    variables = PDP_VARIABLES[cell]
+    bounds = bounds or PDP_BOUNDS[cell]
+    check_bounds(bounds, variables)
+    size = dict(start)
+    check_start(size, bounds, variables)
+    with ProcessPoolExecutor(max_workers=workers, initializer=runs.set_workers,
+                             initargs=(1,)) as pool:
+        def trial(candidate, name, full=False):
+            text = netlist("series", candidate, caps, output="q1b" if cell == "DIV3_WN"
+                           else "q2b", cell=cell)
+            return evaluate_text(pool, cell, text, Path(folder) / name, other, full=full)
+
+        first = trial(size, "start", full=True)
+        end, _, steps = walk_steps(size, first, variables, bounds, trial, passes, repeat)
+        final = first if end == size else trial(end, "final", full=True)
+    return end, first, final, [(dict(size), first)] + steps
+
+
+def measure_drawn(cell, extracted, folder, other, workers=4):
+    """Full figures of a drawn cell's extracted netlist, every corner and mode."""
+    path = Path(extracted)
+    if not path.is_file():
+        raise spice.SpiceError(f"missing extracted netlist {path}")
+    if extracted_cell(path) != cell:
+        raise spice.SpiceError(f"{path} holds {extracted_cell(path)}, not {cell}")
+    with ProcessPoolExecutor(max_workers=workers, initializer=runs.set_workers,
+                             initargs=(1,)) as pool:
+        return evaluate_text(pool, cell, path.read_text(), folder, other, full=True)
+
+
+# ----------------------------------------------------------------------------
+# Power-delay report
+# ----------------------------------------------------------------------------
+
+PDP_TABLE = (("hold",          "Q1b hold (VDD)",    1,     "{:.3f}"),
+             ("energy_floor",  "E f_floor (fJ)",    1e15,  "{:.1f}"),
+             ("energy_rated",  "E f_rated (fJ)",    1e15,  "{:.1f}"),
+             ("fmax",          "Highest f (GHz)",   1e-9,  "{:.2f}"),
+             ("start",         "Start (cycles)",    1,     "{:.0f}"))
+
+PDP_CHECKS = (("floor_ok", "f_floor"), ("rated_ok", "f_rated"),
+              ("margin_ok", "1.2 f_rated"), ("buffered_ok", "buffered"))
+
+
+def pdp_division(result):
+    failed = [label for key, label in PDP_CHECKS if key in result and not result[key]]
+    return "fails at " + ", ".join(failed) if failed else "yes"
+
+
+def pdp_sizes_table(cell, start, end):
+    """reStructuredText table of every sized device, start and end, in um."""
+    rows = [["Device", "W start", "W end", "L start", "L end"]]
+    for device_name, key in WIDTHS[cell].items():
+        length_key = LENGTHS[cell].get(device_name)
+        lengths = [f"{size.get(length_key, L_LEAST) if length_key else L_LEAST:.2f}"
+                   for size in (start, end)]
+        rows.append([device_name, f"{start[key]:.2f}", f"{end[key]:.2f}", *lengths])
+    return rst.simple_table(rows)
+
+
+def pdp_figures_table(points):
+    """reStructuredText table of figures, one row a point, mode and corner.
+    points is a list of (label, summary)."""
+    rows = [["Point", "MC", "Corner", "Division"] + [heading for _, heading, _, _ in PDP_TABLE]]
+    for label, candidate in points:
+        if "error" in candidate:
+            raise ValueError(f"the {label} point failed: {candidate['error']}")
+        if not candidate["corners"]:
+            raise ValueError(f"the {label} point has no corner results")
+        for result in candidate["corners"]:
+            if "error" in result:
+                raise ValueError(f"the {label} point failed at {result['corner']}: "
+                                 f"{result['error']}")
+            cells = [label, result.get("mode", "-"), result["corner"], pdp_division(result)]
+            for key, _, scale, pattern in PDP_TABLE:
+                value = result.get(key)
+                cells.append("" if value is None else pattern.format(value * scale))
+            rows.append(cells)
+    return rst.simple_table(rows)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+
+def area_of(lef_path, cell):
+    width, height = lef.lef_size(lef_path, cell)
+    return round(width * height, 4)
+
+
+def write_pdp_tables(report_path, measured_paths, out):
+    """Write the sizer's tables and the drawn cells' figures as one generated file."""
+    report = json.loads(Path(report_path).read_text())
+    missing = [key for key in ("cell", "command", "start", "chosen", "evaluations")
+               if key not in report]
+    if missing:
+        raise ValueError(f"{report_path}: power-delay report without {', '.join(missing)}")
+    cell = report["cell"]
+    measured = [json.loads(Path(path).read_text()) for path in measured_paths]
+    for entry, path in zip(measured, measured_paths):
+        lacking = [key for key in ("cell", "label", "command", "netlist", "sha256", "area",
+                                   "static", "figures") if key not in entry]
+        if lacking:
+            raise ValueError(f"{path}: measured figures without {', '.join(lacking)}")
+        if entry["cell"] != cell:
+            raise ValueError(f"{path} measures {entry['cell']}, not {cell}")
+    met = {key: "met" if report[key]["feasible"] else "not met" for key in ("start", "chosen")}
+    text = [f".. Generated by fulcrum/sizing.py --cell {cell} --pdp-tables from "
+            f"{shown(report_path)} and the measured figures "
+            + ", ".join(shown(path) for path in measured_paths) + "; do not edit.\n",
+            f"The search ({report['command']}) took {report['evaluations']} evaluations in "
+            f"{report.get('wall_seconds', 0):.0f} s. Its constraints are {met['start']} at the "
+            f"start point and {met['chosen']} at the end point. Its candidates are the drawn "
+            f"cell's wiring capacitance around devices of the candidate's sizes, with "
+            f"junctions estimated from the stack pitch.\n",
+            f".. table:: Sizes of {cell} at the start and at the end of the search (um)\n",
+            rst.indent(pdp_sizes_table(cell, report["start"]["size"], report["chosen"]["size"])),
+            f".. table:: Figures of {cell}'s sizing model at the start and at the end, energy "
+            f"per input cycle\n",
+            rst.indent(pdp_figures_table([("start", report["start"]),
+                                          ("end", report["chosen"])]))]
+    if measured:
+        rows = [["Drawn", "Area (um2)", "Corner", "CLK high (uA)", "CLK low (uA)"]]
+        for entry in measured:
+            for corner_name, levels in entry["static"].items():
+                rows.append([entry["label"], f"{entry['area']:.2f}", corner_name,
+                             f"{levels['high'] * 1e6:.1f}", f"{levels['low'] * 1e6:.1f}"])
+        runs_text = "; ".join(f"{entry['label']}: {entry['command']} on {shown(entry['netlist'])} "
+                              f"(sha256 {entry['sha256'][:12]})" for entry in measured)
+        text += [f"The drawn cells' figures come from their extracted netlists ({runs_text}).\n",
+                 f".. table:: Area and static current of the drawn {cell}, MC low, with CLK "
+                 f"held high and held low\n",
+                 rst.indent(rst.simple_table(rows)),
+                 f".. table:: Figures of the drawn {cell}, energy per input cycle\n",
+                 rst.indent(pdp_figures_table([(entry["label"], entry["figures"])
+                                               for entry in measured]))]
+    Path(out).write_text("\n".join(text))
+
+
+def main_pdp(args, command):
+    """Power-delay search, drawn-cell figures or their tables for one cell."""
+    cell = args.cell
+    other = Path(args.other or EXTRACTED / f"{OTHER[cell]}.spice")
+    try:
+        if args.pdp_tables:
+            write_pdp_tables(args.out, args.measured, args.pdp_tables)
+            return 0
+        if args.measure:
+            from fulcrum import static
+            began = monotonic()
+            folder = Path(args.folder or ROOT / "build" / "sizing" / f"measure_{cell}")
+            result = measure_drawn(cell, args.measure, folder, other, args.workers or 4)
+            currents = {name: {level: static.static_current(args.measure, cell, name,
+                                                            int(level == "high"))
+                               for level in ("high", "low")} for name in CI_CORNERS}
+            entry = {"cell": cell, "label": args.label or "drawn", "command": command,
+                     "netlist": shown(args.measure),
+                     "sha256": netlist_hash.digest(args.measure),
+                     "area": area_of(args.lef, cell), "static": currents,
+                     "figures": summary({}, result),
+                     "wall_seconds": round(monotonic() - began, 1)}
+            Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.out).write_text(json.dumps(entry, indent=1))
+            print(f"{cell} {entry['label']}: feasible={result.feasible} "
+                  f"objective={result.energy * 1e15:.1f} fJ")
+            return 0
+        extracted = Path(args.extracted or EXTRACTED / f"{cell}.spice")
+        caps = wiring(extracted)
+        source = extracted_cell(extracted)
+        if source != cell:
+            raise ValueError(f"{extracted} holds {source}, not {cell}")
+        start = schematic_start(cell, args.schematic if cell == "DIV23" else None)
+        began = monotonic()
+        folder = Path(args.folder or ROOT / "build" / "sizing" / f"pdp_{cell}")
+        end, first, final, history = search_pdp(cell, caps, folder, start, other,
+                                                args.workers or 4)
+    except (spice.SpiceError, OSError, ValueError, KeyError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    wall = monotonic() - began
+    report = {"cell": cell, "command": command, "extracted": shown(extracted),
+              "objective": "geometric mean of the typical energies at f_floor and f_rated",
+              "wall_seconds": round(wall, 1), "evaluations": len(history) + 1
+              + (end != start),
+              "start": summary(dict(start), first), "chosen": summary(end, final),
+              "steps": [summary(s, r) for s, r in history]}
+    print(f"{cell}: feasible={final.feasible} objective={final.energy * 1e15:.1f} fJ "
+          f"(start {first.energy * 1e15:.1f} fJ) wall={wall:.0f} s size={json.dumps(end)}")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(report, indent=1))
+    return 0
+
 
 def main_div23(args, parser, command):
     """Size DIV23, or write its tables."""
@@ -791,10 +1350,28 @@ def main(argv=None):
     parser.add_argument("--tables", metavar="RST",
                         help="only write the tables of the study reports --out (and --also) into RST")
     parser.add_argument("--also", nargs="*", default=[], metavar="REPORT")
+    parser.add_argument("--pdp", action="store_true",
+                        help="power-delay search of the drawn cell from its schematic")
+    parser.add_argument("--other", help="extracted netlist of the other divider on the "
+                                        "clock buffer (default build/extracted)")
+    parser.add_argument("--measure", metavar="NETLIST",
+                        help="full figures of a drawn cell's extracted netlist into --out")
+    parser.add_argument("--label", help="name of the measured point (start, end)")
+    parser.add_argument("--lef", help="LEF view whose SIZE gives the measured cell's area")
+    parser.add_argument("--pdp-tables", metavar="RST",
+                        help="write the tables of the power-delay report --out and --measured")
+    parser.add_argument("--measured", nargs="*", default=[], metavar="JSON")
     argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    command = " ".join(["python3 -m fulcrum.sizing", *argv])
+    if args.pdp or args.measure or args.pdp_tables:
+        if not args.out:
+            parser.error("--pdp, --measure and --pdp-tables need --out")
+        if args.measure and not args.lef:
+            parser.error("--measure needs --lef for the cell's area")
+        return main_pdp(args, command)
     if args.cell == "DIV23":
-        return main_div23(args, parser, " ".join(["python3 -m fulcrum.sizing", *argv]))
+        return main_div23(args, parser, command)
 
     forms = args.forms or list(FORMS)
     output = args.output or "q2b"
