@@ -27,6 +27,7 @@ VIA1_M2    = 0.05              # M2.c1, used on every side
 PSD_GATE   = 0.30              # pSD.i
 PSD_PACT   = 0.18              # pSD.c
 PSD_NACT   = 0.03              # pSD.d1
+ACT_STEP   = 0.08              # Activ step clear of the narrower gate (Gat.d)
 
 
 def um(value):
@@ -173,11 +174,14 @@ class CellLayout:
         parts alternates diffusions and gates, starting and ending with a
         diffusion.  A diffusion is (net, width, contacted); a gate is
         (net, length, side, shift) with side "top", "bottom" or None (poly
-        only) and shift the pad's offset from the gate centre.  window bounds
-        the contacts of non-rail diffusions; pad_rows gives the pad centre for
-        each side.  Returns the x centre of each part (contact column for a
-        diffusion, gate centre for a gate), with the x of each gate's pad in
-        its pads dictionary, keyed by part index.
+        only) and shift the pad's offset from the gate centre.  w is one width
+        for the whole stack, or a list with one width for each gate, in which
+        case a diffusion between two gates of different widths steps ACT_STEP
+        clear of the narrower gate.  window bounds the contacts of non-rail
+        diffusions; pad_rows gives the pad centre for each side.  Returns the
+        x centre of each part (contact column for a diffusion, gate centre for
+        a gate), with the x of each gate's pad in its pads dictionary, keyed
+        by part index.
         """
         if len(parts) % 2 == 0:
             raise ValueError(f"{self.name}: a stack must end with a diffusion")
@@ -187,9 +191,13 @@ class CellLayout:
             centres.append(cursor + part[1] / 2)
             cursor += part[1]
         centres.end = cursor
-        self.box("Activ", x, y, cursor, y + w)
-        if kind == "p":
-            self.box("pSD", x - PSD_PACT, y - PSD_GATE, cursor + PSD_PACT, y + w + PSD_GATE)
+        if isinstance(w, (list, tuple)):
+            widths = self.stepped_activ(kind, x, y, w, parts)
+        else:
+            widths = [w] * len(parts)
+            self.box("Activ", x, y, cursor, y + w)
+            if kind == "p":
+                self.box("pSD", x - PSD_PACT, y - PSD_GATE, cursor + PSD_PACT, y + w + PSD_GATE)
 
         rail_net = {"n": "VSS", "p": "VDD"}[kind]
         for index, part in enumerate(parts):
@@ -206,7 +214,7 @@ class CellLayout:
                 elif index == len(parts) - 1 and len(parts) > 1:
                     centre -= size / 2 - CONT_GATE - CONT / 2
                 centres[index] = centre
-                low, high = y + CONT_ACT, y + w - CONT_ACT
+                low, high = y + CONT_ACT, y + widths[index] - CONT_ACT
                 if window is not None:
                     # window bounds the Metal1 strip, endcaps included; a
                     # rail net is bounded on the side away from its rail only
@@ -218,7 +226,7 @@ class CellLayout:
                 continue
 
             net, length, side, shift = part
-            low, high = y - POLY_END, y + w + POLY_END
+            low, high = y - POLY_END, y + widths[index] + POLY_END
             if side is not None:
                 row = pad_rows[side]
                 self.gate_contact(centre + shift, row)
@@ -230,6 +238,37 @@ class CellLayout:
                     low = row - half
             self.box("GatPoly", centre - length / 2, low, centre + length / 2, high)
         return centres
+
+    def stepped_activ(self, kind, x, y, gate_widths, parts):
+        """Activ of a stack whose gates differ in width; returns the width
+        of each part, a diffusion taking the narrower of its gates'."""
+        gates = len(parts) // 2
+        if len(gate_widths) != gates:
+            raise ValueError(f"{self.name}: {len(gate_widths)} widths for {gates} gates")
+        widths, cursor = [], x
+        for index, part in enumerate(parts):
+            left, right = cursor, cursor + part[1]
+            cursor = right
+            if index % 2:
+                width = gate_widths[index // 2]
+                self.box("Activ", left, y, right, y + width)
+                widths.append(width)
+                continue
+            before = gate_widths[index // 2 - 1] if index else None
+            after = gate_widths[index // 2] if index < len(parts) - 1 else None
+            sides = [value for value in (before, after) if value is not None]
+            width = min(sides)
+            self.box("Activ", left, y, right, y + width)
+            if before is not None and after is not None and before != after:
+                if before > after:
+                    self.box("Activ", left, y, right - ACT_STEP, y + before)
+                else:
+                    self.box("Activ", left + ACT_STEP, y, right, y + after)
+            widths.append(width)
+        if kind == "p":
+            self.box("pSD", x - PSD_PACT, y - PSD_GATE, cursor + PSD_PACT,
+                     y + max(gate_widths) + PSD_GATE)
+        return widths
 
     def contact_column(self, x, low, high, net):
         """As many contacts as fit in Activ from low to high, with a Metal1
