@@ -1,13 +1,17 @@
 # ============================================================================
-# test_layout.py    stepped stacks of the layout primitives
+# test_layout.py    stepped stacks and the tables of the divider layouts
 # ============================================================================
+
+import importlib.util
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from fulcrum.layout import ACT_STEP, CellLayout
 
-Y = 3.66
+ROOT = Path(__file__).resolve().parents[1]
+Y    = 3.66
 
 
 def region(cell, layer):
@@ -74,3 +78,62 @@ def test_shared_contacts_take_the_narrower_width(widths):
 def test_wrong_number_of_widths_fails():
     with pytest.raises(ValueError, match="3 widths for 2 gates"):
         stepped([0.30, 0.30, 0.30])
+
+
+# ----------------------------------------------------------------------------
+# Divider tables
+# ----------------------------------------------------------------------------
+
+def source(name, **table):
+    path = ROOT / "cells" / name / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"layout_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for key, value in table.items():
+        assert hasattr(module, key), key
+        setattr(module, key, value)
+    return module.draw()
+
+
+def drain_columns(cell, y_low, y_high):
+    """x centres of the contacts between y_low and y_high."""
+    contacts = region(cell, "Cont")
+    return sorted({round(c.bbox().center().x / 1000, 3) for c in contacts.each()
+                   if y_low < c.bbox().center().y / 1000 < y_high})
+
+
+LONGEST = 0.31
+
+
+@pytest.mark.parametrize("name, lengths", [
+    ("DIV3_WN", ("L_MP11", "L_MP12", "L_MPWIR", "L_MP21", "L_MP22")),
+])
+def test_tables_reach_the_layout(name, lengths):
+    short = source(name)
+    long = source(name, **{key: LONGEST for key in lengths})
+    pmos = db.Region(db.Box(0, 3300, 20000, 5040))
+    channels = [round(g.bbox().width() / 1000, 3) for g in
+                (region(long, "GatPoly") & region(long, "Activ") & pmos).each()]
+    assert channels.count(LONGEST) == len(lengths)
+    assert short.sites == (26 if name == "DIV23" else 22)
+
+
+def test_div3_wn_keeps_its_sites_and_columns():
+    base = source("DIV3_WN")
+    long = source("DIV3_WN", L_MP11=LONGEST, L_MP12=LONGEST, L_MPWIR=LONGEST,
+                  L_MP21=LONGEST, L_MP22=LONGEST)
+    assert long.sites == base.sites == 22
+    # X1, Z1, Q1B, X2, Z2 and Q2B keep their columns on both device types
+    for cell in (base, long):
+        nmos = set(drain_columns(cell, 0.8, 1.5))
+        pmos = set(drain_columns(cell, 3.7, 4.5))
+        for x in (1.25, 2.65, 4.01, 5.37, 6.77, 8.64):
+            assert x in nmos and x in pmos
+
+
+@pytest.mark.parametrize("name, table", [
+    ("DIV3_WN", {"L_MP11": 0.34, "L_MP12": 0.31}),
+])
+def test_gates_past_the_shared_diffusion_fail(name, table):
+    with pytest.raises(ValueError, match="contacted diffusion"):
+        source(name, **table)

@@ -8,13 +8,17 @@ from fulcrum.layout import CellLayout
 
 L      = 0.13
 M_DIFF = 0.18              # uncontacted diffusion of a series pair (Gat.b)
+SHARED = 0.38              # least contacted diffusion between two gates
+GAP    = 0.21              # Activ space (Act.b)
 
 # ----------------------------------------------------------------------------
 # Device widths
 # ----------------------------------------------------------------------------
 # DIV3_WN.spice holds the same widths and changes with this table.  Devices
 # drawn in one finger stack must keep one width.  As drawn, WN_OUT fits up to
-# 0.66 (the Z pads above it) and WP_OUT up to 0.90 (the top of the PMOS band).
+# 0.66 (the Z pads above it), WP_OUT up to 0.90 (the top of the PMOS band),
+# the first-stage NMOS from 0.30 to 0.76, the other pull-ups up to 0.46 and
+# the output inverter up to 0.90 p and 0.66 n.
 
 WN_OUT  = 0.35             # output stage series pairs
 WP_OUT  = 0.70             # output stage pull-ups
@@ -39,6 +43,21 @@ W_MP23  = WP_OUT
 W_MP3   = 0.80
 
 # ----------------------------------------------------------------------------
+# Device lengths
+# ----------------------------------------------------------------------------
+# DIV3_WN.spice holds the same lengths and changes with this table.  Every
+# other gate is L long.  Each length below may take 0.13 to 0.31 with any
+# width above: P11 and P12 eat into their shared VDD diffusion, P_WIR into
+# its Q1B diffusion, P21 and P22 push their VDD ends right, and MP23's stack
+# gives way to P22's, so every drain keeps its column.
+
+L_MP11  = L
+L_MP12  = L
+L_MPWIR = L
+L_MP21  = L
+L_MP22  = L
+
+# ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
 # NMOS Activ starts at N_Y, PMOS Activ ends at or below P_TOP.  Clocked gates
@@ -60,8 +79,12 @@ N_WINDOW  = (0.935, 1.45)
 P_WINDOW  = (3.68, 4.51)
 N_ROWS    = {"bottom": ROW_N_OUT, "top": ROW_N_IN}
 P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
+N_FIT     = (0.35, 0.66)     # first-stage NMOS widths with the CLK pad over X
+N_TOP     = 1.53             # highest NMOS top under an inner pad (Cnt.e)
+PAD_HALF  = 0.15             # poly pad half width
 
 CLK_X     = 0.72             # CLK spine on Metal2
+CLK_PADS  = (CLK_X, 4.80)    # CLK pads of MN11 and MN21 moved off their X drain
 Y_ACCESS  = 9.99             # right end of the Y access bar
 
 
@@ -72,8 +95,34 @@ def shared(*widths):
     return widths[0]
 
 
+def between(span, *lengths):
+    """Contacted diffusion left between gates within a fixed drain span."""
+    size = round(span - sum(lengths), 6)
+    if size < SHARED:
+        raise ValueError(f"DIV3_WN: gates of {lengths} leave {size} um of contacted diffusion")
+    return size
+
+
 def nstack(cell, x, w, parts):
     return cell.stack("n", x, N_Y, w, parts, window=N_WINDOW, pad_rows=N_ROWS)
+
+
+def first_stage(cell, x, w, parts, pad_x):
+    """NMOS of a first stage and its second-stage pull-down, CLK gate second.
+
+    Outside N_FIT the CLK pad leaves the X drain for pad_x, joined in poly
+    below the diffusion, and a stack wider than N_FIT drops below N_Y so that
+    its top clears the inner pads.  Returns the stack and whether it moved.
+    """
+    if N_FIT[0] <= w <= N_FIT[1]:
+        return nstack(cell, x, w, parts), False
+    y = min(N_Y, N_TOP - w)
+    net, length, side, _ = parts[1]
+    gate = x + parts[0][1] + length / 2
+    parts = [parts[0], (net, length, side, pad_x - gate), *parts[2:]]
+    stack = cell.stack("n", x, y, w, parts, window=(y, N_WINDOW[1]), pad_rows=N_ROWS)
+    cell.box("GatPoly", pad_x, ROW_N_OUT - PAD_HALF, gate, ROW_N_OUT - PAD_HALF + L)
+    return stack, True
 
 
 def pstack(cell, x, w, parts):
@@ -109,18 +158,18 @@ def draw():
     # their Z gate out of the VSS diffusion, which holds Q1B and Q2B in line
     # with their PMOS drains.
     #                   net    size   contact / net  length side  shift
-    n1 = nstack(cell, 1.10, shared(W_MN11, W_MN12), [
+    n1, n1_moved = first_stage(cell, 1.10, shared(W_MN11, W_MN12), [
         ("X1",  0.34, True), ("CLK", L, "bottom", -0.135),
         ("VSS", 0.76, True), ("X1",  L, "top",    -0.18),
-        ("Z1",  0.34, True)])
+        ("Z1",  0.34, True)], CLK_PADS[0])
     n2 = nstack(cell, 3.01, shared(W_MN13, W_MN14), [
         ("VSS", 0.37, True), ("Z1",  L, "top",    -0.18),
         ("M1",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q1B", 0.34, True)])
-    n3 = nstack(cell, 5.22, shared(W_MN21, W_MN22), [
+    n3, n3_moved = first_stage(cell, 5.22, shared(W_MN21, W_MN22), [
         ("X2",  0.34, True), ("CLK", L, "bottom", -0.15),
         ("VSS", 0.76, True, -0.19), ("X2", L, "top", -0.18),
-        ("Z2",  0.34, True)])
+        ("Z2",  0.34, True)], CLK_PADS[1])
     n4 = nstack(cell, 7.13, shared(W_MN23, W_MN24), [
         ("VSS", 0.88, True), ("Z2",  L, "top",    -0.18),
         ("M2",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
@@ -132,22 +181,26 @@ def draw():
     # ------------------------------------------------------------------------
     # PMOS
     # ------------------------------------------------------------------------
+    # X1 and Z1 stay 1.02 apart, and P_WIR's gate keeps its right edge, so X2
+    # holds its column and its 1.06 from Z2.  MP23's VDD diffusion starts
+    # where P22's stack leaves room.
     p1 = pstack(cell, 1.10, shared(W_MP11, W_MP12), [
-        ("X1",  0.34, True), ("Q2B", L, "bottom", 0.15),
-        ("VDD", 0.76, True), ("CLK", L, "top",    0.15),
+        ("X1",  0.34, True), ("Q2B", L_MP11, "bottom", 0.15),
+        ("VDD", between(1.02, L_MP11, L_MP12), True), ("CLK", L_MP12, "top", 0.15),
         ("Z1",  0.34, True)])
     p2 = pstack(cell, 3.01, W_MP13, [
         ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
         ("Q1B", 0.34, True)])
     p3 = pstack(cell, 4.37, shared(W_MPWIR, W_MP21), [
-        ("Q1B", 0.68, True), ("VSS", L, "bottom", -0.15),   # P_WIR
-        ("X2",  0.38, True), ("Q2B", L, "bottom", 0.15),
+        ("Q1B", 0.68 + L - L_MPWIR, True), ("VSS", L_MPWIR, "bottom", -0.15),   # P_WIR
+        ("X2",  0.38, True), ("Q2B", L_MP21, "bottom", 0.15),
         ("VDD", 0.34, True)])
     p4 = pstack(cell, 6.62, W_MP22, [
-        ("Z2",  0.34, True), ("CLK", L, "top",    -0.18),
+        ("Z2",  0.34, True), ("CLK", L_MP22, "top", -0.18),
         ("VDD", 0.34, True)])
-    p5 = pstack(cell, 7.64, W_MP23, [
-        ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
+    mp23 = max(7.64, p4.end + GAP)
+    p5 = pstack(cell, mp23, W_MP23, [
+        ("VDD", 7.64 + 0.68 - mp23, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
     p6 = pstack(cell, 9.00, W_MP3, [
         ("VDD", 0.34, True), ("Q1B", L, "bottom", -0.18),
@@ -220,10 +273,16 @@ def draw():
         cell.box("Metal2", CLK_X - 0.10, row - 0.10, max(xs), row + 0.10)
     cell.box("Metal2", CLK_X - 0.10, ROW_N_OUT - 0.10, CLK_X + 0.10, ROW_P_OUT + 0.10)
 
-    # Metal1 area of the CLK pads, widened away from their neighbours
-    for x, left, right in ((n_clk[0], 0.225, 0.225), (n_clk[1], 0.145, 0.305),
-                           (n_clk[2], 0.305, 0.145), (n_clk[3], 0.145, 0.305)):
-        cell.box("Metal1", x - left, ROW_N_OUT - 0.105, x + right, ROW_N_OUT + 0.105)
+    # Metal1 area of the CLK pads, widened away from their neighbours; a pad
+    # moved off its X drain widens up and down instead
+    for x, left, right, moved in ((n_clk[0], 0.225, 0.225, n1_moved),
+                                  (n_clk[1], 0.145, 0.305, False),
+                                  (n_clk[2], 0.305, 0.145, n3_moved),
+                                  (n_clk[3], 0.145, 0.305, False)):
+        if moved:
+            cell.box("Metal1", x - 0.145, ROW_N_OUT - 0.16, x + 0.145, ROW_N_OUT + 0.16)
+        else:
+            cell.box("Metal1", x - left, ROW_N_OUT - 0.105, x + right, ROW_N_OUT + 0.105)
     for x, left, right in ((p_clk[0], 0.145, 0.305), (p_clk[1], 0.305, 0.145)):
         cell.box("Metal1", x - left, ROW_P_OUT - 0.105, x + right, ROW_P_OUT + 0.105)
 

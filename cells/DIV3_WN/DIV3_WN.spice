@@ -9,7 +9,8 @@
 *
 * Each output stage discharges only through the clocked nMOS and the nMOS
 * gated by the second-stage node in series, so it never fights its pull-up.
-* Widths follow the table at the top of DIV3_WN.py; change both together.
+* Widths and lengths follow the tables at the top of DIV3_WN.py; change both
+* together.
 .subckt DIV3_WN CLK Y VDD VSS
 * FF1
 XMP11  X1  Q2B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
