@@ -107,6 +107,7 @@ LONGEST = 0.31
 
 @pytest.mark.parametrize("name, lengths", [
     ("DIV3_WN", ("L_MP11", "L_MP12", "L_MPWIR", "L_MP21", "L_MP22")),
+    ("DIV23",   ("L_MPMC", "L_MP11", "L_MP12", "L_MPWIR", "L_MP21", "L_MP22")),
 ])
 def test_tables_reach_the_layout(name, lengths):
     short = source(name)
@@ -131,8 +132,23 @@ def test_div3_wn_keeps_its_sites_and_columns():
             assert x in nmos and x in pmos
 
 
+@pytest.mark.parametrize("pmc, p12, sites", [
+    (0.13, 0.13, 26), (0.16, 0.13, 27), (0.13, 0.16, 27), (0.31, 0.31, 27)])
+def test_div23_grows_one_site_with_pmc_and_p12(pmc, p12, sites):
+    assert source("DIV23", L_MPMC=pmc, L_MP12=p12).sites == sites
+
+
+def test_div23_z1_stays_in_line():
+    cell = source("DIV23", L_MPMC=LONGEST, L_MP12=LONGEST, L_MP11=LONGEST)
+    nmos = drain_columns(cell, 0.8, 1.5)
+    pmos = drain_columns(cell, 3.7, 4.5)
+    z1 = round(2.78 + 2 * (LONGEST - 0.13), 3)
+    assert z1 in nmos and z1 in pmos
+
+
 @pytest.mark.parametrize("name, table", [
     ("DIV3_WN", {"L_MP11": 0.34, "L_MP12": 0.31}),
+    ("DIV23",   {"L_MP21": 0.34, "L_MP22": 0.31}),
 ])
 def test_gates_past_the_shared_diffusion_fail(name, table):
     with pytest.raises(ValueError, match="contacted diffusion"):

@@ -2,19 +2,27 @@
 # DIV23.py    layout of the hardened E-TSPC divide-by-2/3
 # ============================================================================
 
+import math
 import sys
 
-from fulcrum.layout import CellLayout
+from fulcrum.layout import CONT, CellLayout
+from fulcrum.template import BAR_INSET, NRING_Y, RING_WIDTH, SITE_WIDTH
 
 L      = 0.13
 M_DIFF = 0.18              # uncontacted diffusion of a series pair (Gat.b)
 W_DIFF = 0.42              # diffusion W1 between the Q2B and MC gates
+SHARED = 0.38              # least contacted diffusion between two gates
+SITES  = 26
 
 # ----------------------------------------------------------------------------
 # Device widths
 # ----------------------------------------------------------------------------
 # DIV23.spice holds the same widths and changes with this table.  Devices
-# drawn in one finger stack must keep one width.
+# drawn in one finger stack must keep one width; the pull-ups of the first
+# and second stages are stepped stacks, each gate with a width of its own.
+# As drawn, the first-stage NMOS take 0.30 to 0.76, the output pairs 0.35 to
+# 0.66, the output pull-ups 0.30 to 0.90, the other pull-ups 0.30 to 0.46
+# and the buffer's first stage up to 0.90 p and 0.66 n.
 
 WP_OUT  = 0.70             # output stage pull-ups
 
@@ -41,6 +49,25 @@ W_PB1   = 0.85
 W_PBUF  = 0.85
 
 # ----------------------------------------------------------------------------
+# Device lengths
+# ----------------------------------------------------------------------------
+# DIV23.spice holds the same lengths and changes with this table.  Every
+# other gate is L long.  Each length below may take 0.13 to 0.31 with any
+# width above.  The Q2B and MC pads hold their places, so P11 eats into W1;
+# P_WIR eats into its Q1B diffusion and P21 and P22 into their shared VDD
+# diffusion, so X2 and Z2 keep their columns.  PMC and P12 push Z1 right by
+# what they add over 0.13 each; everything to the right of Z1 then moves by
+# a whole site, which is the cell's 27th, so that the Y and MC pins keep
+# their Metal2 tracks.
+
+L_MPMC  = L
+L_MP11  = L
+L_MP12  = L
+L_MPWIR = L
+L_MP21  = L
+L_MP22  = L
+
+# ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
 # Same rows as DIV3_WN.  Clocked gates take their pads at the outer rows,
@@ -60,8 +87,17 @@ N_WINDOW  = (0.935, 1.45)
 P_WINDOW  = (3.68, 4.51)
 N_ROWS    = {"bottom": ROW_N_OUT, "top": ROW_N_IN}
 P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
+N_FIT     = (0.35, 0.66)     # first-stage NMOS widths with the CLK pad over X
+N_TOP     = 1.53             # highest NMOS top under an inner pad (Cnt.e)
+PAD_HALF  = 0.15             # poly pad half width
+PAD_METAL = 0.45             # Metal1 length of a CLK pad (M1.d)
+M1_SPACE  = 0.18             # M1.b
 
 CLK_X     = 0.72             # CLK spine on Metal2
+CLK_PADS  = (CLK_X, 4.90)    # CLK pads of MN11 and MN21 moved off their X drain
+Q2B_PAD   = 1.615            # P11's pad, clear of the X1 strap
+MC_PAD    = 2.115            # PMC's pad, its pin over the Metal2 track at 2.16
+RING_TIE  = 0.80             # n+ ring contact of a grown cell, left of X1
 MC_ACCESS = 2.45             # right end of the MC access bar
 Y_ACCESS  = 2.10             # pin track 5
 Y_TRACK   = 10.80            # Metal2 track over the Y access
@@ -80,8 +116,43 @@ def shared(*widths):
     return widths[0]
 
 
+def between(span, *lengths):
+    """Contacted diffusion left between gates within a fixed drain span."""
+    size = round(span - sum(lengths), 6)
+    if size < SHARED:
+        raise ValueError(f"DIV23: gates of {lengths} leave {size} um of contacted diffusion")
+    return size
+
+
 def nstack(cell, x, w, parts):
     return cell.stack("n", x, N_Y, w, parts, window=N_WINDOW, pad_rows=N_ROWS)
+
+
+def first_stage(cell, x, w, parts, pad_x):
+    """NMOS of a first stage and its second-stage pull-down, CLK gate second.
+
+    Outside N_FIT the CLK pad leaves the X drain for pad_x, joined in poly
+    below the diffusion, and a stack wider than N_FIT drops below N_Y so that
+    its top clears the inner pads.  Returns the stack and whether it moved.
+    """
+    if N_FIT[0] <= w <= N_FIT[1]:
+        return nstack(cell, x, w, parts), False
+    y = min(N_Y, N_TOP - w)
+    net, length, side, _ = parts[1]
+    gate = x + parts[0][1] + length / 2
+    parts = [parts[0], (net, length, side, pad_x - gate), *parts[2:]]
+    stack = cell.stack("n", x, y, w, parts, window=(y, N_WINDOW[1]), pad_rows=N_ROWS)
+    cell.box("GatPoly", pad_x, ROW_N_OUT - PAD_HALF, gate, ROW_N_OUT - PAD_HALF + L)
+    return stack, True
+
+
+def pad_metal(cell, x, row, left, low, high):
+    """Metal1 of a CLK pad, left of x by left where the Metal1 edges low and
+    high of its neighbours allow, else shifted towards the roomier side."""
+    start = round(min(max(x - left, low + M1_SPACE), high - M1_SPACE - PAD_METAL), 6)
+    if start > round(x - 0.145, 6) or round(start + PAD_METAL, 6) < round(x + 0.145, 6):
+        raise ValueError(f"DIV23: no room for the CLK pad metal at x = {x:.3f}")
+    cell.box("Metal1", start, row - 0.105, start + PAD_METAL, row + 0.105)
 
 
 def pstack(cell, x, w, parts):
@@ -106,9 +177,24 @@ def jog(cell, x1, y1, x2, y2):
 
 
 def draw():
-    cell = CellLayout("DIV23", sites=26, hardened=True)
+    # Z1 moves right by what PMC and P12 add, and the rest of the cell by
+    # whole sites
+    grow = round(L_MPMC + L_MP12 - 2 * L, 6)
+    offset = round(SITE_WIDTH * math.ceil(max(grow, 0.0) / SITE_WIDTH - 1e-9), 6)
+
+    cell = CellLayout("DIV23", sites=SITES + round(offset / SITE_WIDTH), hardened=True)
     cell.frame()
     cell.rings()
+
+    # Past 26 sites the middle of the n+ ring lies more than 6 um from the
+    # contacts of the side bars (LU.d), so a grown cell ties it once more,
+    # joined on Metal1 to the left bar and flush with the contact above and
+    # below to keep clear of the CLK pin.
+    if offset:
+        y = sum(NRING_Y) / 2
+        cell.contact(RING_TIE, y)
+        cell.box("Metal1", BAR_INSET + RING_WIDTH / 2 - CONT / 2, y - CONT / 2,
+                 RING_TIE + CONT / 2 + 0.05, y + CONT / 2)
 
     # ------------------------------------------------------------------------
     # NMOS
@@ -117,19 +203,19 @@ def draw():
     # pair's VSS diffusion is wider so that Z1 stays in line with its PMOS
     # drain past the series pull-up of P11 and PMC.
     #                   net    size   contact / net  length side  shift
-    n1 = nstack(cell, 1.06, shared(W_MN11, W_MN12), [
+    n1, n1_moved = first_stage(cell, 1.06, shared(W_MN11, W_MN12), [
         ("X1",  0.34, True), ("CLK", L, "bottom", -0.135),
-        ("VSS", 0.93, True), ("X1",  L, "top",    -0.18),
-        ("Z1",  0.34, True)])
-    n2 = nstack(cell, 3.14, shared(W_MN13, W_MN14), [
+        ("VSS", 0.93 + grow, True), ("X1", L, "top", -0.18),
+        ("Z1",  0.34, True)], CLK_PADS[0])
+    n2 = nstack(cell, 3.14 + offset, shared(W_MN13, W_MN14), [
         ("VSS", 0.37, True), ("Z1",  L, "top",    -0.18),
         ("M1",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q1B", 0.34, True)])
-    n3 = nstack(cell, 5.35, shared(W_MN21, W_MN22), [
+    n3, n3_moved = first_stage(cell, 5.35 + offset, shared(W_MN21, W_MN22), [
         ("X2",  0.34, True), ("CLK", L, "bottom", -0.15),
         ("VSS", 0.76, True, -0.19), ("X2", L, "top", -0.18),
-        ("Z2",  0.34, True)])
-    n4 = nstack(cell, 7.26, shared(W_MN23, W_MN24), [
+        ("Z2",  0.34, True)], CLK_PADS[1] + offset)
+    n4 = nstack(cell, 7.26 + offset, shared(W_MN23, W_MN24), [
         ("VSS", 0.37, True), ("Z2",  L, "top",    -0.18),
         ("M2",  M_DIFF, False), ("CLK", L, "bottom", 0.15),
         ("Q2B", 0.34, True)])
@@ -140,7 +226,7 @@ def draw():
     # which leaves one gate strap for them over the outer rail diffusion.
     # YB2's contact sits 0.10 out in a wider diffusion to keep Metal1 clear
     # of the YB1 gate strap beside it.
-    nb1 = nstack(cell, BUF_X, W_NB1, [
+    nb1 = nstack(cell, BUF_X + offset, W_NB1, [
         ("VSS", 0.34, True), ("Q2B", L, "top", -PAD_SHIFT),
         ("YB1", 0.34, True)])
     nb2 = nstack(cell, nb1.end + BUF_GAP, W_NBUF, [
@@ -152,37 +238,32 @@ def draw():
     # ------------------------------------------------------------------------
     # PMOS
     # ------------------------------------------------------------------------
-    # PMC and P12 share one VDD diffusion, drawn as two stacks whose Activ
-    # steps from 0.46 to 0.30 wide.  The step stays 0.08 clear of P12's gate
-    # (Gat.d), so each gate keeps the width of its own stack.  W1 is wide
-    # enough to hold the Q2B and MC pads side by side on the inner row.
-    # P21 is drawn the same way between P_WIR and P22.  Its 0.46 stack laps
-    # over the X2 and VDD diffusions of their 0.30 stacks, stops 0.08 short of
-    # both gates and leaves the contacts to the narrower stacks.  The long VDD
-    # diffusion keeps X2 and Z2 apart.
-    p1 = pstack(cell, 1.06, shared(W_MP11, W_MPMC), [
-        ("X1",  0.34, True), ("Q2B", L, "bottom", 0.15),
-        ("W1",  W_DIFF, False), ("MC", L, "bottom", 0.10),
-        ("VDD", 0.30, False)])
-    p2 = pstack(cell, 2.08, W_MP12, [
-        ("VDD", 0.38, True), ("CLK", L, "top",    0.15),
+    # P11, PMC and P12 form one stepped stack, as do P_WIR, P21 and P22: a
+    # diffusion between gates of different widths steps 0.08 clear of the
+    # narrower gate (Gat.d), so each gate keeps its own width.  W1 holds the
+    # Q2B and MC pads side by side on the inner row.  The long VDD diffusion
+    # of P21 and P22 keeps X2 and Z2 apart.
+    # P11 takes its length out of W1, so PMC's gate starts at 1.95 whatever
+    # the lengths
+    p11 = 1.40 + L_MP11 / 2
+    pmc = 1.95 + L_MPMC / 2
+    p1 = pstack(cell, 1.06, [W_MP11, W_MPMC, W_MP12], [
+        ("X1",  0.34, True), ("Q2B", L_MP11, "bottom", Q2B_PAD - p11),
+        ("W1",  W_DIFF + L - L_MP11, False), ("MC", L_MPMC, "bottom", MC_PAD - pmc),
+        ("VDD", SHARED, True), ("CLK", L_MP12, "top", 0.15),
         ("Z1",  0.34, True)])
-    p3 = pstack(cell, 3.14, W_MP13, [
+    p3 = pstack(cell, 3.14 + offset, W_MP13, [
         ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
         ("Q1B", 0.34, True)])
-    p4 = pstack(cell, 4.50, W_MPWIR, [
-        ("Q1B", 0.68, True), ("VSS", L, "bottom", -0.15),   # P_WIR
-        ("X2",  0.38, True)])
-    p5 = pstack(cell, 5.39, W_MP21, [
-        ("X2",  0.30, False), ("Q2B", L, "bottom", 0.15),
-        ("VDD", 0.68, False)])
-    p6 = pstack(cell, 5.82, W_MP22, [
-        ("VDD", 0.76, True, -0.19), ("CLK", L, "top", 0.15),
+    p4 = pstack(cell, 4.50 + offset, [W_MPWIR, W_MP21, W_MP22], [
+        ("Q1B", 0.68 + L - L_MPWIR, True), ("VSS", L_MPWIR, "bottom", -0.15),   # P_WIR
+        ("X2",  SHARED, True), ("Q2B", L_MP21, "bottom", 0.15),
+        ("VDD", between(1.02, L_MP21, L_MP22), True), ("CLK", L_MP22, "top", 0.15),
         ("Z2",  0.34, True)])
-    p7 = pstack(cell, 7.26, W_MP23, [
+    p7 = pstack(cell, 7.26 + offset, W_MP23, [
         ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
-    pb1 = pstack(cell, BUF_X, W_PB1, [
+    pb1 = pstack(cell, BUF_X + offset, W_PB1, [
         ("VDD", 0.34, True), ("Q2B", L, "bottom", -PAD_SHIFT),
         ("YB1", 0.34, True)])
     pb2 = pstack(cell, pb1.end + BUF_GAP, W_PBUF, [
@@ -196,7 +277,7 @@ def draw():
     # ------------------------------------------------------------------------
     for x in (n1[2], n2[0], n3[2], n4[0], nb1[0], nb2[2], nb2[6]):
         strap(cell, x, 0.0, 1.20)
-    for x in (p2[0], p3[0], p6[0], p7[0], pb1[0], pb2[2], pb2[6]):
+    for x in (p1[4], p3[0], p4[4], p7[0], pb1[0], pb2[2], pb2[6]):
         strap(cell, x, 3.80, 5.04)
 
     # ------------------------------------------------------------------------
@@ -231,7 +312,7 @@ def draw():
 
     # Q2B to P11, P21 and the first buffer stage, level C
     out_gate = pb1.pads[1]
-    q2b_gates = [p1.pads[1], p5.pads[1]]
+    q2b_gates = [p1.pads[1], p4.pads[3]]
     for x in q2b_gates:
         strap(cell, x, LEVEL_C, ROW_P_IN)
     strap(cell, out_gate, ROW_N_IN, ROW_P_IN)
@@ -254,19 +335,26 @@ def draw():
 
     # CLK: outer rows on Metal2, joined by a spine at the left
     n_clk = [n1.pads[1], n2.pads[3], n3.pads[1], n4.pads[3]]
-    p_clk = [p2.pads[1], p6.pads[1]]
+    p_clk = [p1.pads[5], p4.pads[5]]
     for row, xs in ((ROW_N_OUT, n_clk), (ROW_P_OUT, p_clk)):
         for x in xs:
             cell.via1(x, row)
         cell.box("Metal2", CLK_X - 0.10, row - 0.10, max(xs), row + 0.10)
     cell.box("Metal2", CLK_X - 0.10, ROW_N_OUT - 0.10, CLK_X + 0.10, ROW_P_OUT + 0.10)
 
-    # Metal1 area of the CLK pads, widened away from their neighbours
-    for x, left, right in ((n_clk[0], 0.225, 0.225), (n_clk[1], 0.145, 0.305),
-                           (n_clk[2], 0.305, 0.145), (n_clk[3], 0.145, 0.305)):
-        cell.box("Metal1", x - left, ROW_N_OUT - 0.105, x + right, ROW_N_OUT + 0.105)
-    for x, left, right in ((p_clk[0], 0.145, 0.305), (p_clk[1], 0.305, 0.145)):
-        cell.box("Metal1", x - left, ROW_P_OUT - 0.105, x + right, ROW_P_OUT + 0.105)
+    # Metal1 area of the CLK pads, widened away from their neighbours; a pad
+    # moved off its X drain widens up and down instead, and a PMOS pad gives
+    # way to the VDD straps beside it
+    for x, left, right, moved in ((n_clk[0], 0.225, 0.225, n1_moved),
+                                  (n_clk[1], 0.145, 0.305, False),
+                                  (n_clk[2], 0.305, 0.145, n3_moved),
+                                  (n_clk[3], 0.145, 0.305, False)):
+        if moved:
+            cell.box("Metal1", x - 0.145, ROW_N_OUT - 0.16, x + 0.145, ROW_N_OUT + 0.16)
+        else:
+            cell.box("Metal1", x - left, ROW_N_OUT - 0.105, x + right, ROW_N_OUT + 0.105)
+    for x, left, low, high in ((p_clk[0], 0.145, p1[4], p3[0]), (p_clk[1], 0.305, p4[4], p7[0])):
+        pad_metal(cell, x, ROW_P_OUT, left, low + 0.08, high - 0.08)
 
     # ------------------------------------------------------------------------
     # Pins
@@ -282,7 +370,7 @@ def draw():
 
     # Y's access sits below level B, clear of the YB2 link on level C
     cell.pin("Y", nb2[4] - 0.08, 1.00, nb2[4] + 0.08, 3.80)
-    cell.pin("Y", Y_TRACK - 0.145, Y_ACCESS - 0.105, nb2[4] + 0.08, Y_ACCESS + 0.105)
+    cell.pin("Y", Y_TRACK + offset - 0.145, Y_ACCESS - 0.105, nb2[4] + 0.08, Y_ACCESS + 0.105)
     return cell
 
 

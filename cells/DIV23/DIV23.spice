@@ -8,7 +8,8 @@
 * from VDD to VSS.  Three inverters buffer Q2B, so Y = !Q2B, and Q2B
 * carries only the first one's small gate.
 *
-* Widths follow the table at the top of DIV23.py; change both together.
+* Widths and lengths follow the tables at the top of DIV23.py; change both
+* together.
 .subckt DIV23 CLK MC Y VDD VSS
 * FF1, first stage gated by MC
 XMPMC  W1  MC  VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1
