@@ -158,7 +158,16 @@ end
 
 def spacing(first, second, reach)
   pairs = RBA::Region.new(first).separation_check(RBA::Region.new(second), reach)
-  pairs.each.collect { |pair| pair.distance }.min
+  pairs.each.collect { |pair| distance(pair) }.min
+end
+
+# Just inside the reach KLayout can clip a corner-to-corner pair down to two
+# points, and gives their edge distance as 0; such a pair is measured from
+# point to point.
+def distance(pair)
+  first, second = pair.first, pair.second
+  return pair.distance unless first.is_degenerate? && second.is_degenerate?
+  first.p1.distance(second.p1)
 end
 
 def joined(first, second, gates)

@@ -17,17 +17,22 @@ qa_layouts = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(qa_layouts)
 
 # name, x, y, drawing options; EDGE_LEFT and EDGE_RIGHT abut, B of the
-# first 0.95 um from A of the second across the shared side
+# first 0.95 um from A of the second across the shared side.  CORNER_RIGHT
+# sits 1.60 um right of CORNER_LEFT and 2.08 um up, so that B of the first
+# and A of the second face corner to corner 2.9998 um apart, just inside the
+# deck's 3.0 um reach between cells.
 PLACEMENTS = [
-    ("RING_OK",     0,   0,  {}),
-    ("RING_CUT",    20,  0,  {"ring_cut": 3.0}),
-    ("RING_POLY",   120, 0,  {"poly_cross": 3.0}),
-    ("GAP099",      40,  0,  {"gap": 0.99}),
-    ("GAP100",      60,  0,  {"gap": 1.00}),
-    ("JOINED",      80,  0,  {"joined": True}),
-    ("JOINED_BARE", 100, 0,  {"joined": True}),
-    ("EDGE_LEFT",   0,   20, {"left": 2.5}),
-    ("EDGE_RIGHT",  6.0, 20, {"left": 0.45}),
+    ("RING_OK",      0,   0,    {}),
+    ("RING_CUT",     20,  0,    {"ring_cut": 3.0}),
+    ("RING_POLY",    120, 0,    {"poly_cross": 3.0}),
+    ("GAP099",       40,  0,    {"gap": 0.99}),
+    ("GAP100",       60,  0,    {"gap": 1.00}),
+    ("JOINED",       80,  0,    {"joined": True}),
+    ("JOINED_BARE",  100, 0,    {"joined": True}),
+    ("EDGE_LEFT",    0,   20,   {"left": 2.5}),
+    ("EDGE_RIGHT",   6.0, 20,   {"left": 0.45}),
+    ("CORNER_LEFT",  40,  20,   {"left": 2.5}),
+    ("CORNER_RIGHT", 47.6, 22.08, {"left": 0.45}),
 ]
 
 
@@ -104,6 +109,13 @@ def test_listed_pair_is_exempt_only_across_its_own_gate(result):
 
 def test_abutted_cells_are_measured_across_their_side(result):
     assert result.violations[("EDGE_LEFT.B - EDGE_RIGHT.A", "n")].nm == 950
+
+
+def test_corner_pair_at_the_reach_is_measured_point_to_point(result):
+    cross = [s for s in result.report.spacings if s.kind == "cross"
+             and {result.report.instances[s.first[0]].cell,
+                  result.report.instances[s.second[0]].cell} == {"CORNER_LEFT", "CORNER_RIGHT"}]
+    assert [s.nm for s in cross] == [3000]
 
 
 def test_violations_are_the_three_drawn(result):
