@@ -89,6 +89,7 @@ N_ROWS    = {"bottom": ROW_N_OUT, "top": ROW_N_IN}
 P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
 N_FIT     = (0.35, 0.66)     # first-stage NMOS widths with the CLK pad over X
 N_TOP     = 1.53             # highest NMOS top under an inner pad (Cnt.e)
+P_EDGE    = 4.54             # highest PMOS state-node drain, 0.50 from VDD's centre
 PAD_HALF  = 0.15             # poly pad half width
 PAD_METAL = 0.45             # Metal1 length of a CLK pad (M1.d)
 M1_SPACE  = 0.18             # M1.b
@@ -157,6 +158,13 @@ def pad_metal(cell, x, row, left, low, high):
 
 def pstack(cell, x, w, parts):
     return cell.stack("p", x, P_Y, w, parts, window=P_WINDOW, pad_rows=P_ROWS)
+
+
+def output_pstack(cell, x, w, parts):
+    """Output pull-up, drawn lower when wide so that its drain keeps 1.00 from
+    the same drain of the row flipped above it."""
+    y = min(P_Y, P_EDGE - w)
+    return cell.stack("p", x, y, w, parts, window=P_WINDOW, pad_rows=P_ROWS)
 
 
 def strap(cell, x, y1, y2):
@@ -252,7 +260,7 @@ def draw():
         ("W1",  W_DIFF + L - L_MP11, False), ("MC", L_MPMC, "bottom", MC_PAD - pmc),
         ("VDD", SHARED, True), ("CLK", L_MP12, "top", 0.15),
         ("Z1",  0.34, True)])
-    p3 = pstack(cell, 3.14 + offset, W_MP13, [
+    p3 = output_pstack(cell, 3.14 + offset, W_MP13, [
         ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
         ("Q1B", 0.34, True)])
     p4 = pstack(cell, 4.50 + offset, [W_MPWIR, W_MP21, W_MP22], [
@@ -260,7 +268,7 @@ def draw():
         ("X2",  SHARED, True), ("Q2B", L_MP21, "bottom", 0.15),
         ("VDD", between(1.02, L_MP21, L_MP22), True), ("CLK", L_MP22, "top", 0.15),
         ("Z2",  0.34, True)])
-    p7 = pstack(cell, 7.26 + offset, W_MP23, [
+    p7 = output_pstack(cell, 7.26 + offset, W_MP23, [
         ("VDD", 0.68, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
     pb1 = pstack(cell, BUF_X + offset, W_PB1, [

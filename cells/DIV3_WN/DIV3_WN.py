@@ -16,7 +16,7 @@ GAP    = 0.21              # Activ space (Act.b)
 # ----------------------------------------------------------------------------
 # DIV3_WN.spice holds the same widths and changes with this table.  Devices
 # drawn in one finger stack must keep one width.  As drawn, WN_OUT fits up to
-# 0.66 (the Z pads above it), WP_OUT up to 0.90 (the top of the PMOS band),
+# 0.66 (the Z pads above it), WP_OUT up to 0.90 (the inner pads below it),
 # the first-stage NMOS from 0.30 to 0.76, the other pull-ups up to 0.46 and
 # the output inverter up to 0.90 p and 0.66 n.
 
@@ -81,6 +81,7 @@ N_ROWS    = {"bottom": ROW_N_OUT, "top": ROW_N_IN}
 P_ROWS    = {"bottom": ROW_P_IN, "top": ROW_P_OUT}
 N_FIT     = (0.35, 0.66)     # first-stage NMOS widths with the CLK pad over X
 N_TOP     = 1.53             # highest NMOS top under an inner pad (Cnt.e)
+P_EDGE    = 4.54             # highest PMOS state-node drain, 0.50 from VDD's centre
 PAD_HALF  = 0.15             # poly pad half width
 
 CLK_X     = 0.72             # CLK spine on Metal2
@@ -127,6 +128,13 @@ def first_stage(cell, x, w, parts, pad_x):
 
 def pstack(cell, x, w, parts):
     return cell.stack("p", x, P_Y, w, parts, window=P_WINDOW, pad_rows=P_ROWS)
+
+
+def output_pstack(cell, x, w, parts):
+    """Output pull-up, drawn lower when wide so that its drain keeps 1.00 from
+    the same drain of the row flipped above it."""
+    y = min(P_Y, P_EDGE - w)
+    return cell.stack("p", x, y, w, parts, window=P_WINDOW, pad_rows=P_ROWS)
 
 
 def strap(cell, x, y1, y2):
@@ -188,7 +196,7 @@ def draw():
         ("X1",  0.34, True), ("Q2B", L_MP11, "bottom", 0.15),
         ("VDD", between(1.02, L_MP11, L_MP12), True), ("CLK", L_MP12, "top", 0.15),
         ("Z1",  0.34, True)])
-    p2 = pstack(cell, 3.01, W_MP13, [
+    p2 = output_pstack(cell, 3.01, W_MP13, [
         ("VDD", 0.68, True), ("Z1",  L, "bottom", -0.15),
         ("Q1B", 0.34, True)])
     p3 = pstack(cell, 4.37, shared(W_MPWIR, W_MP21), [
@@ -199,7 +207,7 @@ def draw():
         ("Z2",  0.34, True), ("CLK", L_MP22, "top", -0.18),
         ("VDD", 0.34, True)])
     mp23 = max(7.64, p4.end + GAP)
-    p5 = pstack(cell, mp23, W_MP23, [
+    p5 = output_pstack(cell, mp23, W_MP23, [
         ("VDD", 7.64 + 0.68 - mp23, True), ("Z2",  L, "bottom", -0.15),
         ("Q2B", 0.34, True)])
     p6 = pstack(cell, 9.00, W_MP3, [
