@@ -100,8 +100,8 @@ BOUNDS = {("p3",):               (0.30, 0.90),
 # FF1's, so it is a variable of its own (n3_ff2, nz_ff2).
 DIV23_VARIABLES = (("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"), ("n1", "n2"), ("pmc", "p11"))
 
-# DIV23's buffer stage on Q2B stands for the sizer's output inverter; the
-# later stages of its output buffer are not modelled.
+# DIV23's buffer stage on Q2B is the sizer's output inverter.  Its later
+# stages are modelled only for the power-delay search, at their drawn widths.
 #               device    width
 DIV23_WIDTHS = {"MPMC":  "pmc",
                 "MP11":  "p11",
@@ -123,6 +123,15 @@ DIV23_WIDTHS = {"MPMC":  "pmc",
                 "MNB1":  "nout"}
 
 
+# DIV23's output buffer after its first stage, as drawn; the last stage's
+# two fingers are one device of twice the width
+#               device   drain  gate   source kind  width
+DIV23_BUFFER = (("MPB2",  "yb2", "yb1", "VDD", "p",  0.85),
+                ("MNB2",  "yb2", "yb1", "VSS", "n",  0.60),
+                ("MPB3",  "Y",   "yb2", "VDD", "p",  1.70),
+                ("MNB3",  "Y",   "yb2", "VSS", "n",  1.20))
+
+
 def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTACTED,
            source_len=CONTACTED):
     """One transistor line with junctions estimated from the diffusion lengths."""
@@ -134,8 +143,10 @@ def device(name, drain, gate, source, kind, width, length=0.13, drain_len=CONTAC
             f"ad={ad:.4f}p as={asrc:.4f}p pd={pd:.3f}u ps={ps:.3f}u")
 
 
-def devices(form, size, output="q2b", cell="DIV3_WN"):
-    """Transistor lines of DIV3_WN in one form, or of DIV23, with Y the inverse of output."""
+def devices(form, size, output="q2b", cell="DIV3_WN", drawn=False):
+    """Transistor lines of DIV3_WN in one form, or of DIV23, with Y the inverse
+    of output.  drawn gives every device as the cell draws it: post-layout
+    device parameters, and DIV23's whole output buffer after its first stage."""
     if cell not in CELLS:
         raise ValueError(f"unknown cell {cell!r}; known: {', '.join(CELLS)}")
     if cell == "DIV23" and (form, output) != ("series", "q2b"):
@@ -178,12 +189,17 @@ def devices(form, size, output="q2b", cell="DIV3_WN"):
             device("MNKI", "k1", "q1b", "VSS", "n", 0.30),
             device("MPK", "q1b", "k1", "VDD", "p", size["pk"], length=size["lk"]),
         ]
-    lines += [device("MP3", "Y", output, "VDD", "p", size["pout"]),
-              device("MN3", "Y", output, "VSS", "n", size["nout"])]
+    first = "yb1" if drawn and cell == "DIV23" else "Y"
+    lines += [device("MP3", first, output, "VDD", "p", size["pout"]),
+              device("MN3", first, output, "VSS", "n", size["nout"])]
+    if first != "Y":
+        lines += [device(name, drain, gate, rail, kind, width)
+                  for name, drain, gate, rail, kind, width in DIV23_BUFFER]
     # The kit's default pre_layout=1 adds fringe and overlap capacitance that
-    # the Cw wiring already holds, so DIV23's devices take pre_layout=0 as its
-    # extraction does.  DIV3_WN's keep the default, so its recorded study stands.
-    if cell == "DIV23":
+    # the Cw wiring already holds, so DIV23's devices and the power-delay
+    # search's take pre_layout=0 as the extraction does.  The form study of
+    # DIV3_WN keeps the default, so that its recorded figures stand.
+    if cell == "DIV23" or drawn:
         lines = [f"{line} pre_layout=0" for line in lines]
     return lines
 
@@ -222,9 +238,9 @@ def extracted_cell(extracted):
     raise spice.SpiceError(f"{path}: no .subckt line")
 
 
-def netlist(form, size, caps, output="q2b", cell="DIV3_WN"):
+def netlist(form, size, caps, output="q2b", cell="DIV3_WN", drawn=False):
     """Subcircuit of a candidate, with the drawn cell's wiring."""
-    body = devices(form, size, output, cell)
+    body = devices(form, size, output, cell, drawn)
     nodes = {"clk", "y", "vdd", "vss"}
     for line in body:
         nodes.update(field.lower() for field in line.split()[1:5])
@@ -817,10 +833,19 @@ PDP_COMMON = {("lp1",):               (L_LEAST, 0.31,     LENGTH_STEP),
               ("p2",):                (CONTACTED_W, 0.46, GRID),
               ("pwir",):              (CONTACTED_W, 0.46, GRID)}
 
+# DIV23's Y must finish each edge within one 0.5 ns clock phase at the slow
+# corner with the slowest clock edge of its axis, which the characteriser
+# judges and the sizer does not run; its first drawn buffer missed that by
+# 2 ps.  The devices that drive Q2B's edges (P23 with P13, FF2's output
+# pair, and the first-stage NMOS that set X2 and Z2) therefore start at
+# their drawn widths and may only grow.
 PDP_BOUNDS = {"DIV3_WN": {**PDP_COMMON, ("pout",): (0.80, BAND_P, GRID),
                           ("nout",): (0.50, BAND_N, GRID)},
               "DIV23":   {**PDP_COMMON, ("pout",): (0.85, BAND_P, GRID),
-                          ("nout",): (0.40, BAND_N, GRID)}}
+                          ("nout",): (0.40, BAND_N, GRID),
+                          ("p3",): (0.70, BAND_P, GRID),
+                          ("n3_ff2", "nz_ff2"): (0.60, BAND_N, GRID),
+                          ("n1", "n2"): (0.46, 0.76, GRID)}}
 
 
 class BoundError(ValueError):
@@ -1092,7 +1117,7 @@ def search_pdp(cell, caps, folder, start, other, workers=4, bounds=None, passes=
                              initargs=(1,)) as pool:
         def trial(candidate, name, full=False):
             text = netlist("series", candidate, caps, output="q1b" if cell == "DIV3_WN"
-                           else "q2b", cell=cell)
+                           else "q2b", cell=cell, drawn=True)
             return evaluate_text(pool, cell, text, Path(folder) / name, other, full=full)
 
         first = trial(size, "start", full=True)
@@ -1254,7 +1279,7 @@ def main_pdp(args, command):
         source = extracted_cell(extracted)
         if source != cell:
             raise ValueError(f"{extracted} holds {source}, not {cell}")
-        start = schematic_start(cell, args.schematic if cell == "DIV23" else None)
+        start = schematic_start(cell, args.schematic)
         began = monotonic()
         folder = Path(args.folder or ROOT / "build" / "sizing" / f"pdp_{cell}")
         end, first, final, history = search_pdp(cell, caps, folder, start, other,
@@ -1297,7 +1322,7 @@ def main_div23(args, parser, command):
     try:
         caps = wiring(extracted)
         source = extracted_cell(extracted)
-        start = dict(BASE, **schematic_widths(args.schematic))
+        start = dict(BASE, **schematic_widths(args.schematic or SCHEMATIC))
         if args.start:
             start.update(json.loads(args.start))
         if args.start_from:
@@ -1337,8 +1362,8 @@ def main(argv=None):
                         help="DIV3_WN forms to size (all by default; DIV23: series)")
     parser.add_argument("--extracted", help="netlist whose Cw elements give the wiring "
                                             "(default build/extracted/CELL.spice)")
-    parser.add_argument("--schematic", default=str(SCHEMATIC),
-                        help="DIV23 schematic whose widths are the start point")
+    parser.add_argument("--schematic",
+                        help="schematic whose sizes are the start point (default the cell's)")
     parser.add_argument("--folder")
     parser.add_argument("--workers", type=int, help="worker processes (DIV3_WN 4, DIV23 3)")
     parser.add_argument("--output", choices=("q2b", "q1b"),

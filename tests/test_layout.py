@@ -110,7 +110,7 @@ LONGEST = 0.31
     ("DIV23",   ("L_MPMC", "L_MP11", "L_MP12", "L_MPWIR", "L_MP21", "L_MP22")),
 ])
 def test_tables_reach_the_layout(name, lengths):
-    short = source(name)
+    short = source(name, **{key: 0.13 for key in lengths})
     long = source(name, **{key: LONGEST for key in lengths})
     pmos = db.Region(db.Box(0, 3300, 20000, 5040))
     channels = [round(g.bbox().width() / 1000, 3) for g in

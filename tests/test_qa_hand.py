@@ -10,7 +10,8 @@ import pytest
 
 from fulcrum import qa
 
-L = 0.13
+L    = 0.13
+PWIR = 0.31               # drawn length of P_WIR
 
 
 def stack_edges(start, lengths):
@@ -53,8 +54,9 @@ def test_nmos_q1b_to_z1_matches_the_stack_lengths(report):
 
 
 def test_pwir_terminals_are_one_gate_length_apart(report):
-    # PMOS stack p3 (from 4.37): Q1B, the P_WIR gate, X2
-    p3 = stack_edges(4.37, [0.68, L, 0.38])
+    # PMOS stack p3 (from 4.37): Q1B, the P_WIR gate, X2; P_WIR is drawn
+    # 0.31 um long and its Q1B diffusion gives way by what it adds to 0.13
+    p3 = stack_edges(4.37, [0.68 + L - PWIR, PWIR, 0.38])
     assert measured(report, "Q1B", "X2", "p", "exempt") == pytest.approx(p3[2][0] - p3[0][1],
                                                                          abs=1e-9)
-    assert measured(report, "Q1B", "X2", "p", "exempt") == pytest.approx(L, abs=1e-9)
+    assert measured(report, "Q1B", "X2", "p", "exempt") == pytest.approx(PWIR, abs=1e-9)

@@ -3,10 +3,18 @@
 # ============================================================================
 
 import json
+from pathlib import Path
 
 import pytest
 
 from fulcrum import sizing as sz, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def start_of(cell):
+    """Sizes of the first drawing of cell, the power-delay search's start."""
+    return sz.schematic_start(cell, CASES / f"{cell}_start.spice")
 
 
 def corner_result(name, energy_floor=150e-15, energy_rated=30e-15, mode=None, **flags):
@@ -69,7 +77,7 @@ def test_missing_bound_is_refused():
 
 def test_start_outside_its_bounds_or_split_is_refused():
     variables, bounds = sz.PDP_VARIABLES["DIV3_WN"], sz.PDP_BOUNDS["DIV3_WN"]
-    start = sz.schematic_start("DIV3_WN")
+    start = start_of("DIV3_WN")
     sz.check_start(start, bounds, variables)
     with pytest.raises(sz.BoundError, match="outside"):
         sz.check_start(dict(start, lp1=0.40), bounds, variables)
@@ -82,22 +90,28 @@ def test_start_outside_its_bounds_or_split_is_refused():
 # ----------------------------------------------------------------------------
 
 def test_lengths_reach_their_devices():
-    size = dict(sz.schematic_start("DIV23"), lp1=0.22, lp2=0.25, lpwir=0.28, lpmc=0.31)
+    size = dict(start_of("DIV23"), lp1=0.22, lp2=0.25, lpwir=0.28, lpmc=0.31)
     lines = {line.split()[0]: line for line in sz.devices("series", size, cell="DIV23")}
     for device, length in (("XMP11", 0.22), ("XMP21", 0.22), ("XMP12", 0.25), ("XMP22", 0.25),
                            ("XMPWIR", 0.28), ("XMPMC", 0.31), ("XMN11", 0.13), ("XMP13", 0.13)):
         assert f" l={length:.3f}u " in lines[device], device
 
 
-def test_drawn_schematics_give_their_start():
-    start = sz.schematic_start("DIV3_WN")
+def test_cell_schematics_parse():
+    for cell in sz.CELLS:
+        size = sz.schematic_start(cell)
+        assert all(sz.L_LEAST <= size[key] <= sz.LENGTH_MOST for key in sz.LENGTHS[cell].values())
+
+
+def test_first_drawings_give_their_start():
+    start = start_of("DIV3_WN")
     assert (start["lp1"], start["p1"], start["n1"], start["pout"]) == (0.13, 0.30, 0.46, 0.80)
-    start = sz.schematic_start("DIV23")
+    start = start_of("DIV23")
     assert (start["p1"], start["n3_ff2"], start["lpmc"]) == (0.46, 0.60, 0.13)
 
 
 def schematic(tmp_path, replace=None):
-    text = sz.SCHEMATICS["DIV3_WN"].read_text()
+    text = (CASES / "DIV3_WN_start.spice").read_text()
     if replace:
         text = text.replace(*replace)
     path = tmp_path / "DIV3_WN.spice"
@@ -166,7 +180,7 @@ def test_rejected_candidate_loses_to_a_costlier_feasible_one():
 
 def walk(cell, improves, passes=2, repeat=3):
     variables, bounds = sz.PDP_VARIABLES[cell], sz.PDP_BOUNDS[cell]
-    start = sz.schematic_start(cell)
+    start = start_of(cell)
     calls = []
 
     def trial(size, name):
@@ -246,7 +260,7 @@ def test_measure_of_a_missing_or_foreign_netlist_fails(tmp_path):
 def summary(energy_floor=150e-15, error=None):
     corners = [dict(corner_result(name, energy_floor), fmax=4e9, start=1)
                for name in sz.cn.CORNERS]
-    out = {"size": sz.schematic_start("DIV3_WN"), "feasible": True, "violation": 0.0,
+    out = {"size": start_of("DIV3_WN"), "feasible": True, "violation": 0.0,
            "corners": corners}
     if error:
         out["error"] = error
@@ -256,7 +270,7 @@ def summary(energy_floor=150e-15, error=None):
 def write_report(tmp_path, **changes):
     report = {"cell": "DIV3_WN", "command": "python3 -m fulcrum.sizing --pdp", "evaluations": 3,
               "wall_seconds": 12.0, "start": summary(),
-              "chosen": dict(summary(120e-15), size=dict(sz.schematic_start("DIV3_WN"),
+              "chosen": dict(summary(120e-15), size=dict(start_of("DIV3_WN"),
                                                          lp1=0.25))}
     report.update(changes)
     path = tmp_path / "pdp.json"
@@ -293,3 +307,40 @@ def test_tables_refuse_a_measure_of_another_cell(tmp_path):
                                     "static": {}, "figures": summary()}))
     with pytest.raises(ValueError, match="measures DIV23, not DIV3_WN"):
         sz.write_pdp_tables(write_report(tmp_path), [measured], tmp_path / "t.rst")
+
+
+def test_search_candidates_are_drawn_devices(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(pool, cell, text, folder, other, full=False, objective=None):
+        seen.append(text)
+        return sz.Score(True, 0.0, 1.0, {})
+
+    monkeypatch.setattr(sz, "evaluate_text", fake)
+    sz.search_pdp("DIV3_WN", [("CLK", "VSS", 1e-15)], tmp_path, start_of("DIV3_WN"),
+                  tmp_path / "other.spice", workers=1, passes=1, repeat=1)
+    devices = [line for line in seen[0].splitlines() if line.startswith("XM")]
+    assert devices and all(line.endswith(" pre_layout=0") for line in devices)
+    # nothing improves, so the start keeps its figures: one walk and one start
+    assert len(seen) == 1 + 2 * len(sz.PDP_VARIABLES["DIV3_WN"]) - sum(
+        1 for group in sz.PDP_VARIABLES["DIV3_WN"]
+        if start_of("DIV3_WN")[group[0]] in sz.PDP_BOUNDS["DIV3_WN"][group][:2])
+
+
+def test_drawn_div23_holds_its_whole_output_buffer():
+    size = start_of("DIV23")
+    lines = {line.split()[0]: line.split() for line in sz.devices("series", size, cell="DIV23",
+                                                                  drawn=True)}
+    assert lines["XMP3"][1:3] == ["yb1", "q2b"] and lines["XMN3"][1:3] == ["yb1", "q2b"]
+    assert lines["XMPB3"][1:3] == ["Y", "yb2"] and "w=1.700u" in lines["XMPB3"]
+    assert len(lines) == 22
+    # without drawn the sizer's output inverter drives Y, as the width study had it
+    lines = {line.split()[0]: line.split() for line in sz.devices("series", size, cell="DIV23")}
+    assert lines["XMP3"][1] == "Y" and "XMPB2" not in lines
+
+
+def test_div23_output_edge_devices_may_only_grow():
+    bounds = sz.PDP_BOUNDS["DIV23"]
+    start = start_of("DIV23")
+    for group in (("p3",), ("n3_ff2", "nz_ff2"), ("n1", "n2")):
+        assert bounds[group][0] == start[group[0]]

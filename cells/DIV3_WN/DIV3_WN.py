@@ -21,14 +21,14 @@ GAP    = 0.21              # Activ space (Act.b)
 # the output inverter up to 0.90 p and 0.66 n.
 
 WN_OUT  = 0.35             # output stage series pairs
-WP_OUT  = 0.70             # output stage pull-ups
+WP_OUT  = 0.40             # output stage pull-ups
 
-W_MN11  = 0.46
-W_MN12  = 0.46
+W_MN11  = 0.30
+W_MN12  = 0.30
 W_MN13  = WN_OUT
 W_MN14  = WN_OUT
-W_MN21  = 0.46
-W_MN22  = 0.46
+W_MN21  = 0.30
+W_MN22  = 0.30
 W_MN23  = WN_OUT
 W_MN24  = WN_OUT
 W_MN3   = 0.50
@@ -51,11 +51,11 @@ W_MP3   = 0.80
 # its Q1B diffusion, P21 and P22 push their VDD ends right, and MP23's stack
 # gives way to P22's, so every drain keeps its column.
 
-L_MP11  = L
-L_MP12  = L
-L_MPWIR = L
-L_MP21  = L
-L_MP22  = L
+L_MP11  = 0.25
+L_MP12  = 0.25
+L_MPWIR = 0.31
+L_MP21  = 0.25
+L_MP22  = 0.25
 
 # ----------------------------------------------------------------------------
 # Rows

@@ -34,30 +34,30 @@ VDD     supply     1.2 V
 VSS     supply     ground
 ======  =========  ==========================================================
 
-The devices are listed below, as in ``cells/DIV3_WN/DIV3_WN.spice``. Every
-length is 0.13 um.
+The devices are listed below, as in ``cells/DIV3_WN/DIV3_WN.spice``, at the
+sizes of the power-delay search (section 9).
 
-=======  ====  ==========================  ==========  ==========
-Device   Type  Drain, gate, source         Width (um)  Stage
-=======  ====  ==========================  ==========  ==========
-MP11     p     X1, Q2B, VDD                0.30        FF1 first
-MN11     n     X1, CLK, VSS                0.46        FF1 first
-MP12     p     Z1, CLK, VDD                0.30        FF1 second
-MN12     n     Z1, X1, VSS                 0.46        FF1 second
-MP13     p     Q1B, Z1, VDD                0.70        FF1 output
-MN13     n     Q1B, CLK, M1                0.35        FF1 output
-MN14     n     M1, Z1, VSS                 0.35        FF1 output
-MP21     p     X2, Q2B, VDD                0.30        FF2 first
-MPWIR    p     X2, VSS, Q1B                0.30        P_WIR
-MN21     n     X2, CLK, VSS                0.46        FF2 first
-MP22     p     Z2, CLK, VDD                0.30        FF2 second
-MN22     n     Z2, X2, VSS                 0.46        FF2 second
-MP23     p     Q2B, Z2, VDD                0.70        FF2 output
-MN23     n     Q2B, CLK, M2                0.35        FF2 output
-MN24     n     M2, Z2, VSS                 0.35        FF2 output
-MP3      p     Y, Q1B, VDD                 0.80        output
-MN3      n     Y, Q1B, VSS                 0.50        output
-=======  ====  ==========================  ==========  ==========
+=======  ====  ==========================  ==========  ===========  ==========
+Device   Type  Drain, gate, source         Width (um)  Length (um)  Stage
+=======  ====  ==========================  ==========  ===========  ==========
+MP11     p     X1, Q2B, VDD                0.30        0.25         FF1 first
+MN11     n     X1, CLK, VSS                0.30        0.13         FF1 first
+MP12     p     Z1, CLK, VDD                0.30        0.25         FF1 second
+MN12     n     Z1, X1, VSS                 0.30        0.13         FF1 second
+MP13     p     Q1B, Z1, VDD                0.40        0.13         FF1 output
+MN13     n     Q1B, CLK, M1                0.35        0.13         FF1 output
+MN14     n     M1, Z1, VSS                 0.35        0.13         FF1 output
+MP21     p     X2, Q2B, VDD                0.30        0.25         FF2 first
+MPWIR    p     X2, VSS, Q1B                0.30        0.31         P_WIR
+MN21     n     X2, CLK, VSS                0.30        0.13         FF2 first
+MP22     p     Z2, CLK, VDD                0.30        0.25         FF2 second
+MN22     n     Z2, X2, VSS                 0.30        0.13         FF2 second
+MP23     p     Q2B, Z2, VDD                0.40        0.13         FF2 output
+MN23     n     Q2B, CLK, M2                0.35        0.13         FF2 output
+MN24     n     M2, Z2, VSS                 0.35        0.13         FF2 output
+MP3      p     Y, Q1B, VDD                 0.80        0.13         output
+MN3      n     Y, Q1B, VSS                 0.50        0.13         output
+=======  ====  ==========================  ==========  ===========  ==========
 
 The state sequence is derived in ``doc/div3_wn_states.rst``. Read as
 (Q2b, Q1b) 0.4 input periods after each rising CLK edge, the state steps 11,
@@ -197,11 +197,12 @@ output inverter, so the node that closes the loop carries only the two
 first-stage gates, while the inverter's gate adds capacitance to Q1b and so
 damps its charge share with X2.
 
-Searched again from there with Y from Q1b, the series stage ends at the
-widths that are drawn (section 1). The model then gives 31.7 fJ at 3 GHz,
-152.1 fJ at 0.5 GHz, a hold of 0.828 VDD and 4.61 GHz at the typical corner,
-against 30.7 fJ, 150.5 fJ, 0.820 VDD and 5.04 GHz from the drawn cell's own
-extraction (``make corners``, section 3).
+Searched again from there with Y from Q1b, the series stage ended at the
+widths of the first drawing (commit 811326f). The model then gave 31.7 fJ at
+3 GHz, 152.1 fJ at 0.5 GHz, a hold of 0.828 VDD and 4.61 GHz at the typical
+corner, against 30.7 fJ, 150.5 fJ, 0.820 VDD and 5.04 GHz from that
+drawing's own extraction. Section 9 sizes the cell again with every device
+and the ratioed lengths free.
 
 Y is then high for 1.58 to 1.65 input periods in each output period instead
 of 0.62 to 0.79 (``make corners`` and section 4). The TFF_R of the
@@ -263,3 +264,74 @@ the merged net still reads 0.56 VDD (typical) and 0.64 VDD (slow) in state
 11, above the VDD/2 read. The speed row misses it too, because the shorted
 cell still divides up to 4.57 GHz at the typical corner. Both misses stand in
 ``signoff/pending``.
+
+9. Power-Delay Sizing
+---------------------
+
+The sizing of section 4 varied only the nMOS and output pull-up widths. The
+ratioed pull-ups (P11, P12, P21 and P22), P_WIR and every length stayed at
+their first values, and those pull-ups set the current that the first and
+second stages draw whenever CLK fights their data devices. ``make
+pdp-sizing`` sizes the cell again with ``fulcrum/sizing.py --pdp``, from the
+first drawing's schematic and on its extracted wiring, with every device
+free:
+
+- the lengths of P11 and P21, of P12 and P22, and of P_WIR, each from
+  0.13 to 0.31 um in 0.03 um steps. P11 and P12 share one VDD diffusion
+  between the X1 and Z1 drains; it shrinks to its least contacted width
+  (0.38 um) as the gates grow, so the drains keep their columns and their
+  1.02 um spacing, which leaves 0.32 um for each gate. The nMOS stay 0.13 um
+  long, because a ratioed stage's current is set by its pull-up in
+  saturation;
+- the widths in 0.05 um steps: the four ratioed pull-ups and P_WIR together
+  (they share two stacks) from 0.30 um, one contacted diffusion, to 0.46 um;
+  the first-stage nMOS from 0.30 to 0.76 um; the output pull-ups up to the
+  PMOS band's 0.90 um; the output series pairs from 0.35 um, one drain
+  contact in the NMOS window, to 0.66 um; and the output inverter from its
+  drawn 0.80/0.50 um upwards, because the drive table of Y into a TFF_R
+  clock pin sets it and the sizer does not run that table.
+
+The objective is the geometric mean of the energies per input cycle at
+f_floor and at f_rated at the typical corner, so that a share saved at
+either frequency counts alike. The constraints are those of section 4: the
+hold at all five corners, the sequence at f_floor everywhere and at
+f_rated at both CI corners, and division at 1.2 times f_rated at both CI
+corners. They gain one more, division at f_rated at both CI corners with
+CLK through the block's clock buffer (two INV_X1) that also drives DIV23's
+clock pin. Each group moves one step up, repeated while each step
+improves, up to three steps, and otherwise down, in two passes; a search
+costs at most 72 evaluations. The candidates take pre_layout=0, as the
+extraction does: a first search with the kit's default (pre_layout=1, which
+counts the fringe and overlap capacitance twice beside the wiring)
+stopped at 0.22 and 0.16 um for the two pull-up lengths, where it lost the
+division at 3.6 GHz.
+
+The search took 41 evaluations in 842 s on four cores. It ended with the
+ratioed pull-ups 0.25 um long, P_WIR at its 0.31 um bound, the first-stage
+nMOS at 0.30 um and the output pull-ups at 0.40 um, and the cell was drawn
+again at those sizes on its 22 sites (section 1). The tables below come
+from ``make pdp-tables``. The drawn figures are measured on the extracted
+netlists at all five corners with the bench of section 2, the start point
+on the extraction of commit 811326f and the end point on the redrawn cell;
+the static currents are operating points with CLK held
+(``fulcrum/static.py``), as the Liberty's leakage is.
+
+.. include:: DIV3_WN_pdp.rst
+
+At the typical corner the energy per input cycle falls from 150.5 to 86.7 fJ
+at 0.5 GHz (0.58 times) and from 30.7 to 21.4 fJ at 3 GHz (0.70 times). The
+current with CLK held low falls from 102.6 to 38.3 uA. The highest
+frequency falls from 5.04 to 4.65 GHz (typical) and from 3.17 to 2.63 GHz
+(slow), still 1.55 and 1.75 times the rows' 3.0 and 1.5 GHz, and the least
+hold from 0.807 to 0.796 VDD, at the slow corner now. The model's figures at
+the end point lie within 0.2 fJ of the drawn cell's energies and 0.22 GHz
+of its highest frequencies.
+
+With CLK held high the slow corner draws more than the typical one (26.3
+against 14.8 uA). Without a clock the state is not held, and the operating
+point settles with Q2B at 0.17 V at the slow corner, so both first stages
+conduct, against 0.77 V at the typical corner, where P11 and P21 are almost
+off. The search ended at the bound
+of P_WIR's length, whose last step saved 0.8 fJ at 0.5 GHz. A longer P_WIR
+needs its stack redrawn past the first stack's spacing, which was not done.
+
