@@ -53,12 +53,12 @@ W_PBUF  = 0.85
 # ----------------------------------------------------------------------------
 # DIV23.spice holds the same lengths and changes with this table.  Every
 # other gate is L long.  Each length below may take 0.13 to 0.31 with any
-# width above.  The Q2B and MC pads hold their places, so P11 eats into W1;
-# P_WIR eats into its Q1B diffusion and P21 and P22 into their shared VDD
-# diffusion, so X2 and Z2 keep their columns.  PMC and P12 push Z1 right by
-# what they add over 0.13 each; everything to the right of Z1 then moves by
-# a whole site, which is the cell's 27th, so that the Y and MC pins keep
-# their Metal2 tracks.
+# width the table above allows.  The Q2B and MC pads hold their places, so
+# P11 eats into W1; P_WIR eats into its Q1B diffusion and P21 and P22 into
+# their shared VDD diffusion, so X2 and Z2 keep their columns.  PMC and P12
+# push Z1 right by what they add over 0.13 each; everything to the right of
+# Z1 then moves by a whole site, the cell's 27th, so that the Y pin keeps
+# its Metal2 track.
 
 L_MPMC  = L
 L_MP11  = L

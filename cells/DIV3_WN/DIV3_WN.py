@@ -47,9 +47,10 @@ W_MP3   = 0.80
 # ----------------------------------------------------------------------------
 # DIV3_WN.spice holds the same lengths and changes with this table.  Every
 # other gate is L long.  Each length below may take 0.13 to 0.31 with any
-# width above: P11 and P12 eat into their shared VDD diffusion, P_WIR into
-# its Q1B diffusion, P21 and P22 push their VDD ends right, and MP23's stack
-# gives way to P22's, so every drain keeps its column.
+# width the table above allows: P11 and P12 eat into their shared VDD
+# diffusion, P_WIR into its Q1B diffusion, P21 and P22 push their VDD ends
+# right and MP23's stack gives way to P22's, so every drain keeps its column
+# on 22 sites.
 
 L_MP11  = 0.25
 L_MP12  = 0.25
