@@ -191,23 +191,25 @@ sizing-div23: extract
 	$(PYTHON) -m fulcrum.sizing --cell DIV23 --out build/sizing/div23.json \
 		--tables doc/cells/DIV23_sizing.rst
 
-# power-delay sizing of the drawn dividers from their schematics, every
-# device and the ratioed lengths free; then the tables, with the figures of
-# the drawn cells measured by pdp-measure (LABEL=start before a redraw,
-# LABEL=end after it)
+# power-delay sizing of the dividers from their first drawings' schematics
+# (kept as test cases) on the present drawings' wiring, every device and the
+# ratioed lengths free; then the tables, with the figures of the drawn cells
+# measured by pdp-measure (LABEL=start before a redraw, LABEL=end after it)
 PDP_CELLS := DIV3_WN DIV23
 LABEL     ?= end
+WORKERS   ?= 4
 
 pdp-sizing: extract
 	for cell in $(PDP_CELLS); do \
-		$(PYTHON) -m fulcrum.sizing --cell $$cell --pdp --workers 4 \
+		$(PYTHON) -m fulcrum.sizing --cell $$cell --pdp --workers $(WORKERS) \
+			--schematic tests/cases/$${cell}_start.spice \
 			--folder build/sizing/pdp_$$cell --out build/sizing/pdp_$$cell.json || exit 1; \
 	done
 
 pdp-measure: extract lef
 	for cell in $(PDP_CELLS); do \
 		$(PYTHON) -m fulcrum.sizing --cell $$cell --measure build/extracted/$$cell.spice \
-			--lef build/views/lef/$$cell.lef --label $(LABEL) --workers 4 \
+			--lef build/views/lef/$$cell.lef --label $(LABEL) --workers $(WORKERS) \
 			--folder build/sizing/measure_$${cell}_$(LABEL) \
 			--out build/sizing/measure_$${cell}_$(LABEL).json || exit 1; \
 	done

@@ -73,8 +73,9 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - Only the layout source is patched, and the build remakes only the GDS and LEF of DIV3_WN.
      - Covered by the sign-off fault check on ``tests/faults/pwir_short.patch``, which patches
        ``cells/DIV3_WN/DIV3_WN.py`` alone. Its entries fail lvs and spec:div3_wn_q1b_hold as required.
-       The entries on spec:div3_wn_sequence and spec:div3_wn_fmax_typ miss it (R13), pending rows
-       ``fulcrum:faults:pwir_short_sequence`` and ``fulcrum:faults:pwir_short_fmax``.
+       The entry on spec:div3_wn_sequence catches it at the slow corner since the power-delay
+       redraw (R21); the entry on spec:div3_wn_fmax_typ misses it (R13), pending row
+       ``fulcrum:faults:pwir_short_fmax``.
    * - R5
      - The generators wrote into ``views/``, and the rebuilt check then compared a view with itself, or
        with a ``build/`` file that nothing wrote. A stale view passed.
@@ -192,10 +193,11 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - High
      - The bench reads the state pair and Q1b's level, and two more fault entries judge the short by
        spec:div3_wn_sequence and spec:div3_wn_q1b_hold. The merged net keeps the name Q1B.
-     - The hold entry catches it (0.557 VDD typical, 0.606 VDD slow, ``signoff run``), and the merged
-       net is named q1b in the fault's netlist. In the redrawn cell the merged net reads 0.56 VDD
-       (typical) in state 11, above VDD/2, so the sequence entry misses it, and so does a speed entry
-       (4.57 GHz typical with the short). Pending rows ``fulcrum:faults:pwir_short_sequence`` and
+     - The hold entry catches it (0.482 VDD typical, 0.524 VDD slow, ``signoff run`` on the
+       power-delay redraw), and the merged net is named q1b in the fault's netlist. The sequence
+       entry catches it at the slow corner since that redraw; on the drawing before it the merged
+       net read 0.56 VDD (typical) in state 11, above VDD/2, and the entry missed it. A speed entry
+       still misses it (3.45 GHz typical with the short), pending row
        ``fulcrum:faults:pwir_short_fmax``.
    * - R14
      - The two TFF_R sum four DIV23 periods, so an output period is 2a + 3b input periods with
@@ -260,8 +262,27 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        run`` differs from the committed one by more than its step, and by ``tests/test_stamp.py``
        (a changed netlist fails, one step off passes, two steps off fails, a missing or garbled
        file fails). The critical-charge results have no stamp yet, pending row ``own:qcrit``.
+   * - R21
+     - The sizer varied only nMOS and output pull-up widths. The ratioed pull-ups of the first and
+       second stages (P11, P12, P21, P22), P_WIR and every length stayed at their first values,
+       and those pull-ups set the current that made DIV3_WN draw 1.63 times the kit divider's
+       energy at 0.5 GHz.
+     - High
+     - ``fulcrum/sizing.py --pdp`` varies every device of DIV3_WN and DIV23 with the lengths of the
+       ratioed pull-ups, P_WIR and PMC, within the bounds the drawn stacks take. Its objective is
+       the geometric mean of the typical energies at f_floor and f_rated; its constraints are the
+       hold at five corners, the sequence, division at 1.2 times f_rated and division through the
+       block's clock buffer at both CI corners, in both MC modes for DIV23. Its candidates take
+       the drawn device parameters and, for DIV23, the whole output buffer. Both cells are drawn
+       again at its end points; DIV23 takes a 27th site.
+     - Covered by ``tests/test_sizing_pdp.py`` (a length bound just past the drawn stack refused,
+       two scores in both orders, a candidate failing one constraint at one corner rejected, a
+       fixed search length), ``tests/test_static_hand.py`` (the static current with CLK held low
+       against the second stages' pull-ups run alone), the start and end tables of
+       ``doc/cells/DIV3_WN_study.rst`` section 9 and ``doc/div23_states.rst`` section 11, and the
+       spec rows of both cells in ``signoff run signoff/fulcrum.toml``.
 
-R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17 and R19 are covered now, and R4 and R13 are covered
-but for the two fault entries that miss. R3 and S2 are covered for the cells drawn so far. R6 is covered
+R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19 and R21 are covered now, and R4 and R13 are covered
+but for the speed fault entry that misses. R3 and S2 are covered for the cells drawn so far. R6 is covered
 on the cells, their abutted pairs and the first routed block, and R7, R9 and R15 are not built
 yet.

@@ -259,3 +259,73 @@ limit, and ``tests/test_drive_hand.py`` simulates DIV23's schematic into
 TFF_R's clock pin and the wire in a deck of its own.
 
 .. include:: cells/drive.rst
+
+11. Power-Delay Sizing
+----------------------
+
+The width search of ``make sizing-div23`` (``doc/cells/DIV23_sizing.rst``)
+varied only the nMOS and output pull-up widths, and its end point was not
+drawn. ``make pdp-sizing`` sizes DIV23 again as DIV3_WN is sized (section 9
+of ``doc/cells/DIV3_WN_study.rst``): the lengths of P11 and P21, of P12 and
+P22 and of P_WIR from 0.13 to 0.31 um, the widths of the divider core within
+the bounds its stacks take, the objective the geometric mean of the typical
+energies at f_floor and f_rated with MC low, and the constraints of that
+search in both MC modes, division through the block's clock buffer
+included. Its candidates hold the whole drawn output buffer, whose later
+stages keep their drawn widths.
+
+Three drawings before this one showed what the search must also hold:
+
+- A first search modelled only the buffer's first stage. Its end point
+  (P21 0.30 um, the first-stage nMOS 0.30 um, FF2's output pair 0.45 um and
+  the output pull-ups 0.55 um) passed the buffered clock in the model but
+  not on its own extraction at the typical corner, and the same model with
+  the whole buffer failed it too. The candidates now hold the buffer.
+- The second search kept the devices that drive Q2B's edges (P23 with P13,
+  FF2's output pair and the first-stage nMOS) from shrinking below their
+  drawn widths. Its end point (P21 0.30 um wide and 0.25 um long, P_WIR
+  0.25 um, P12 and P22 0.22 um, PMC 0.22 um) passed the buffered clock, but
+  the characteriser stopped at the slow corner: Y fell 487 to 522 ps after
+  the falling CLK edge and did not finish within the 0.5 ns clock phase it
+  is read in, because X2 rose more slowly through the narrow, long P21.
+- The third search held one more constraint, below. Its end point (P21
+  0.30 um, P12 and P22 0.25 um long, P_WIR 0.31 um, PMC 0.22 um long, PMC
+  and P11 0.36 um wide) met it, but the characteriser stopped at the
+  typical corner on MC's setup against the falling CLK edge: the setup came
+  to -3.4 ps, and the cell still worked 30 % short of it, so the value could
+  not be shown to bound a failure. PMC and P11 charge W1 and X1 while CLK
+  is low and so set that setup, and the sizer does not run it, so they now
+  keep their drawn sizes.
+
+The added constraint: at the slow corner, with 0.5 ns clock phases and
+128 ps clock edges (the max_transition of the first drawing's CLK), Y must
+reach 80 % of VDD within the phase of the rising CLK edge before each of its
+rises and 20 % within the phase of the falling edge before each of its
+falls, as the characteriser reads its arcs. Run on the extractions, this
+check passed the first drawing and failed the second one by 107 to 115 ps,
+as the characteriser did.
+
+The search, with PMC and P11 held, took 37 evaluations in 1338 s on six
+cores. It narrowed P21 from 0.46 to 0.30 um, drew P12 and P22 0.25 um long
+and P_WIR 0.31 um long (its bound), and kept every other device. The longer
+P12 pushes Z1 right, so the cell takes a 27th site (12.96 um by 5.04 um,
+65.32 um2), and a third tie on the n+ ring keeps the ring's middle within
+the latch-up rule's distance of a tie. The characteriser and every sign-off
+row of DIV23 pass on the redrawn cell. The tables below come from ``make
+pdp-tables``. The drawn figures are measured on the extracted netlists at
+all five corners with the bench of the search, the start point on the
+extraction of commit 811326f and the end point on the redrawn cell; the
+static currents are operating points with CLK held and MC low.
+
+At the typical corner the energy per input cycle falls from 162.1 to
+111.7 fJ at 0.5 GHz (0.69 times) and from 38.7 to 32.7 fJ at 3 GHz with MC
+low, and from 115.1 to 80.9 fJ and 36.5 to 31.7 fJ with MC high. The current
+with CLK held low falls from 124.7 to 68.3 uA. The highest frequency with MC
+high falls from 5.81 to 4.31 GHz (typical) and from 3.58 to 2.72 GHz (slow),
+still 1.44 and 1.81 times the rows' 3.0 and 1.5 GHz, while with MC low it
+stays at 5.04 GHz (typical) and rises to 4.01 GHz (slow). The least hold
+rises from 0.751 to 0.773 VDD. The area grows by one site, 3.8 %. The
+model's figures at the end point lie within 0.3 fJ and 0.16 GHz of the
+drawn cell's at both CI corners.
+
+.. include:: cells/DIV23_pdp.rst

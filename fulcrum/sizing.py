@@ -17,6 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
 
+import numpy as np
+
 from fulcrum import bench
 from fulcrum import corners as cn
 from fulcrum import divider as dv
@@ -72,6 +74,7 @@ BASE = {
 }
 
 L_LEAST = 0.13
+LOW_SHARE, HIGH_SHARE = 0.2, 0.8   # edge ends, as the characteriser reads them
 
 # Each variable is a group of widths that share one finger stack in the
 # drawing, so they move together, with the bounds the drawn stacks take.
@@ -360,7 +363,7 @@ def score(results, objective=rated_energy):
             if short > 0:
                 violation += short
                 feasible = False
-        checked = ("floor_ok", "rated_ok", "margin_ok", "buffered_ok") \
+        checked = ("floor_ok", "rated_ok", "margin_ok", "buffered_ok", "phase_ok") \
             if result["corner"] in CI_CORNERS else ("floor_ok",)
         for key in checked:
             if key in result and not result[key]:
@@ -807,10 +810,16 @@ LENGTHS = {"DIV3_WN": {"MP11":  "lp1",
 PDP_VARIABLES = {
     "DIV3_WN": (("lp1",), ("lp2",), ("lpwir",), ("p1", "p2", "pwir"), ("n1", "n2"),
                 ("p3",), ("n3", "nz"), ("pout",), ("nout",)),
-    "DIV23":   (("lp1",), ("lp2",), ("lpwir",), ("lpmc",), ("pmc", "p11"), ("p1",), ("p2",),
-                ("pwir",), ("n1", "n2"), ("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"),
-                ("pout",), ("nout",)),
+    "DIV23":   (("lp1",), ("lp2",), ("lpwir",), ("p1",), ("p2",), ("pwir",), ("n1", "n2"),
+                ("p3",), ("n3", "nz"), ("n3_ff2", "nz_ff2"), ("pout",), ("nout",)),
 }
+
+# DIV23's MC setup and hold against the falling CLK edge ride on PMC and P11,
+# which charge W1 and X1 while CLK is low.  A search that narrowed both to
+# 0.36 um and drew PMC 0.22 um long brought the setup to -3.4 ps at the
+# typical corner, where the characteriser could no longer show it failing
+# 30 % short of its value.  The sizer does not run those constraints, so
+# PMC and P11 keep their drawn sizes.
 
 # Each pull-up length ends at LENGTH_MOST: in DIV3_WN's first stack the VDD
 # diffusion between P11 and P12 shrinks to its least contacted width as the
@@ -1034,6 +1043,79 @@ def buffered_divides(setup, cell, mode, other_netlist):
 
 
 # ----------------------------------------------------------------------------
+# Output edge within one clock phase
+# ----------------------------------------------------------------------------
+# The characteriser reads each CLK-to-Y arc of a divider with a clock that
+# changes every 0.5 ns, and needs Y to finish its edge, to 20 or 80 % of
+# VDD, within the phase of the clock edge that starts it.  Its slowest clock
+# edge is the CLK max_transition, 128 ps (20-80 %) at the slow corner for
+# DIV23's first drawing.  DIV23's Y rises after a rising CLK edge and falls
+# after the falling edge that follows.
+
+EDGE_PHASE  = 0.5e-9
+EDGE_SLEW   = 128e-12
+EDGE_CORNER = "slow_1p08V_125C"
+EDGE_READS  = 6                    # least Y edges of each sense judged
+
+
+def phase_misses(time, clock_starts, output, vdd, settle):
+    """Y edges after time settle that do not reach 20 or 80 % of VDD within
+    EDGE_PHASE of the start of the clock edge before them that starts them:
+    a rising CLK edge for a rising Y, a falling one for a falling Y.
+    clock_starts maps True (rising) and False (falling) to edge start times.
+    Returns (time, late by) of each miss."""
+    misses, counts = [], {}
+    for rising, level in ((True, HIGH_SHARE * vdd), (False, LOW_SHARE * vdd)):
+        starts = np.asarray(clock_starts[rising])
+        middles = dv.crossings(time, output, vdd / 2, rising)
+        ends = dv.crossings(time, output, level, rising)
+        middles = middles[middles > settle]
+        counts[rising] = len(middles)
+        for middle in middles:
+            before = starts[starts < middle]
+            if not len(before):
+                raise dv.JudgeError(f"a Y edge at {middle:.4g} s has no clock edge before it")
+            end = ends[ends >= middle]
+            late = (end[0] if len(end) else float("inf")) - (before[-1] + EDGE_PHASE)
+            if late > 0:
+                misses.append((float(middle), float(late)))
+    for rising, count in counts.items():
+        if count < EDGE_READS:
+            raise dv.JudgeError(f"{count} {'rising' if rising else 'falling'} Y edges after "
+                                f"settling, {EDGE_READS} needed")
+    return misses
+
+
+def phase_edges_ok(setup, cell, mode, template):
+    """True when every Y edge of a run with 0.5 ns clock phases and
+    EDGE_SLEW clock edges finishes within its phase."""
+    ratio = MODES[mode][0] if cell == "DIV23" else bench.RATIO
+    period = 2 * EDGE_PHASE
+    ramp = EDGE_SLEW / (HIGH_SHARE - LOW_SHARE)
+    params = {"vdd": setup.vdd, "clk_low": setup.vdd, "clk_high": 0.0,
+              "clk_delay": period / 2 - ramp, "clk_edge": ramp,
+              "clk_width": period / 2 - ramp, "clk_period": period}
+    periods = ratio * (bench.SETTLE + EDGE_READS + 1) + 1
+    initial = {f"xdut.{node}": value
+               for node, value in bench.start_state("11", setup.vdd).items()}
+    run = bench.transient(setup, template, params, initial, periods * period,
+                          bench.PROBES[1:])
+    folder = setup.folder / "phase"
+    spice.run(folder, run)
+    wave = spice.read_wrdata(folder / "wave.txt", bench.PROBES)
+    # CLK starts high: each falling edge starts half a period before a rising one
+    starts = {True:  [k * period - ramp for k in range(1, periods + 1)],
+              False: [k * period - period / 2 - ramp for k in range(1, periods + 1)]}
+    misses = phase_misses(wave["time"], starts, wave["v(y)"], setup.vdd,
+                          ratio * bench.SETTLE * period)
+    if misses:
+        middle, late = misses[0]
+        runs.say(f"# {cell}, MC {mode}: a Y edge at {middle:.4g} s ends {late * 1e12:.0f} ps "
+                 f"past its clock phase")
+    return not misses
+
+
+# ----------------------------------------------------------------------------
 # Power-delay runs
 # ----------------------------------------------------------------------------
 
@@ -1088,6 +1170,8 @@ def pdp_corner_runs(job):
             result["pulse"] = rated["pulse"]
         if name in CI_CORNERS:
             result["buffered_ok"] = buffered_divides(setup, cell, mode, other)
+        if name == EDGE_CORNER and cell == "DIV23":
+            result["phase_ok"] = phase_edges_ok(setup, cell, mode, folder / "bench.sp")
         if full:
             result["fmax"] = bench.highest_contiguous(divides, bench.FMAX_LOW, bench.FMAX_HIGH)
             result["start"] = starts()
@@ -1149,7 +1233,8 @@ PDP_TABLE = (("hold",          "Q1b hold (VDD)",    1,     "{:.3f}"),
              ("start",         "Start (cycles)",    1,     "{:.0f}"))
 
 PDP_CHECKS = (("floor_ok", "f_floor"), ("rated_ok", "f_rated"),
-              ("margin_ok", "1.2 f_rated"), ("buffered_ok", "buffered"))
+              ("margin_ok", "1.2 f_rated"), ("buffered_ok", "buffered"),
+              ("phase_ok", "Y edge in one phase"))
 
 
 def pdp_division(result):

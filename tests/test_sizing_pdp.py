@@ -5,6 +5,7 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fulcrum import sizing as sz, spice
@@ -55,7 +56,7 @@ def test_length_bound_just_past_the_drawn_stack_is_refused():
 
 def test_length_below_the_least_and_narrow_width_are_refused():
     variables = sz.PDP_VARIABLES["DIV23"]
-    short = {**sz.PDP_BOUNDS["DIV23"], ("lpmc",): (0.12, 0.31, 0.03)}
+    short = {**sz.PDP_BOUNDS["DIV23"], ("lp2",): (0.12, 0.31, 0.03)}
     with pytest.raises(sz.BoundError, match="below the least length"):
         sz.check_bounds(short, variables)
     narrow = {**sz.PDP_BOUNDS["DIV23"], ("p2",): (0.25, 0.46, 0.05)}
@@ -344,3 +345,65 @@ def test_div23_output_edge_devices_may_only_grow():
     start = start_of("DIV23")
     for group in (("p3",), ("n3_ff2", "nz_ff2"), ("n1", "n2")):
         assert bounds[group][0] == start[group[0]]
+
+
+# ----------------------------------------------------------------------------
+# Output edge within one clock phase
+# ----------------------------------------------------------------------------
+
+VDD = 1.08
+
+
+def square(edges, finish, period=1e-9, count=8):
+    """Y rising 0.30 ns after each rising clock start and falling finish
+    after each falling clock start, each edge a 20 ps ramp; the clock
+    starts rising at k ns and falling at k ns - 0.5 ns."""
+    points = [(0.0, 0.0)]
+    for k in range(1, count + 1):
+        rise = k * period + edges[0]
+        fall = k * period + period / 2 + finish
+        points += [(rise, 0.0), (rise + 20e-12, VDD), (fall, VDD), (fall + 20e-12, 0.0)]
+    time = np.array([t for t, _ in points])
+    value = np.array([v for _, v in points])
+    starts = {True: [k * period for k in range(1, count + 2)],
+              False: [k * period + period / 2 for k in range(0, count + 1)]}
+    return time, value, starts
+
+
+def test_y_edge_just_inside_and_just_past_its_phase():
+    # the falling edge reaches 20 % 16 ps into its 20 ps ramp
+    inside = sz.EDGE_PHASE - 16e-12 - 1e-12
+    time, value, starts = square((0.30e-9,), inside)
+    assert sz.phase_misses(time, starts, value, VDD, 0.0) == []
+    time, value, starts = square((0.30e-9,), inside + 2e-12)
+    misses = sz.phase_misses(time, starts, value, VDD, 0.0)
+    assert len(misses) == 8 and all(late == pytest.approx(1e-12, abs=1e-15)
+                                    for _, late in misses)
+
+
+def test_y_edges_are_timed_from_the_clock_edge_of_their_sense():
+    # a falling Y 0.40 ns after a falling clock start is 0.90 ns after the
+    # rising start before it: timed from the rising one it would miss
+    time, value, starts = square((0.30e-9,), 0.40e-9)
+    assert sz.phase_misses(time, starts, value, VDD, 0.0) == []
+    swapped = {True: starts[False], False: starts[True]}
+    assert sz.phase_misses(time, swapped, value, VDD, 0.0)
+
+
+def test_too_few_y_edges_or_none_before_a_clock_fail():
+    time, value, starts = square((0.30e-9,), 0.40e-9, count=4)
+    with pytest.raises(sz.dv.JudgeError, match="Y edges after settling"):
+        sz.phase_misses(time, starts, value, VDD, 0.0)
+    time, value, starts = square((0.30e-9,), 0.40e-9)
+    late = {True: [t + 1e-6 for t in starts[True]], False: starts[False]}
+    with pytest.raises(sz.dv.JudgeError, match="no clock edge before it"):
+        sz.phase_misses(time, late, value, VDD, 0.0)
+
+
+def test_phase_constraint_rejects_at_the_slow_corner():
+    assert not pdp_score(at="slow_1p08V_125C", phase_ok=False).feasible
+
+
+def test_div23_holds_pmc_and_p11():
+    groups = [name for group in sz.PDP_VARIABLES["DIV23"] for name in group]
+    assert not {"pmc", "p11", "lpmc"} & set(groups)

@@ -15,16 +15,16 @@
 XMPMC  W1  MC  VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1
 XMP11  X1  Q2B W1  VDD sg13_lv_pmos w=0.46u l=0.13u ng=1
 XMN11  X1  CLK VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1
-XMP12  Z1  CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMP12  Z1  CLK VDD VDD sg13_lv_pmos w=0.30u l=0.25u ng=1
 XMN12  Z1  X1  VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1
 XMP13  Q1B Z1  VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1
 XMN13  Q1B CLK M1  VSS sg13_lv_nmos w=0.35u l=0.13u ng=1
 XMN14  M1  Z1  VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1
 * FF2, first stage wired with P_WIR
-XMP21  X2  Q2B VDD VDD sg13_lv_pmos w=0.46u l=0.13u ng=1
-XMPWIR X2  VSS Q1B VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMP21  X2  Q2B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMPWIR X2  VSS Q1B VDD sg13_lv_pmos w=0.30u l=0.31u ng=1
 XMN21  X2  CLK VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1
-XMP22  Z2  CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMP22  Z2  CLK VDD VDD sg13_lv_pmos w=0.30u l=0.25u ng=1
 XMN22  Z2  X2  VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1
 XMP23  Q2B Z2  VDD VDD sg13_lv_pmos w=0.70u l=0.13u ng=1
 XMN23  Q2B CLK M2  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1

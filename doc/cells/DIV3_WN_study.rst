@@ -117,14 +117,15 @@ spacing can still be missed.
 ----------
 
 The five specification rows of DIV3_WN pass at both CI corners in
-``signoff run signoff/fulcrum.toml``, as listed below.
+``signoff run signoff/fulcrum.toml`` on the drawing of section 9, as listed
+below. The lowest working frequency stays 15.6 MHz at both corners.
 
 =================  ===================  ===============  ================
 Row                Limit                typ_1p20V_25C    slow_1p08V_125C
 =================  ===================  ===============  ================
 div3_wn_sequence   1                    1                1
-div3_wn_q1b_hold   at least 0.70        0.820            0.811
-div3_wn_fmax_*     3.0 / 1.5 GHz        5.04 GHz         3.17 GHz
+div3_wn_q1b_hold   at least 0.70        0.811            0.796
+div3_wn_fmax_*     3.0 / 1.5 GHz        4.65 GHz         2.63 GHz
 div3_wn_start      at most 2            1                1
 =================  ===================  ===============  ================
 
@@ -258,12 +259,16 @@ replaces much of the charge that X2 takes.
 
 The planted fault ``tests/faults/pwir_short.patch`` erases P_WIR's gate in
 the layout source, so Q1b and X2 merge into one net that keeps the name Q1B.
-It is judged four ways. LVS finds the missing pMOS, and the hold row reads
-0.557 VDD (typical) and 0.606 VDD (slow). The sequence row misses it, because
-the merged net still reads 0.56 VDD (typical) and 0.64 VDD (slow) in state
-11, above the VDD/2 read. The speed row misses it too, because the shorted
-cell still divides up to 4.57 GHz at the typical corner. Both misses stand in
-``signoff/pending``.
+It is judged four ways. On the drawing of section 9 (``signoff run
+signoff/fulcrum.toml``), LVS finds the missing pMOS, and the hold row reads
+0.482 VDD (typical) and 0.524 VDD (slow). The sequence row now catches it at
+the slow corner, where the shorted cell leaves the legal cycle; at the
+typical corner it still steps 11, 10, 00. The speed row misses it, because
+the shorted cell still divides up to 3.45 GHz at the typical corner, above
+the 3.0 GHz row; that miss stands in ``signoff/pending``. On the first
+drawing the hold row read 0.557 and 0.606 VDD, and the sequence row missed
+the short as well, because the merged net still read 0.56 and 0.64 VDD in
+state 11, above the VDD/2 read.
 
 9. Power-Delay Sizing
 ---------------------
@@ -334,4 +339,10 @@ conduct, against 0.77 V at the typical corner, where P11 and P21 are almost
 off. The search ended at the bound
 of P_WIR's length, whose last step saved 0.8 fJ at 0.5 GHz. A longer P_WIR
 needs its stack redrawn past the first stack's spacing, which was not done.
+
+One sign-off item fails on the redrawn cell and stands in ``signoff/pending``:
+at the slow corner and the largest load of Y (37.2 fF), Y falls 532 ps
+after the clock edge, past the 0.5 ns phase in which the characteriser reads
+it, and the Liberty's fall transition there (331.5 ps) is 8.7 % above
+signoff's own run (305.1 ps), against 5 % allowed.
 

@@ -52,12 +52,13 @@ module DIV23 (Y, CLK, MC);
     assign Y = ~q2b;
 
     specify
-        // typical corner, 0.017 ns input transition, 3.2 fF load
-        (posedge CLK => (Y : 1'b1)) = (0.168, 0.168);
-        (negedge CLK => (Y : 1'b0)) = (0.258, 0.258);
+        // typical corner, 0.015 ns input transition, 3.2 fF load
+        (posedge CLK => (Y : 1'b1)) = (0.164, 0.164);
+        (negedge CLK => (Y : 1'b0)) = (0.249, 0.249);
 
         // timing checks, typical corner
-        $setuphold(negedge CLK, MC, -0.0249652, 0.0349412);
+        $setuphold(negedge CLK, posedge MC, -0.0232435, 0.0326118);
+        $setuphold(negedge CLK, negedge MC, -0.0301304, 0.0419294);
     endspecify
 
 endmodule

@@ -50,9 +50,9 @@ module DIV3_WN (Y, CLK);
     assign Y = ~q1b;
 
     specify
-        // typical corner, 0.017 ns input transition, 3.2 fF load
-        (posedge CLK => (Y : 1'b1)) = (0.096, 0.096);
-        (negedge CLK => (Y : 1'b0)) = (0.139, 0.139);
+        // typical corner, 0.015 ns input transition, 3.2 fF load
+        (posedge CLK => (Y : 1'b1)) = (0.093, 0.093);
+        (negedge CLK => (Y : 1'b0)) = (0.201, 0.201);
     endspecify
 
 endmodule

@@ -30,8 +30,9 @@ datasheet, `doc/cells/CELL.rst`, with a picture of its layout. The state
 sequences of DIV3_WN and DIV23 are derived in `doc/div3_wn_states.rst` and
 `doc/div23_states.rst`, and the circuit of TFF_R is described in
 `doc/tff_r_design.rst`. The design, flip-flop form study, figures at five
-corners and comparison with the kit of DIV3_WN are in
-`doc/cells/DIV3_WN_study.rst`.
+corners, comparison with the kit and power-delay sizing of DIV3_WN are in
+`doc/cells/DIV3_WN_study.rst`, and DIV23's power-delay sizing is in section
+11 of `doc/div23_states.rst`.
 
 ## 2. Building and checking
 
@@ -106,11 +107,16 @@ capacitance of the clock nets and of every divider and TFF_R output to
 `build/block/wires.csv`. The check `routed` of `signoff run` judges the
 block's DRC and LVS, and `doc/block.rst` records its figures.
 
-Three studies run outside CI and write generated tables into `doc/cells/`:
+These studies run outside CI and write generated tables into `doc/cells/`:
 
     make corners       # the DIV3_WN bench at tt, ss, ff, sf and fs (about 7 min)
     make sizing        # flip-flop forms of DIV3_WN, sized at five corners (about 50 min)
     make sizing-div23  # DIV23 sized from its drawn widths at five corners (about 25 min)
+    make pdp-sizing    # DIV3_WN and DIV23 sized by power-delay product from their first
+                       # drawings, every device and the ratioed lengths free (about 40 min
+                       # on four cores; WORKERS=8 halves it)
+    make pdp-measure   # the drawn dividers' figures at five corners (LABEL=start or end)
+    make pdp-tables    # the start and end tables of both searches
     make kit-compare   # a divide-by-3 of kit cells, measured as DIV3_WN (about 15 min)
 
 The project needs the sign-off command `signoff`, which is installed on the
