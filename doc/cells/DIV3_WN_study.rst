@@ -205,8 +205,9 @@ corner, against 30.7 fJ, 150.5 fJ, 0.820 VDD and 5.04 GHz from that
 drawing's own extraction. Section 9 sizes the cell again with every device
 and the ratioed lengths free.
 
-Y is then high for 1.58 to 1.65 input periods in each output period instead
-of 0.62 to 0.79 (``make corners`` and section 4). The TFF_R of the
+Y was then high for 1.58 to 1.65 input periods in each output period instead
+of 0.62 to 0.79 (``make corners`` on the first drawing, and section 4); on
+the drawing of section 9 it is high for 1.70 to 1.81. The TFF_R of the
 divide-by-12 thus gets a clock pulse of about 550 ps at 3 GHz instead of
 about 250 ps. The reference document takes its output at Q2b (its section
 3), so this is a second departure from it.
@@ -221,15 +222,18 @@ DIV3_WN is. ``make kit-compare`` gave the table below.
 
 .. include:: DIV3_WN_kit.rst
 
-At the typical corner DIV3_WN draws 150.5 fJ an input cycle at 0.5 GHz,
-1.63 times the kit divider's 92.1 fJ, and 30.7 fJ at 3 GHz, where the kit
+``make kit-compare`` was run again for the drawing of section 9 and gave the
+same table. At the typical corner DIV3_WN now draws 86.7 fJ an input cycle
+at 0.5 GHz, 0.94 times the kit divider's 92.1 fJ (the first drawing drew
+150.5 fJ, 1.63 times), and 21.4 fJ at 3 GHz (30.7 fJ before), where the kit
 divider no longer divides by 3 (its highest frequency is 2.76 GHz). The
 E-TSPC first and second stages still draw current whenever CLK fights their
-data devices, whatever the clock frequency, so DIV3_WN takes more energy a
-cycle than the kit's static flip-flops at low frequency and less at high
-frequency. Its highest frequency is 5.04 GHz against 2.76 GHz (typical) and
-3.17 GHz against 1.69 GHz (slow), and it takes 53.22 um2 against 105.24 um2
-for the three kit cells. These figures are reported and gate nothing.
+data devices, whatever the clock frequency; the longer pull-ups of section 9
+cut that current enough to bring DIV3_WN below the kit's static flip-flops
+at 0.5 GHz as well. Its highest frequency is 4.65 GHz against 2.76 GHz
+(typical) and 2.63 GHz against 1.69 GHz (slow), and it takes 53.22 um2
+against 105.24 um2 for the three kit cells. The DIV3_WN figures are those of
+``make corners`` (section 3). These figures are reported and gate nothing.
 
 7. Checks Against Independent Calculations
 ------------------------------------------
