@@ -305,7 +305,7 @@ falls, as the characteriser reads its arcs. Run on the extractions, this
 check passed the first drawing and failed the second one by 107 to 115 ps,
 as the characteriser did.
 
-The search, with PMC and P11 held, took 37 evaluations in 1338 s on six
+The search, with PMC and P11 held, took 36 evaluations in 1338 s on six
 cores. It narrowed P21 from 0.46 to 0.30 um, drew P12 and P22 0.25 um long
 and P_WIR 0.31 um long (its bound), and kept every other device. The longer
 P12 pushes Z1 right, so the cell takes a 27th site (12.96 um by 5.04 um,

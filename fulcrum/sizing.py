@@ -964,8 +964,14 @@ def walk_steps(size, best, variables, bounds, trial, passes=PASSES, repeat=REPEA
     return size, best, history
 
 
+def evaluations(history, start, end):
+    """Candidates a search evaluated: the start and each step of history
+    (which begins with the start), and the end once more when it moved."""
+    return len(history) + (end != start)
+
+
 def most_evaluations(variables, passes=PASSES, repeat=REPEAT):
-    """Longest walk_steps can be, by count."""
+    """Longest walk_steps can be, by count, beside the start and the end."""
     return passes * len(variables) * (repeat + 1)
 
 
@@ -1375,8 +1381,7 @@ def main_pdp(args, command):
     wall = monotonic() - began
     report = {"cell": cell, "command": command, "extracted": shown(extracted),
               "objective": "geometric mean of the typical energies at f_floor and f_rated",
-              "wall_seconds": round(wall, 1), "evaluations": len(history) + 1
-              + (end != start),
+              "wall_seconds": round(wall, 1), "evaluations": evaluations(history, start, end),
               "start": summary(dict(start), first), "chosen": summary(end, final),
               "steps": [summary(s, r) for s, r in history]}
     print(f"{cell}: feasible={final.feasible} objective={final.energy * 1e15:.1f} fJ "

@@ -407,3 +407,10 @@ def test_phase_constraint_rejects_at_the_slow_corner():
 def test_div23_holds_pmc_and_p11():
     groups = [name for group in sz.PDP_VARIABLES["DIV23"] for name in group]
     assert not {"pmc", "p11", "lpmc"} & set(groups)
+
+
+def test_evaluations_count_the_start_the_steps_and_a_moved_end():
+    start = {"lp1": 0.13}
+    history = [(start, None), ({"lp1": 0.16}, None), ({"lp1": 0.19}, None)]
+    assert sz.evaluations(history, start, {"lp1": 0.19}) == 4
+    assert sz.evaluations(history, start, dict(start)) == 3

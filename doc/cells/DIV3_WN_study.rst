@@ -308,14 +308,14 @@ f_rated at both CI corners, and division at 1.2 times f_rated at both CI
 corners. They gain one more, division at f_rated at both CI corners with
 CLK through the block's clock buffer (two INV_X1) that also drives DIV23's
 clock pin. Each group moves one step up, repeated while each step
-improves, up to three steps, and otherwise down, in two passes; a search
-costs at most 72 evaluations. The candidates take pre_layout=0, as the
-extraction does: a first search with the kit's default (pre_layout=1, which
-counts the fringe and overlap capacitance twice beside the wiring)
-stopped at 0.22 and 0.16 um for the two pull-up lengths, where it lost the
-division at 3.6 GHz.
+improves, up to three steps, and otherwise down, in two passes; a walk
+takes at most 72 steps beside its start and end. The candidates take
+pre_layout=0, as the extraction does: a first search with the kit's default
+(pre_layout=1, which counts the fringe and overlap capacitance twice beside
+the wiring) stopped at 0.22 and 0.16 um for the two pull-up lengths, where
+it lost the division at 3.6 GHz.
 
-The search took 41 evaluations in 842 s on four cores. It ended with the
+The search took 40 evaluations in 842 s on four cores. It ended with the
 ratioed pull-ups 0.25 um long, P_WIR at its 0.31 um bound, the first-stage
 nMOS at 0.30 um and the output pull-ups at 0.40 um, and the cell was drawn
 again at those sizes on its 22 sites (section 1). The tables below come
