@@ -27,6 +27,7 @@ from fulcrum import netlist_hash
 from fulcrum import rst
 from fulcrum import runs
 from fulcrum import spice
+from fulcrum import static
 
 ROOT      = spice.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -1347,7 +1348,6 @@ def main_pdp(args, command):
             write_pdp_tables(args.out, args.measured, args.pdp_tables)
             return 0
         if args.measure:
-            from fulcrum import static
             began = monotonic()
             folder = Path(args.folder or ROOT / "build" / "sizing" / f"measure_{cell}")
             result = measure_drawn(cell, args.measure, folder, other, args.workers or 4)
@@ -1375,7 +1375,7 @@ def main_pdp(args, command):
         folder = Path(args.folder or ROOT / "build" / "sizing" / f"pdp_{cell}")
         end, first, final, history = search_pdp(cell, caps, folder, start, other,
                                                 args.workers or 4)
-    except (spice.SpiceError, OSError, ValueError, KeyError) as error:
+    except (spice.SpiceError, static.StaticError, OSError, ValueError, KeyError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     wall = monotonic() - began
