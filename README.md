@@ -79,6 +79,21 @@ max_capacitance against the clock pin plus 10 fF of wire at both corners. It
 fails the Verilog and datasheets stage of `make check` when a net is over its
 limit.
 
+The bench `constraint` of `signoff run` (`fulcrum/constraint_bench.py`)
+checks the published constraints of MC and RN at the ends of their slew
+ranges. It reads the Liberty of each corner and looks every value up at a
+CLK slew of 10 ps and at CLK's max_transition (also at 100 ps for TFF_R),
+and at a pin slew of 10 ps and at the pin's max_transition, interpolated
+where the table has an index. The change is placed one tolerance inside the
+value, which is 2 ps or 5 % of it, whichever is larger. MC of DIV23, rising
+and falling, is judged against the falling CLK edge that samples it at
+1 GHz, and the Y period that this edge starts must show the new ratio inside
+setup_falling and the old one past hold_falling. RN of TFF_R is released
+against one rising CLK edge, and Q must be set inside recovery_rising and
+must stay below VDD/2 past removal_rising. Every case is printed with its
+outcome, and the rows `constraint_div23_mc` and `constraint_tff_r_rn` hold
+the number of failing cases to zero.
+
 The library's own hardening rules are checked by the QA deck `rules/qa.drc`, a
 KLayout DRC script that `fulcrum/qa.py` runs and judges (`make qa`). In each
 hardened cell the p+ ring must hold every NMOS diffusion and the n+ ring every
