@@ -3,9 +3,9 @@ Design Review
 
 The findings below come from the design review of the architecture plan (R1 to R10), from a second
 review of the plan (S1 and S2), from the review of the changed plan after the first drawing (R11 to
-R15) and from the third review of the landed library (R16, R17 and R19). Each row names the test or
-run that covers the finding or, where that part is not built yet, the row of ``signoff/pending``
-that stands for it.
+R15), from the third review of the landed library (R16, R17 and R19) and from the constraint bench
+(C1). Each row names the test or run that covers the finding or, where that part is not built yet,
+the row of ``signoff/pending`` that stands for it.
 
 1. Findings
 -----------
@@ -55,13 +55,13 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - Full 5 by 5 constraint tables with 10-step bisections and the critical-charge run brought CI to
        73.5 min on two cores against 60 min. A QA deck run for each pair would add 24 min.
      - High
-     - Constraint tables are scalar or 2 by 2, bisected in at most 7 steps to 1 ps. CI runs one
-       critical-charge case a hardened cell and variant and one QA run over all pairs, and each stage
-       prints its time.
+     - Constraint searches are bisections of at most 7 steps to 1 ps, and the two constraints of a
+       pin share their runs. CI runs one critical-charge case a hardened cell and variant and one QA
+       run over all pairs, and each stage prints its time.
      - Constraint searches are bisections of at most 7 steps with a 1 ps stop
        (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
-       ``tests/test_characterise.py``). The MC setup and hold of DIV23 and the RN recovery and removal
-       and the minimum pulse widths of TFF_R are scalar tables. The QA deck checks each hardened cell
+       ``tests/test_characterise.py``). The MC setup and hold of DIV23 are 5 by 2 tables and the RN
+       recovery and removal of TFF_R 5 by 5 tables (C1); the minimum pulse widths are scalars. The QA deck checks each hardened cell
        and all 54 abutted pairs in one KLayout run, which took 7 s as a stage of ``.ci/run`` on a
        fresh clone of commit 9dcca18 on two cores, where the first block took 13 s to place, route and
        stream. The stage times are in the pending row ``own:ci_budget``, where the critical-charge
@@ -282,7 +282,14 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        ``doc/cells/DIV3_WN_study.rst`` section 9 and ``doc/div23_states.rst`` section 11, and the
        spec rows of both cells in ``signoff run signoff/fulcrum.toml``.
 
-R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19 and R21 are covered now, and R4 and R13 are covered
+   * - C1
+     - Scalar setup, hold, recovery and removal, taken at 30 ps on both pins, were optimistic at
+       other allowed slews.
+     - High
+     - Tables over both pins' transitions, 5 by 2 for MC and 5 by 5 for RN.
+     - Rows constraint_div23_mc and constraint_tff_r_rn.
+
+R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19, R21 and C1 are covered now, and R4 and R13 are covered
 but for the speed fault entry that misses. R3 and S2 are covered for the cells drawn so far. R6 is covered
 on the cells, their abutted pairs and the first routed block, and R7, R9 and R15 are not built
 yet.

@@ -48,7 +48,9 @@ BISECT_STEPS     = 7
 BISECT_STOP      = 1e-12
 SEARCH_WIDTH     = 0.99 * BISECT_STOP * 2 ** BISECT_STEPS   # a bracket the steps close
 SEARCH_WALKS     = 3
+GUIDED_WIDTH     = SEARCH_WIDTH / 4    # a bracket about the flip of a neighbouring point
 CONSTRAINT_SHORT = 0.3        # every constraint must fail this share short of its value
+NEAR_ZERO        = 2 * BISECT_STOP / CONSTRAINT_SHORT   # below it 30 % short is unresolved
 PULSE_FLOOR      = 2e-12
 COMMAND_WAIT     = 120        # seconds a single ngspice command may take
 
@@ -909,18 +911,22 @@ def characterise_clocked(corner, fixture):
     capacitance = {clock: {edge: float(np.mean(values)) / corner.vdd
                            for edge, values in pin_charge.items()}}
 
-    # data pins: capacitance and constraints against the clock
+    # Data pins: capacitance, and constraints against the clock over the
+    # clock's slew axis and the pin's own.  A mode pin has no delay table, so
+    # its limit stays at the datasheet point.
+    max_transition = {clock: limit}
     constraints = {}
     for entry in description.constraints:
         capacitance[entry.pin] = divider_pin_capacitance(corner, fixture, entry.pin)
-        for kind in entry.types:
-            constraints[entry.pin, kind] = {
-                edge: divider_constraint(corner, fixture, entry, kind, edge)
-                for edge in ("rise", "fall")}
-    # A mode pin has no table of its own, so its limit is the one edge at
-    # which its scalar constraints were taken.
-    max_transition = {clock: limit}
-    max_transition.update({entry.pin: SLEWS[STATED[0]] for entry in description.constraints})
+        max_transition[entry.pin] = SLEWS[STATED[0]]
+        for edge in EDGES_IN_ORDER:
+            tables = constraint_tables(
+                slews, pin_axis(max_transition[entry.pin]),
+                lambda clock_slew, pin_slew, guess, width, entry=entry, edge=edge:
+                divider_constraints(corner, fixture, entry, edge, clock_slew, pin_slew, guess,
+                                    width))
+            for kind, table in tables.items():
+                constraints.setdefault((entry.pin, kind), {})[edge] = table
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
             "constraints": constraints, "pulses": {},
             "max_transition": max_transition}
@@ -943,14 +949,15 @@ def centred(limit):
     return limit / (1 - CONSTRAINT_SHORT / 2 * math.copysign(1, limit))
 
 
-def search_constraint(passes, guess, floor=None, what="constraint", note=None):
+def search_constraint(passes, guess, floor=None, what="constraint", note=None,
+                      width=SEARCH_WIDTH):
     """Value of a constraint that passes above its limit, with the limit
     found by bisection and the value checked to pass and to fail 30 % short
     of it.
 
-    The bisection starts from a bracket of SEARCH_WIDTH around guess, which
-    its seven steps close to the 1 ps stop; the bracket is first moved by
-    its own width, at most SEARCH_WALKS times, until its ends differ.
+    The bisection starts from a bracket of width around guess, which its
+    steps close to the 1 ps stop; the bracket is first moved by its own
+    width, at most SEARCH_WALKS times, until its ends differ.
     """
     cache = {}
 
@@ -960,38 +967,47 @@ def search_constraint(passes, guess, floor=None, what="constraint", note=None):
             cache[key] = bool(passes(value))
         return cache[key]
 
-    failing = guess - SEARCH_WIDTH / 2
+    if not 0 < width <= SEARCH_WIDTH:
+        raise CharacteriseError(f"{what}: a bracket of {width * 1e12:.3g} ps is outside the "
+                                f"search's range")
+    failing = guess - width / 2
     if floor is not None:
         failing = max(failing, floor)
-    passing = failing + SEARCH_WIDTH
+    passing = failing + width
     for _ in range(SEARCH_WALKS):
         if not judged(passing):
-            failing, passing = passing, passing + SEARCH_WIDTH
+            failing, passing = passing, passing + width
         elif judged(failing) and (floor is None or failing > floor):
             passing = failing
-            failing = passing - SEARCH_WIDTH if floor is None else max(passing - SEARCH_WIDTH,
-                                                                       floor)
+            failing = passing - width if floor is None else max(passing - width, floor)
         else:
             break
     try:
         limit = bisect_constraint(judged, passing, failing)
-        value = centred(limit)
     except CharacteriseError as error:
         raise CharacteriseError(f"{what}: {error}") from None
 
     # The limit lies within the 1 ps stop of the first failure, where another
     # simulator's settings can land on either side, so the value written is
     # the one whose 30 %-short point fails by as much as the value passes.
+    # Within NEAR_ZERO of 0 s that point lies inside two stops of the limit,
+    # where no run can decide it, so the value is then one stop past the
+    # limit and the 30 %-short run is only reported.
+    near_zero = abs(limit) < NEAR_ZERO
+    value = round((limit + BISECT_STOP) * 1e15) * 1e-15 if near_zero else centred(limit)
     if not judged(value):
         raise CharacteriseError(f"{what}: the cell fails at {value * 1e12:.1f} ps, above its "
                                 f"limit {limit * 1e12:.1f} ps")
-    if judged(short_of(value)):
+    disturbed = not judged(short_of(value))
+    if not disturbed and not near_zero:
         raise CharacteriseError(f"{what}: the cell still works at "
                                 f"{short_of(value) * 1e12:.1f} ps, 30 % short of "
                                 f"{value * 1e12:.1f} ps")
     if note:
-        note(f"{what}: limit {limit * 1e12:.2f} ps, written {value * 1e12:.2f} ps, "
-             f"fails at {short_of(value) * 1e12:.2f} ps, {len(cache)} runs")
+        state = "fails" if disturbed else "still works"
+        where = f" (within {NEAR_ZERO * 1e12:.2f} ps of 0 s)" if near_zero else ""
+        note(f"{what}: limit {limit * 1e12:.2f} ps, written {value * 1e12:.2f} ps{where}, "
+             f"{state} at {short_of(value) * 1e12:.2f} ps, {len(cache)} points judged")
     return value
 
 
@@ -1001,6 +1017,77 @@ def worst_constraint(values):
     if not values:
         raise CharacteriseError("no side state gave a constraint")
     return max(values.values())
+
+
+# ----------------------------------------------------------------------------
+# Constraint tables
+# ----------------------------------------------------------------------------
+
+@dataclass
+class ConstraintTable:
+    """One constraint over the related pin's transitions (rows, index_1) and
+    the constrained pin's (columns, index_2)."""
+
+    related:     tuple
+    constrained: tuple
+    values:      dict = field(default_factory=dict)     # (row, column) -> s
+
+    @property
+    def shape(self):
+        return len(self.related), len(self.constrained)
+
+    def at(self, row, column):
+        if (row, column) not in self.values:
+            raise CharacteriseError(f"a constraint table of {self.shape[0]} by {self.shape[1]} "
+                                    f"has no entry ({row + 1}, {column + 1})")
+        return self.values[row, column]
+
+
+def pin_axis(limit):
+    """Transitions of a constrained pin: the library's slews below its
+    max_transition, and the max_transition itself."""
+    if not limit > SLEWS[0]:
+        raise CharacteriseError(f"a max_transition of {limit * 1e12:.1f} ps is not above the "
+                                f"first axis point, {SLEWS[0] * 1e12:.0f} ps")
+    return tuple(slew for slew in SLEWS if slew < limit * (1 - 1e-9)) + (limit,)
+
+
+# A setup or recovery passes for changes that arrive at least its value
+# before the clock edge, a hold or removal for those at least its value after.
+BEFORE_EDGE = ("setup", "recovery")
+
+
+def flip_arrival(found):
+    """Arrival after the clock edge about which a pair of constraints flips,
+    from their values: the mean of the arrivals that each value names."""
+    if not found:
+        raise CharacteriseError("no constraint to place the next search")
+    arrivals = [-value if kind.startswith(BEFORE_EDGE) else value
+                for kind, value in found.items()]
+    return sum(arrivals) / len(arrivals)
+
+
+def constraint_tables(related, constrained, find):
+    """Tables of the constraints that find(related_slew, constrained_slew,
+    guess, width) returns as {kind: value}, searched at every grid point.
+    The first point starts from a wide bracket about 0 s; every other one
+    from a narrower bracket about the flip of the point above it, or at the
+    top of a column about that of the column before."""
+    tables = {}
+    flips = {}
+    for column, pin_slew in enumerate(constrained):
+        for row, clock_slew in enumerate(related):
+            near = (row - 1, column) if row else (row, column - 1)
+            if near in flips:
+                found = find(clock_slew, pin_slew, flips[near], GUIDED_WIDTH)
+            else:
+                found = find(clock_slew, pin_slew, 0.0, SEARCH_WIDTH)
+            for kind, value in found.items():
+                table = tables.setdefault(kind, ConstraintTable(tuple(related),
+                                                                tuple(constrained)))
+                table.values[row, column] = value
+            flips[row, column] = flip_arrival(found)
+    return tables
 
 
 # ----------------------------------------------------------------------------
@@ -1034,14 +1121,16 @@ def divider_clock(corner, fixture, edges, slew):
     return clock_points(start, edges, slew, CLOCK_PHASE, corner.vdd)
 
 
-def divider_run(corner, fixture, pin, start, change, slew, edges):
-    """A divider clocked at CLOCK_PHASE from its start state, with pin
-    starting at level start and changing at the 50 % time change."""
+def divider_run(corner, fixture, pin, start, change, slew, edges, pin_slew):
+    """A divider clocked at CLOCK_PHASE with clock edges of slew from its
+    start state, with pin starting at level start and changing at the 50 %
+    time change with an edge of pin_slew."""
     vdd = corner.vdd
     clock, out = fixture.description.clock(), fixture.outputs()[0]
     points, starts = divider_clock(corner, fixture, edges, slew)
     setup = [f"alter @{fixture.source(clock)}[pwl] = {pwl(points)}",
-             f"alter @{fixture.source(pin)}[pwl] = {pwl(toggles(start, [change], slew, vdd))}",
+             f"alter @{fixture.source(pin)}[pwl] = "
+             f"{pwl(toggles(start, [change], pin_slew, vdd))}",
              f"alter {fixture.load(out)} = {corner.unit_load:.6g}"]
     probes = [f"v({fixture.node(out)})"]
     wave = corner.transient(fixture, setup, starts[-1] + CLOCK_PHASE, probes)
@@ -1058,14 +1147,29 @@ def output_period(time, out, vdd, after, phase):
     return (rises[1] - rises[0]) / (2 * phase), rises[0]
 
 
-def divider_constraint(corner, fixture, entry, kind, edge):
-    """Setup or hold of a mode pin against the clock edge that samples it,
-    for the pin rising or falling, judged by the output period that the
-    sampled state starts."""
+def arrival_runs(run):
+    """run(arrival) kept by arrival to the femtosecond, so that the searches
+    of a pair of constraints share the runs at the arrivals both try."""
+    found = {}
+
+    def cached(arrival):
+        key = round(arrival * 1e15)
+        if key not in found:
+            found[key] = run(arrival)
+        return found[key]
+
+    return cached
+
+
+def mode_change_periods(corner, fixture, entry, edge, clock_slew, pin_slew):
+    """Output period, in clock periods, that the state sampled at the clock
+    edge of a mode pin starts, as a function of the pin's arrival after that
+    edge (50 % to 50 %, negative before it); the pin rises or falls with an
+    edge of pin_slew, and every clock edge has clock_slew.  Also returns the
+    ratios before and after the change."""
     description = fixture.description
     vdd = corner.vdd
-    slew = SLEWS[STATED[0]]
-    ramp = slew * SLEW_TO_RAMP
+    ramp = clock_slew * SLEW_TO_RAMP
     pin = entry.pin
     modes = description.divider.modes.get(pin)
     if not modes:
@@ -1073,32 +1177,62 @@ def divider_constraint(corner, fixture, entry, kind, edge):
                                 f"pin of [divider] modes")
     before, after = ("low", "high") if edge == "rise" else ("high", "low")
     sampled = entry.edge_in(before)
-    expected = modes[after] if kind.startswith("setup") else modes[before]
     edges = sampled - 1 + 2 * max(modes.values()) + 1
-    clock_edge = kind.split("_")[1]
-    what = f"{description.cell} {pin} {kind} ({edge})"
+    what = (f"{description.cell} {pin} {edge}, {clock_slew * 1e12:.1f} ps "
+            f"{description.clock()}, {pin_slew * 1e12:.1f} ps {pin}")
 
-    points, starts = divider_clock(corner, fixture, edges, slew)
+    points, starts = divider_clock(corner, fixture, edges, clock_slew)
     falling = points[2 * sampled][1] < points[2 * sampled - 1][1]
-    if falling != (clock_edge == "falling"):
-        raise CharacteriseError(f"{what}: edge {sampled} is not a {clock_edge} clock edge")
+    for kind in entry.types:
+        clock_edge = kind.split("_")[1]
+        if falling != (clock_edge == "falling"):
+            raise CharacteriseError(f"{what}: edge {sampled} is not a {clock_edge} clock edge")
+    middle = starts[sampled - 1] + ramp / 2
 
-    def passes(value):
-        middle = starts[sampled - 1] + ramp / 2
-        change = middle - value if kind.startswith("setup") else middle + value
-        wave, probes, _ = divider_run(corner, fixture, pin, int(before == "high"), change, slew,
-                                      edges)
+    def period(arrival):
+        wave, probes, _ = divider_run(corner, fixture, pin, int(before == "high"),
+                                      middle + arrival, clock_slew, edges, pin_slew)
         found = output_period(wave["time"], wave[probes[0]], vdd, starts[sampled - 2],
                               CLOCK_PHASE)
         if found is None:
-            return False
+            return None
         periods, first = found
         if first - starts[sampled - 2] > CLOCK_PHASE:
             raise CharacteriseError(f"{what}: the output does not rise at edge {sampled - 1}, "
                                     f"so edge {sampled} is not the one that samples {pin}")
-        return abs(periods - expected) < 0.25
+        return periods
 
-    return search_constraint(passes, 0.0, what=what, note=corner.session.note)
+    return arrival_runs(period), modes[before], modes[after], what
+
+
+def divider_constraints(corner, fixture, entry, edge, clock_slew, pin_slew, guess=0.0,
+                        width=SEARCH_WIDTH):
+    """Setup and hold of a mode pin against the clock edge that samples it,
+    for the pin rising or falling, at one clock and one pin slew, judged by
+    the output period that the sampled state starts.  Setup passes where the
+    new ratio is taken and hold where the old one is kept; both searches
+    share their runs, and start from a bracket of width about the arrival
+    guess."""
+    period, old, new, what = mode_change_periods(corner, fixture, entry, edge, clock_slew,
+                                                 pin_slew)
+
+    def near(arrival, ratio):
+        found = period(arrival)
+        return found is not None and abs(found - ratio) < 0.25
+
+    found = {}
+    for kind in entry.types:
+        if kind.startswith("setup"):
+            found[kind] = search_constraint(lambda value: near(-value, new), -guess,
+                                            what=f"{what} {kind}", note=corner.session.note,
+                                            width=width)
+        elif kind.startswith("hold"):
+            found[kind] = search_constraint(lambda value: near(value, old), guess,
+                                            what=f"{what} {kind}", note=corner.session.note,
+                                            width=width)
+        else:
+            raise CharacteriseError(f"{what}: a mode pin has no {kind}")
+    return found
 
 
 def divider_pin_capacitance(corner, fixture, pin):
@@ -1147,7 +1281,7 @@ def flop_pins(description):
     return FlopPins(flop.clocked_on, clears[0], outputs[0])
 
 
-def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None):
+def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None, clear_slew=None):
     """A flip-flop run: clock and clear as (start level, 50 % times), every
     edge at the stated slew unless given."""
     vdd = corner.vdd
@@ -1156,7 +1290,7 @@ def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None):
     setup = [f"alter @{fixture.source(pins.clock)}[pwl] = "
              f"{pwl(toggles(*clock, clock_slew or stated, vdd))}",
              f"alter @{fixture.source(pins.clear)}[pwl] = "
-             f"{pwl(toggles(*clear, stated, vdd))}",
+             f"{pwl(toggles(*clear, clear_slew or stated, vdd))}",
              f"alter {fixture.load(pins.out)} = {load:.6g}"]
     probes = [f"v({fixture.node(pins.clock)})", f"v({fixture.node(pins.clear)})",
               f"v({fixture.node(pins.out)})", f"i({fixture.supply})",
@@ -1327,20 +1461,53 @@ def flop_judge(time, out, vdd, moment, level_wanted):
     return value > HIGH * vdd if level_wanted else value < LOW * vdd
 
 
-def recovery_passes(corner, fixture, kind, value):
-    """Clear released value before (recovery) or after (removal) a rising
-    clock edge: recovery passes when the edge sets the output, removal when
-    it leaves the output clear without a glitch."""
+def release_outcomes(corner, fixture, clock_slew, clear_slew):
+    """What a rising clock edge with clock_slew does when the clear pin is
+    released, with an edge of clear_slew, at an arrival after that edge
+    (50 % to 50 %, negative before it): "set" when the edge sets the output,
+    "clear" when the output stays clear without a glitch, else "neither".
+    The edge and the end of the run move out by half the longer ramp."""
     vdd = corner.vdd
-    edge = FLOP_START + JUDGE_PHASE
-    release = edge - value if kind == "recovery_rising" else edge + value
-    stop = max(edge, release) + JUDGE_PHASE
-    time, clk, clr, out, *_ = flop_run(corner, fixture, (0, [edge]), (0, [release]), stop,
-                                       corner.unit_load)
-    if kind == "recovery_rising":
-        return flop_judge(time, out, vdd, stop, 1)
-    after = time >= edge - JUDGE_PHASE / 2
-    return flop_judge(time, out, vdd, stop, 0) and out[after].max() < MIDDLE * vdd
+    half = max(clock_slew, clear_slew) * SLEW_TO_RAMP / 2
+    edge = FLOP_START + JUDGE_PHASE + half
+
+    def outcome(arrival):
+        release = edge + arrival
+        stop = max(edge, release) + half + JUDGE_PHASE
+        time, clk, clr, out, *_ = flop_run(corner, fixture, (0, [edge]), (0, [release]), stop,
+                                           corner.unit_load, clock_slew, clear_slew)
+        if flop_judge(time, out, vdd, stop, 1):
+            return "set"
+        after = time >= edge - JUDGE_PHASE / 2
+        if flop_judge(time, out, vdd, stop, 0) and out[after].max() < MIDDLE * vdd:
+            return "clear"
+        return "neither"
+
+    return arrival_runs(outcome)
+
+
+def clear_constraints(corner, fixture, entry, clock_slew, clear_slew, guess=0.0,
+                      width=SEARCH_WIDTH):
+    """Recovery and removal of the clear pin at one clock and one clear slew:
+    recovery passes where the edge sets the output, removal where it leaves
+    the output clear; both share their runs, and start from a bracket of
+    width about the arrival guess."""
+    outcome = release_outcomes(corner, fixture, clock_slew, clear_slew)
+    what = (f"{fixture.description.cell} {entry.pin}, {clock_slew * 1e12:.1f} ps "
+            f"{entry.related}, {clear_slew * 1e12:.1f} ps {entry.pin}")
+    found = {}
+    for kind in entry.types:
+        if kind == "recovery_rising":
+            found[kind] = search_constraint(lambda value: outcome(-value) == "set", -guess,
+                                            what=f"{what} {kind}", note=corner.session.note,
+                                            width=width)
+        elif kind == "removal_rising":
+            found[kind] = search_constraint(lambda value: outcome(value) == "clear", guess,
+                                            what=f"{what} {kind}", note=corner.session.note,
+                                            width=width)
+        else:
+            raise CharacteriseError(f"{what}: no {kind} for a clear pin")
+    return found
 
 
 def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0):
@@ -1412,7 +1579,8 @@ def characterise_flop(corner, fixture, load_axis):
     if unit is None:
         raise CharacteriseError(f"{description.cell}: a flip-flop needs its clock arc")
 
-    # recovery and removal of the clear pin
+    # recovery and removal of the clear pin, over both slew axes
+    max_transition = {pins.clock: SLEWS[-1], pins.clear: SLEWS[-1]}
     constraints = {}
     for entry in description.constraints:
         if entry.pin != pins.clear:
@@ -1420,10 +1588,12 @@ def characterise_flop(corner, fixture, load_axis):
         for kind in entry.types:
             if kind not in ("recovery_rising", "removal_rising"):
                 raise CharacteriseError(f"{description.cell}: no {kind} for a clear pin")
-            what = f"{description.cell} {entry.pin} {kind}"
-            constraints[entry.pin, kind] = {"rise": search_constraint(
-                lambda value, kind=kind: recovery_passes(corner, fixture, kind, value),
-                0.0, what=what, note=corner.session.note)}
+        tables = constraint_tables(
+            SLEWS, pin_axis(max_transition[pins.clear]),
+            lambda clock_slew, clear_slew, guess, width, entry=entry:
+            clear_constraints(corner, fixture, entry, clock_slew, clear_slew, guess, width))
+        for kind, table in tables.items():
+            constraints[entry.pin, kind] = {"rise": table}
 
     # pulse widths; a clear pulse must work in either clock phase
     pulses = {}
@@ -1443,7 +1613,6 @@ def characterise_flop(corner, fixture, load_axis):
                 note=corner.session.note) for side in sides}
             pulses[entry.pin, pulse_level] = worst_constraint(found)
 
-    max_transition = {pins.clock: SLEWS[-1], pins.clear: SLEWS[-1]}
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
             "constraints": constraints, "pulses": pulses, "max_transition": max_transition}
 
@@ -1488,6 +1657,53 @@ def scalar(kind, value):
             "        }"]
 
 
+def template_name(shape):
+    return f"constraint_{shape[0]}x{shape[1]}"
+
+
+def constraint_table(kind, table):
+    """A constraint as a scalar or as a table over both pins' transitions."""
+    if not isinstance(table, ConstraintTable):
+        return scalar(kind, table)
+    rows, columns = table.shape
+    body = ", \\\n            ".join(
+        '"' + numbers([table.at(row, column) for column in range(columns)], 1e9) + '"'
+        for row in range(rows))
+    return [f"        {kind} ({template_name(table.shape)}) {{",
+            f'          index_1 ("{numbers(table.related, 1e9)}");',
+            f'          index_2 ("{numbers(table.constrained, 1e9)}");',
+            f"          values ( \\\n            {body} );",
+            "        }"]
+
+
+def constraint_shapes(results):
+    """Shapes of every constraint table of the results, each once, sorted."""
+    shapes = []
+    for result in results:
+        for tables in result.get("constraints", {}).values():
+            for table in tables.values():
+                if isinstance(table, ConstraintTable) and table.shape not in shapes:
+                    shapes.append(table.shape)
+    return sorted(shapes)
+
+
+def template_axis(count):
+    """Default transitions of a constraint template; every table gives its own."""
+    return SLEWS if count == len(SLEWS) else tuple(np.geomspace(SLEWS[0], SLEWS[-1], count))
+
+
+def constraint_templates(shapes):
+    lines = []
+    for rows, columns in shapes:
+        lines += [f"  lu_table_template ({template_name((rows, columns))}) {{",
+                  "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;",
+                  f'    index_1 ("{numbers(template_axis(rows), 1e9)}");',
+                  f'    index_2 ("{numbers(template_axis(columns), 1e9)}");',
+                  "  }"]
+    return lines
+
+
 def constraint_groups(description, result, pin):
     """Timing groups of the constraints and pulse widths on an input pin."""
     lines = []
@@ -1502,7 +1718,7 @@ def constraint_groups(description, result, pin):
                       f"        timing_type : {kind};"]
             for edge in EDGES_IN_ORDER:
                 if edge in values:
-                    lines += scalar(f"{edge}_constraint", values[edge])
+                    lines += constraint_table(f"{edge}_constraint", values[edge])
             lines.append("      }")
     pulses = result.get("pulses", {})
     for entry in description.pulses:
@@ -1596,7 +1812,9 @@ def cell_group(description, result, area):
     return lines
 
 
-def library_text(entry, groups, loads):
+def library_text(entry, groups, loads, shapes=()):
+    """Liberty text of a corner: its header, the delay and energy templates,
+    a constraint template of each shape, and the cell groups."""
     name = f"{LIBRARY}_{entry.name}"
     head = f"""/* {name}.lib    generated by fulcrum/characterise.py from build/extracted */
 
@@ -1639,8 +1857,9 @@ library ({name}) {{
     index_2 ("{numbers(loads, 1e12)}");
   }}
 """
+    templates = "".join(line + "\n" for line in constraint_templates(shapes))
     body = "\n".join(line for group in groups for line in group)
-    return head + body + "\n}\n"
+    return head + templates + body + "\n}\n"
 
 
 # ----------------------------------------------------------------------------
@@ -1687,6 +1906,7 @@ def characterise_corner(corner_name, names, extracted, views, work, config=SIGNO
         corner.unit_load = unit_load
 
         groups = []
+        results = []
         for description, _, area in cells:
             fixture = corner.fixtures[description.cell]
             if not description.arcs:
@@ -1698,13 +1918,14 @@ def characterise_corner(corner_name, names, extracted, views, work, config=SIGNO
             else:
                 result = characterise_static(corner, fixture, loads)
             result.update(vdd=entry.vdd, loads=loads)
+            results.append(result)
             groups.append(cell_group(description, result, area))
     finally:
         session.close()
 
     out = Path(views) / "lib" / f"{LIBRARY}_{corner_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(library_text(entry, groups, loads))
+    out.write_text(library_text(entry, groups, loads, constraint_shapes(results)))
     return out
 
 

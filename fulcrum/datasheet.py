@@ -492,6 +492,64 @@ def constraint_figures(cell, corners):
     return paragraph(text) + rst.simple_table(rows) + "\n"
 
 
+def constraint_tables(library, cell_group):
+    """((pin, edge, constraint, reference), related axis, constrained axis,
+    rows of values by constrained transition) of every constraint table with
+    both indices, oriented by its template's variables."""
+    found = []
+    for pin in liberty.pins(cell_group, "input"):
+        for group in liberty.timing(pin):
+            kind = group.attr("timing_type") if group.has("timing_type") else "combinational"
+            if kind not in verilog.CHECK_TYPES or kind == "min_pulse_width":
+                continue
+            check, reference_edge = verilog.CHECK_TYPES[kind]
+            related = group.attr("related_pin")
+            for table_kind, edge in verilog.CONSTRAINT_EDGES.items():
+                for table_group in group.subgroups(table_kind):
+                    table = library.table(table_group)
+                    if not (table.index_1 and table.index_2):
+                        continue
+                    template = library.template(table_group.name)
+                    variables = [template.attr(key) if template.has(key) else "none"
+                                 for key in ("variable_1", "variable_2")]
+                    values = np.array(table.values)
+                    if variables == ["related_pin_transition", "constrained_pin_transition"]:
+                        axes = (table.index_1, table.index_2)
+                        values = values.T
+                    elif variables == ["constrained_pin_transition", "related_pin_transition"]:
+                        axes = (table.index_2, table.index_1)
+                    else:
+                        raise DatasheetError(f"{template.where()}: a constraint table over "
+                                             f"{' and '.join(variables)} can't be shown")
+                    key = (pin.name, EDGE_WORDS[edge], CONSTRAINTS[check][0],
+                           f"{related} {EDGE_WORDS[reference_edge]}")
+                    found.append((key, tuple(axes[0]), tuple(axes[1]), values))
+    return found
+
+
+def constraint_grids(cell, corners):
+    """Every constraint table of each corner, over both transitions."""
+    text = ""
+    for corner, library in corners:
+        found = constraint_tables(library, library.cell(cell.cell))
+        for related in dict.fromkeys(axis for _, axis, _, _ in found):
+            reference = sorted({key[3].split()[0] for key, axis, _, _ in found if axis == related})
+            rows = [["Pin", "Edge", "Constraint", "Reference", "Pin transition (ps)"] +
+                    [FORMATS["ps"].format(value * 1000.0) for value in related]]
+            for key, axis, constrained, values in found:
+                if axis != related:
+                    continue
+                for transition, line in zip(constrained, values):
+                    rows.append(list(key) + [FORMATS["ps"].format(transition * 1000.0)] +
+                                [FORMATS["ps"].format(value * 1000.0) for value in line])
+            text += paragraph(f"The constraint tables at {corner} are listed below in ps, with "
+                              f"the transition of {words(reference)} in ps across the columns "
+                              f"and that of the constrained pin down the rows. OpenSTA "
+                              f"interpolates between the entries.")
+            text += rst.simple_table(rows) + "\n"
+    return text
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if "unit" in spec else ""
     if "min" in spec and "max" in spec:
@@ -749,7 +807,8 @@ def page(cell, corners, limits, limits_path, run, values, values_path, gds_path,
                 ("Function",         function(cell, corners)),
                 ("Area",             area(cell, corners)),
                 ("Timing and power", liberty_figures(cell, corners)
-                                     + constraint_figures(cell, corners)),
+                                     + constraint_figures(cell, corners)
+                                     + constraint_grids(cell, corners)),
                 ("Specification",    specification(cell, corners, limits, limits_path,
                                                     run, values, values_path)))
     if cell.divider:

@@ -464,9 +464,167 @@ def test_search_that_fails_at_its_value_fails():
         ch.search_constraint(passes, 0.0, what="recovery")
 
 
+# The bisection ends up to one stop above the true limit, which the cases allow.
+@pytest.mark.parametrize("limit, near", [(-5.6e-12, True), (-7.7e-12, False),
+                                         (5.6e-12, True), (6.7e-12, False)],
+                         ids=["negative-inside", "negative-past", "positive-inside",
+                              "positive-past"])
+def test_search_near_zero_writes_one_stop_past_the_limit(limit, near):
+    notes = []
+    value = ch.search_constraint(lambda value: value >= limit, 0.0, note=notes.append)
+    if near:
+        assert limit + ch.BISECT_STOP <= value <= limit + 2 * ch.BISECT_STOP
+        assert "of 0 s" in notes[0]
+    else:
+        assert value == pytest.approx(ch.centred(limit), abs=1.2e-12)
+        assert "of 0 s" not in notes[0]
+
+
+def test_search_near_zero_reports_a_cell_that_still_works_30_percent_short():
+    notes = []
+    value = ch.search_constraint(lambda value: value >= -3e-12, 0.0, note=notes.append)
+    assert value > -3e-12 and ch.short_of(value) >= -3e-12
+    assert "still works" in notes[0]
+
+
+@pytest.mark.parametrize("width", [0.0, ch.SEARCH_WIDTH * 1.01], ids=["none", "too-wide"])
+def test_search_with_a_bracket_outside_its_range_fails(width):
+    with pytest.raises(ch.CharacteriseError, match="outside the search's range"):
+        ch.search_constraint(lambda value: value >= 0, 0.0, width=width)
+
+
+def test_guided_search_walks_to_a_limit_outside_its_bracket():
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= 70e-12
+
+    value = ch.search_constraint(passes, 30e-12, width=ch.GUIDED_WIDTH)
+    assert value == pytest.approx(ch.centred(70e-12), abs=1.2e-12)
+    assert len(set(calls)) < 13
+
+
 def test_search_stops_at_its_floor():
     with pytest.raises(ch.CharacteriseError, match="never failed"):
         ch.search_constraint(lambda width: width > 0.5e-12, 30e-12, floor=2e-12, what="pulse")
+
+
+# ----------------------------------------------------------------------------
+# Constraint tables
+# ----------------------------------------------------------------------------
+
+def test_arrival_runs_run_each_arrival_once():
+    calls = []
+    cached = ch.arrival_runs(lambda arrival: calls.append(arrival) or arrival * 2)
+    assert cached(12.5e-12) == 25e-12
+    assert cached(12.5e-12 + 1e-19) == 25e-12
+    assert cached(-12.5e-12) == -25e-12
+    assert calls == [12.5e-12, -12.5e-12]
+
+
+@pytest.mark.parametrize("found", [{"setup_falling": -30e-12, "hold_falling": 50e-12},
+                                   {"hold_falling": 50e-12, "setup_falling": -30e-12}],
+                         ids=["setup-first", "hold-first"])
+def test_flip_arrival_is_the_mean_of_both_arrivals(found):
+    assert ch.flip_arrival(found) == pytest.approx(40e-12, rel=1e-12, abs=0)
+
+
+def test_flip_arrival_of_recovery_and_removal():
+    found = {"recovery_rising": 20e-12, "removal_rising": -10e-12}
+    assert ch.flip_arrival(found) == pytest.approx(-15e-12, rel=1e-12, abs=0)
+
+
+def test_flip_arrival_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no constraint"):
+        ch.flip_arrival({})
+
+
+def test_constraint_tables_fill_every_point_and_guide_each_search():
+    related, constrained = (10e-12, 40e-12, 128e-12), (10e-12, 30e-12)
+    calls = []
+
+    def find(clock_slew, pin_slew, guess, width):
+        calls.append((clock_slew, pin_slew, guess, width))
+        flip = 50e-12 - 0.3 * clock_slew + 0.5 * pin_slew
+        return {"setup_falling": -flip + 3e-12, "hold_falling": flip + 5e-12}
+
+    tables = ch.constraint_tables(related, constrained, find)
+    assert set(tables) == {"setup_falling", "hold_falling"}
+    setup = tables["setup_falling"]
+    assert setup.shape == (3, 2) and setup.related == related and setup.constrained == constrained
+    for row, clock_slew in enumerate(related):
+        for column, pin_slew in enumerate(constrained):
+            flip = 50e-12 - 0.3 * clock_slew + 0.5 * pin_slew
+            assert setup.at(row, column) == pytest.approx(-flip + 3e-12, rel=1e-12, abs=0)
+    assert calls[0][2:] == (0.0, ch.SEARCH_WIDTH)
+    assert all(width == ch.GUIDED_WIDTH for *_, width in calls[1:])
+
+    # each guess is the flip of the point above, or of the top of the column before
+    def flip_of(clock_slew, pin_slew):
+        return 50e-12 - 0.3 * clock_slew + 0.5 * pin_slew + 1e-12
+    assert calls[1][2] == pytest.approx(flip_of(10e-12, 10e-12), rel=1e-9, abs=0)
+    assert calls[3][2] == pytest.approx(flip_of(10e-12, 10e-12), rel=1e-9, abs=0)
+    assert calls[4][2] == pytest.approx(flip_of(10e-12, 30e-12), rel=1e-9, abs=0)
+
+
+def test_constraint_table_without_an_entry_fails():
+    table = ch.ConstraintTable((10e-12, 48e-12), (10e-12, 30e-12), {(0, 0): 1e-12})
+    with pytest.raises(ch.CharacteriseError, match="no entry \\(2, 1\\)"):
+        table.at(1, 0)
+
+
+@pytest.mark.parametrize("limit, ok", [(ch.SLEWS[0], False), (ch.SLEWS[0] * 1.001, True),
+                                       (float("nan"), False)],
+                         ids=["at-first-point", "just-above", "garbled"])
+def test_pin_axis_needs_room_above_the_first_point(limit, ok):
+    if ok:
+        assert ch.pin_axis(limit) == (ch.SLEWS[0], limit)
+    else:
+        with pytest.raises(ch.CharacteriseError, match="not above the first axis point"):
+            ch.pin_axis(limit)
+
+
+@pytest.mark.parametrize("limit, axis", [(30e-12, (10e-12, 30e-12)),
+                                         (31e-12, (10e-12, 30e-12, 31e-12)),
+                                         (500e-12, ch.SLEWS)],
+                         ids=["at-a-slew", "just-past-a-slew", "library-end"])
+def test_pin_axis_takes_the_library_slews_below_the_limit(limit, axis):
+    assert ch.pin_axis(limit) == pytest.approx(axis, rel=1e-12, abs=0)
+
+
+def test_constraint_table_is_written_over_both_transitions(tmp_path):
+    description = ch.cell_description.load(CASES / "cell_modes.toml")
+    related, constrained = (10e-12, 20e-12, 48e-12), (10e-12, 30e-12)
+    setup = ch.ConstraintTable(related, constrained,
+                               {(row, column): -(40 - 10 * row - 3 * column) * 1e-12
+                                for row in range(3) for column in range(2)})
+    hold = ch.ConstraintTable(related, constrained,
+                              {(row, column): (50 - 10 * row + 7 * column) * 1e-12
+                               for row in range(3) for column in range(2)})
+    result = {"constraints": {("MC", "setup_falling"): {"rise": setup, "fall": setup},
+                              ("MC", "hold_falling"): {"rise": hold, "fall": hold}}}
+    lines = ch.constraint_groups(description, result, "MC")
+    shapes = ch.constraint_shapes([result, {"constraints": {}}])
+    assert shapes == [(3, 2)]
+    text = ("library (case) {\n" + "\n".join(ch.constraint_templates(shapes)) +
+            '\n  cell (C) {\n    pin (MC) {\n      direction : input;\n' + "\n".join(lines) +
+            "\n    }\n  }\n}\n")
+    path = tmp_path / "table.lib"
+    path.write_text(text)
+    library = liberty.read(path)
+    template = library.template("constraint_3x2")
+    assert template.attr("variable_1") == "related_pin_transition"
+    assert template.attr("variable_2") == "constrained_pin_transition"
+    groups = {group.attr("timing_type"): group
+              for group in liberty.timing(liberty.pin(library.cell("C"), "MC"), "CLK")}
+    table = library.table(groups["setup_falling"].groups[0])
+    assert table.index_1 == pytest.approx([0.01, 0.02, 0.048], rel=1e-9, abs=0)
+    assert table.index_2 == pytest.approx([0.01, 0.03], rel=1e-9, abs=0)
+    assert table.at(2, 0) == pytest.approx(-0.02, rel=1e-9, abs=0)
+    assert table.at(0, 1) == pytest.approx(-0.037, rel=1e-9, abs=0)
+    table = library.table(groups["hold_falling"].groups[1])
+    assert table.at(1, 1) == pytest.approx(0.047, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("values", [{0: 150e-12, 1: 110e-12}, {0: 110e-12, 1: 150e-12}],
@@ -839,13 +997,16 @@ def test_swing_loads_without_room_fail(unit, end, match):
 # Missing inputs of the sequential runs
 # ----------------------------------------------------------------------------
 
-def test_constraint_of_a_pin_that_sets_no_mode_fails():
+@pytest.mark.parametrize("pin, kind, match", [("CLK", "setup_falling", "CLK is not the mode pin"),
+                                              ("MC", "setup_rising", "is not a rising clock edge")],
+                         ids=["clock-pin", "wrong-edge"])
+def test_divider_constraint_that_no_run_can_judge_fails(pin, kind, match):
     description = ch.cell_description.load(CASES / "cell_modes.toml")
     fixture = ch.Fixture(description)
     corner = ch.Corner(ch.corners.corner(TYP), [fixture], None)
-    entry = ch.cell_description.Constraint("CLK", "CLK", ("setup_falling",), {"high": 8, "low": 10})
-    with pytest.raises(ch.CharacteriseError, match="CLK is not the mode pin"):
-        ch.divider_constraint(corner, fixture, entry, "setup_falling", "rise")
+    entry = ch.cell_description.Constraint(pin, "CLK", (kind,), {"high": 8, "low": 10})
+    with pytest.raises(ch.CharacteriseError, match=match):
+        ch.divider_constraints(corner, fixture, entry, "rise", 10e-12, 30e-12)
 
 
 def test_divider_run_without_an_arc_fails():

@@ -50,18 +50,13 @@ def test_scalar_table_holds_at_every_slew(library):
         assert found == pytest.approx(-40.4609 * PS)
 
 
+# the four corners of the index, then points in between
 @pytest.mark.parametrize("kind, edge", [("setup_falling", "fall"), ("hold_falling", "rise")])
 @pytest.mark.parametrize("related, constrained", [
-    (10 * PS, 10 * PS), (10 * PS, 50 * PS), (100 * PS, 10 * PS), (100 * PS, 50 * PS)])
-def test_two_by_two_table_at_its_corners(library, kind, edge, related, constrained):
-    assert value(library, kind, edge, related, constrained) == \
-        pytest.approx(reference(related, constrained), rel=1e-9)
-
-
-@pytest.mark.parametrize("kind, edge", [("setup_falling", "fall"), ("hold_falling", "rise")])
-@pytest.mark.parametrize("related, constrained", [
+    (10 * PS, 10 * PS), (10 * PS, 50 * PS), (100 * PS, 10 * PS), (100 * PS, 50 * PS),
     (55 * PS, 30 * PS), (32.5 * PS, 40 * PS), (10 * PS, 20 * PS), (91 * PS, 50 * PS)])
-def test_two_by_two_table_in_between(library, kind, edge, related, constrained):
+def test_two_by_two_table_at_its_corners_and_in_between(library, kind, edge, related,
+                                                        constrained):
     assert value(library, kind, edge, related, constrained) == \
         pytest.approx(reference(related, constrained), rel=1e-9)
 

@@ -241,22 +241,60 @@ def test_points_named_for_each_pin(sequential_pages):
         " ".join(sequential_pages["DIV23"].split())
 
 
-def test_indexed_constraint_names_its_point(gds, tmp_path):
-    template = ("  lu_table_template (constraint_2x2) {\n"
-                "    variable_1 : constrained_pin_transition;\n"
-                "    variable_2 : related_pin_transition;\n"
-                '    index_1 ("0.01, 0.05");\n    index_2 ("0.02, 0.04");\n  }\n'
+def indexed_hold_libs(folder, variables, index_1, index_2, values):
+    """The sequential test libraries with DIV23's hold of MC rising made a
+    table over a template of its own."""
+    name = f"constraint_{len(index_1.split(','))}x{len(index_2.split(','))}"
+    template = (f"  lu_table_template ({name}) {{\n"
+                f"    variable_1 : {variables[0]};\n"
+                f"    variable_2 : {variables[1]};\n"
+                f'    index_1 ("{index_1}");\n    index_2 ("{index_2}");\n  }}\n'
                 "  cell (DIV23) {")
-    libs = edited_libs(tmp_path, "  cell (DIV23) {", template)
+    libs = edited_libs(folder, "  cell (DIV23) {", template)
+    rows = ", ".join(f'"{row}"' for row in values)
     for path in libs:
         path.write_text(re.sub(r'(hold_falling;\n        rise_constraint) \(scalar\) [^\n]*',
-                               r'\1 (constraint_2x2) { values ("0.011, 0.012", "0.021, 0.022"); }',
-                               path.read_text()))
+                               rf'\1 ({name}) {{ values ({rows}); }}', path.read_text()))
+    return libs
+
+
+def test_indexed_constraint_names_its_point(gds, tmp_path):
+    libs = indexed_hold_libs(tmp_path, ("constrained_pin_transition", "related_pin_transition"),
+                             "0.01, 0.05", "0.02, 0.04", ["0.011, 0.012", "0.021, 0.022"])
     text = build(tmp_path / "out", gds, libs=libs, names=["DIV23"])["DIV23"]
     assert row(text, "MC", "rising", "hold") == ["CLK falling", "ps", "22.0", "22.0"]
     assert row(text, "MC", "falling", "hold") == ["CLK falling", "ps", "10.0", "20.0"]
     assert ("That entry lies at MC at 50 ps and CLK at 40 ps in typ_1p20V_25C and MC at 50 ps "
             "and CLK at 40 ps in slow_1p08V_125C.") in " ".join(text.split())
+
+
+@pytest.mark.parametrize("related_first", [True, False], ids=["related-first",
+                                                             "constrained-first"])
+def test_constraint_grid_rows_by_the_constrained_transition(gds, tmp_path, related_first):
+    variables = ["related_pin_transition", "constrained_pin_transition"]
+    if not related_first:
+        variables.reverse()
+    libs = indexed_hold_libs(tmp_path, variables, "0.01, 0.05", "0.02, 0.03, 0.04",
+                             ["0.011, 0.012, 0.013", "0.021, 0.022, 0.023"])
+    text = build(tmp_path / "out", gds, libs=libs, names=["DIV23"])["DIV23"]
+    lead = ("MC", "rising", "hold", "CLK falling")
+    heading = row(text, "Pin", "Edge", "Constraint", "Reference", "Pin transition (ps)")
+    if related_first:
+        assert heading == ["10.0", "50.0"]
+        assert row(text, *lead, "20.0") == ["11.0", "21.0"]
+        assert row(text, *lead, "40.0") == ["13.0", "23.0"]
+    else:
+        assert heading == ["20.0", "30.0", "40.0"]
+        assert row(text, *lead, "10.0") == ["11.0", "12.0", "13.0"]
+        assert row(text, *lead, "50.0") == ["21.0", "22.0", "23.0"]
+    assert "The constraint tables at slow_1p08V_125C are listed below" in " ".join(text.split())
+
+
+def test_constraint_grid_over_another_variable_fails(gds, tmp_path):
+    libs = indexed_hold_libs(tmp_path, ("related_pin_transition", "total_output_net_capacitance"),
+                             "0.01, 0.05", "0.02, 0.04", ["0.011, 0.012", "0.021, 0.022"])
+    with pytest.raises(Exception, match="total_output_net_capacitance"):
+        build(tmp_path / "out", gds, libs=libs, names=["DIV23"])
 
 
 # ----------------------------------------------------------------------------

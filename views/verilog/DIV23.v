@@ -57,8 +57,8 @@ module DIV23 (Y, CLK, MC);
         (negedge CLK => (Y : 1'b0)) = (0.249, 0.249);
 
         // timing checks, typical corner
-        $setuphold(negedge CLK, posedge MC, -0.0232435, 0.0326118);
-        $setuphold(negedge CLK, negedge MC, -0.0301304, 0.0419294);
+        $setuphold(negedge CLK, posedge MC, -0.0280919, 0.040336);  // 0.015 ns at CLK, 0.030 ns at MC
+        $setuphold(negedge CLK, negedge MC, -0.0310191, 0.0431317);  // 0.015 ns at CLK, 0.030 ns at MC
     endspecify
 
 endmodule

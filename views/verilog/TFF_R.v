@@ -29,7 +29,7 @@ module TFF_R (Q, CLK, RN);
         (negedge RN => (Q +: 1'b0)) = (0.205, 0.205);
 
         // timing checks, typical corner
-        $recrem(posedge RN, posedge CLK, 0.0209647, -0.0146348);
+        $recrem(posedge RN, posedge CLK, 0.0209951, -0.0146572);  // 0.030 ns at CLK, 0.030 ns at RN
         $width(posedge CLK, 0.116921);
         $width(negedge CLK, 0.134392);
         $width(negedge RN, 0.213592);

@@ -70,8 +70,17 @@ from the netlists that `signoff extract` writes. It runs one ngspice process
 for each corner, side by side, with the circuit of every cell loaded once.
 Delays are taken at 50 % and transitions from 20 % to 80 %, with straight
 input ramps, on 5 by 5 tables whose load axis starts at one INV_X1 input.
-The Verilog views add to each functional model a `specify` block with the
-typical delays.
+Setup, hold, recovery and removal are tables over the transition of the clock
+(the five points of its delay tables) and that of the constrained pin (the
+library's slews up to its max_transition): 5 by 2 for MC of DIV23 and 5 by 5
+for RN of TFF_R, because the point at which a clocked stage decides moves with
+both edges and not in proportion to them. Each entry is bisected to 1 ps. The
+value written lies as far past the limit as its 30 %-short point lies short of
+it, and that point must fail. Where the limit lies within 6.67 ps of zero that
+point cannot be resolved, so the value is written 1 ps past the limit instead.
+The minimum pulse widths are scalars. The Verilog views add to each functional model a
+`specify` block with the typical delays and with each constraint at its
+table's second transition on both pins.
 
 `fulcrum/drive.py` writes `doc/cells/drive.rst` from the same Liberty: every
 net of the first block that clocks a TFF_R, with its driver's
@@ -84,8 +93,9 @@ checks the published constraints of MC and RN at the ends of their slew
 ranges. It reads the Liberty of each corner and looks every value up at a
 CLK slew of 10 ps and at CLK's max_transition (also at 100 ps for TFF_R),
 and at a pin slew of 10 ps and at the pin's max_transition, interpolated
-where the table has an index. The change is placed one tolerance inside the
-value, which is 2 ps or 5 % of it, whichever is larger. MC of DIV23, rising
+where the table has an index. The change is placed one tolerance on the side of
+the value that favours the cell, 2 ps or 5 % of the value, whichever is larger,
+so a Liberty value within that tolerance of the cell passes. MC of DIV23, rising
 and falling, is judged against the falling CLK edge that samples it at
 1 GHz, and the Y period that this edge starts must show the new ratio inside
 setup_falling and the old one past hold_falling. RN of TFF_R is released
