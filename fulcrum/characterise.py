@@ -1067,6 +1067,22 @@ def flip_arrival(found):
     return sum(arrivals) / len(arrivals)
 
 
+def pair_search(kinds, before, after, guess, width, what, note):
+    """Values of the constraints kinds of one pin: a setup or recovery
+    passes where before(arrival) holds for a change that value before the
+    edge, a hold or removal where after(arrival) holds for one that value
+    after it.  Both start from a bracket of width about the arrival guess."""
+    found = {}
+    for kind in kinds:
+        if kind.startswith(BEFORE_EDGE):
+            found[kind] = search_constraint(lambda value: before(-value), -guess,
+                                            what=f"{what} {kind}", note=note, width=width)
+        else:
+            found[kind] = search_constraint(lambda value: after(value), guess,
+                                            what=f"{what} {kind}", note=note, width=width)
+    return found
+
+
 def constraint_tables(related, constrained, find):
     """Tables of the constraints that find(related_slew, constrained_slew,
     guess, width) returns as {kind: value}, searched at every grid point.
@@ -1216,23 +1232,17 @@ def divider_constraints(corner, fixture, entry, edge, clock_slew, pin_slew, gues
     period, old, new, what = mode_change_periods(corner, fixture, entry, edge, clock_slew,
                                                  pin_slew)
 
+    for kind in entry.types:
+        if not kind.startswith(("setup", "hold")):
+            raise CharacteriseError(f"{what}: a mode pin has no {kind}")
+
     def near(arrival, ratio):
         found = period(arrival)
         return found is not None and abs(found - ratio) < 0.25
 
-    found = {}
-    for kind in entry.types:
-        if kind.startswith("setup"):
-            found[kind] = search_constraint(lambda value: near(-value, new), -guess,
-                                            what=f"{what} {kind}", note=corner.session.note,
-                                            width=width)
-        elif kind.startswith("hold"):
-            found[kind] = search_constraint(lambda value: near(value, old), guess,
-                                            what=f"{what} {kind}", note=corner.session.note,
-                                            width=width)
-        else:
-            raise CharacteriseError(f"{what}: a mode pin has no {kind}")
-    return found
+    return pair_search(entry.types, lambda arrival: near(arrival, new),
+                       lambda arrival: near(arrival, old), guess, width, what,
+                       corner.session.note)
 
 
 def divider_pin_capacitance(corner, fixture, pin):
@@ -1495,19 +1505,12 @@ def clear_constraints(corner, fixture, entry, clock_slew, clear_slew, guess=0.0,
     outcome = release_outcomes(corner, fixture, clock_slew, clear_slew)
     what = (f"{fixture.description.cell} {entry.pin}, {clock_slew * 1e12:.1f} ps "
             f"{entry.related}, {clear_slew * 1e12:.1f} ps {entry.pin}")
-    found = {}
     for kind in entry.types:
-        if kind == "recovery_rising":
-            found[kind] = search_constraint(lambda value: outcome(-value) == "set", -guess,
-                                            what=f"{what} {kind}", note=corner.session.note,
-                                            width=width)
-        elif kind == "removal_rising":
-            found[kind] = search_constraint(lambda value: outcome(value) == "clear", guess,
-                                            what=f"{what} {kind}", note=corner.session.note,
-                                            width=width)
-        else:
+        if kind not in ("recovery_rising", "removal_rising"):
             raise CharacteriseError(f"{what}: no {kind} for a clear pin")
-    return found
+    return pair_search(entry.types, lambda arrival: outcome(arrival) == "set",
+                       lambda arrival: outcome(arrival) == "clear", guess, width, what,
+                       corner.session.note)
 
 
 def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0):
@@ -1585,9 +1588,6 @@ def characterise_flop(corner, fixture, load_axis):
     for entry in description.constraints:
         if entry.pin != pins.clear:
             raise CharacteriseError(f"{description.cell}: only the clear pin has a constraint")
-        for kind in entry.types:
-            if kind not in ("recovery_rising", "removal_rising"):
-                raise CharacteriseError(f"{description.cell}: no {kind} for a clear pin")
         tables = constraint_tables(
             SLEWS, pin_axis(max_transition[pins.clear]),
             lambda clock_slew, clear_slew, guess, width, entry=entry:
@@ -1639,16 +1639,21 @@ def numbers(values, scale):
     return ", ".join(f"{value * scale:.6g}" for value in values)
 
 
-def table(kind, template, slews, loads, grid, edge, key, scale):
-    rows = []
-    for i in range(len(slews)):
-        rows.append('"' + numbers([grid[i, j][edge][key] for j in range(len(loads))], scale) + '"')
-    body = ", \\\n            ".join(rows)
+def table_lines(kind, template, index_1, index_2, rows):
+    """A table group whose index and rows are already in Liberty units."""
+    body = ", \\\n            ".join('"' + numbers(row, 1) + '"' for row in rows)
     return [f"        {kind} ({template}) {{",
-            f'          index_1 ("{numbers(slews, 1e9)}");',
-            f'          index_2 ("{numbers(loads, 1e12)}");',
+            f'          index_1 ("{numbers(index_1, 1)}");',
+            f'          index_2 ("{numbers(index_2, 1)}");',
             f"          values ( \\\n            {body} );",
             "        }"]
+
+
+def table(kind, template, slews, loads, grid, edge, key, scale):
+    rows = [[grid[i, j][edge][key] * scale for j in range(len(loads))]
+            for i in range(len(slews))]
+    return table_lines(kind, template, [slew * 1e9 for slew in slews],
+                       [load * 1e12 for load in loads], rows)
 
 
 def scalar(kind, value):
@@ -1666,14 +1671,9 @@ def constraint_table(kind, table):
     if not isinstance(table, ConstraintTable):
         return scalar(kind, table)
     rows, columns = table.shape
-    body = ", \\\n            ".join(
-        '"' + numbers([table.at(row, column) for column in range(columns)], 1e9) + '"'
-        for row in range(rows))
-    return [f"        {kind} ({template_name(table.shape)}) {{",
-            f'          index_1 ("{numbers(table.related, 1e9)}");',
-            f'          index_2 ("{numbers(table.constrained, 1e9)}");',
-            f"          values ( \\\n            {body} );",
-            "        }"]
+    values = [[table.at(row, column) * 1e9 for column in range(columns)] for row in range(rows)]
+    return table_lines(kind, template_name(table.shape), [slew * 1e9 for slew in table.related],
+                       [slew * 1e9 for slew in table.constrained], values)
 
 
 def constraint_shapes(results):

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import bisect
 import os
 import re
 import sys
@@ -109,20 +108,15 @@ def table_variables(library, group, table):
     return tuple(named)
 
 
-def axis_weights(index, at, what):
-    """(position, weight) pairs of a point on one index; a point outside it fails."""
-    if any(later <= earlier for earlier, later in zip(index, index[1:])):
-        raise liberty.LibertyError(f"{what}: index {index} does not increase")
-    slack = SLACK * max(abs(index[0]), abs(index[-1]))
-    if not index[0] - slack <= at <= index[-1] + slack:
-        raise liberty.LibertyError(f"{what}: {at:.6g} is outside the index "
-                                   f"{index[0]:.6g} to {index[-1]:.6g}")
-    if len(index) == 1:
-        return [(0, 1.0)]
-    at = min(max(at, index[0]), index[-1])
-    k = min(bisect.bisect_right(index, at) - 1, len(index) - 2)
-    weight = (at - index[k]) / (index[k + 1] - index[k])
-    return [(k, 1.0 - weight), (k + 1, weight)]
+def on_index(index, at):
+    """at, moved onto an end of index when it lies within SLACK of it, so a
+    slew read from max_transition meets the index end it names."""
+    if not index:
+        return at
+    for end in (index[0], index[-1]):
+        if abs(at - end) <= SLACK * max(abs(index[0]), abs(index[-1])):
+            return end
+    return at
 
 
 def lookup(library, group, related_slew, pin_slew):
@@ -134,14 +128,9 @@ def lookup(library, group, related_slew, pin_slew):
     if not variables:
         return table.scalar() * unit
     slews = dict(zip(VARIABLES, (related_slew / unit, pin_slew / unit)))
-    axes = [axis_weights(index, slews[variable], f"{group.where()}: {variable} of "
-                                                 f"{group.label()}")
-            for index, variable in zip((table.index_1, table.index_2), variables)]
-    if len(axes) == 1:
-        axes.insert(0, [(0, 1.0)])
-    rows, columns = axes
-    return unit * sum(row_weight * column_weight * table.at(i, j)
-                      for i, row_weight in rows for j, column_weight in columns)
+    points = [on_index(index, slews[variable])
+              for index, variable in zip((table.index_1, table.index_2), variables)]
+    return unit * table.interpolate(*points)
 
 
 def constraint_value(library, cell, pin, related, kind, edge, related_slew, pin_slew):

@@ -733,9 +733,7 @@ def interpolated(library, group, slew, load):
         if not axis[0] <= value <= axis[-1]:
             raise DatasheetError(f"{group.where()}: {what} {value:g} is outside "
                                  f"{axis[0]:g} to {axis[-1]:g}")
-    values = np.array(table.values)
-    along_load = [np.interp(load, table.index_2, row) for row in values]
-    return float(np.interp(slew, table.index_1, along_load))
+    return table.interpolate(slew, load)
 
 
 def pin_figures(library, cell_group, slew, load):

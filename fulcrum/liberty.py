@@ -5,6 +5,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 PUNCTUATION = "(){}:;,"
 TEMPLATES   = ("lu_table_template", "power_lut_template")
 
@@ -136,6 +138,31 @@ class Table:
             raise LibertyError(f"{self.file}:{self.line}: {self.kind} is "
                                f"{rows} by {columns} and has no entry ({i + 1}, {j + 1})")
         return self.values[i][j]
+
+    def interpolate(self, first, second=None):
+        """Bilinear value at first on index_1 and second on index_2, each
+        inside its index; a table with index_1 alone takes first only, and
+        a scalar gives its one value."""
+        if not self.index_1:
+            return self.values[0][0]
+        points = [(first, self.index_1, "index_1")]
+        if self.index_2:
+            points.append((second, self.index_2, "index_2"))
+        for at, index, name in points:
+            if at is None:
+                raise LibertyError(f"{self.file}:{self.line}: {self.kind} needs a point on "
+                                   f"its {name}")
+            if any(later <= earlier for earlier, later in zip(index, index[1:])):
+                raise LibertyError(f"{self.file}:{self.line}: {name} of {self.kind} does not "
+                                   f"increase")
+            if not index[0] <= at <= index[-1]:
+                raise LibertyError(f"{self.file}:{self.line}: {at:.6g} is outside the {name} "
+                                   f"of {self.kind}, {index[0]:.6g} to {index[-1]:.6g}")
+        values = np.array(self.values, dtype=float)
+        if not self.index_2:
+            return float(np.interp(first, self.index_1, values[0]))
+        along = [np.interp(second, self.index_2, row) for row in values]
+        return float(np.interp(first, self.index_1, along))
 
     def scalar(self):
         """The one value of a table without an index."""

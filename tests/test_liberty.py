@@ -185,3 +185,44 @@ def test_scalar_without_values_fails():
     group = liberty.timing(liberty.pin(library.cell("TFF_T"), "RN"), "CLK")[0]
     with pytest.raises(liberty.LibertyError, match="has no values"):
         library.table(group.subgroups("rise_constraint")[0])
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+def table_of(index_1, index_2, values):
+    return liberty.Table("cell_rise", index_1, index_2, values, "case.lib", 1)
+
+
+def test_interpolation_is_bilinear_with_unequal_entries():
+    table = table_of([0.1, 0.3], [0.01, 0.03], [[1.0, 2.0], [3.0, 6.0]])
+    assert table.interpolate(0.1, 0.01) == pytest.approx(1.0)
+    assert table.interpolate(0.3, 0.01) == pytest.approx(3.0)
+    assert table.interpolate(0.1, 0.03) == pytest.approx(2.0)
+    assert table.interpolate(0.2, 0.02) == pytest.approx(3.0)
+    assert table.interpolate(0.3, 0.02) == pytest.approx(4.5)
+
+
+def test_interpolation_of_one_index_and_of_a_scalar():
+    assert table_of([0.1, 0.5], [], [[2.0, 4.0]]).interpolate(0.2) == pytest.approx(2.5)
+    assert table_of([], [], [[7.0]]).interpolate(0.2, 0.4) == 7.0
+
+
+@pytest.mark.parametrize("first, second", [(0.0999, 0.02), (0.3001, 0.02), (0.2, 0.0099),
+                                           (0.2, 0.0301)],
+                         ids=["below-index_1", "above-index_1", "below-index_2",
+                              "above-index_2"])
+def test_interpolation_just_outside_an_index_fails(first, second):
+    table = table_of([0.1, 0.3], [0.01, 0.03], [[1.0, 2.0], [3.0, 6.0]])
+    with pytest.raises(liberty.LibertyError, match="outside the index"):
+        table.interpolate(first, second)
+
+
+@pytest.mark.parametrize("index_1, second, match", [([0.3, 0.1], 0.02, "does not increase"),
+                                                    ([0.1, 0.3], None, "needs a point")],
+                         ids=["decreasing", "missing-point"])
+def test_interpolation_that_cannot_be_read_fails(index_1, second, match):
+    table = table_of(index_1, [0.01, 0.03], [[1.0, 2.0], [3.0, 6.0]])
+    with pytest.raises(liberty.LibertyError, match=match):
+        table.interpolate(0.2, second)
