@@ -3,9 +3,9 @@ Design Review
 
 The findings below come from the design review of the architecture plan (R1 to R10), from a second
 review of the plan (S1 and S2), from the review of the changed plan after the first drawing (R11 to
-R15), from the third review of the landed library (R16, R17 and R19) and from the constraint bench
-(C1). Each row names the test or run that covers the finding or, where that part is not built yet,
-the row of ``signoff/pending`` that stands for it.
+R15), from the third review of the landed library (R16, R17 and R19), from the constraint bench
+(C1) and from a read of the datasheets (D1). Each row names the test or run that covers the finding
+or, where that part is not built yet, the row of ``signoff/pending`` that stands for it.
 
 1. Findings
 -----------
@@ -175,8 +175,8 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        typical, 153.7 ps against 300 ps slow) and div12_ratio in ``signoff run
        signoff/fulcrum.toml``. ``tests/test_tff_r_bench.py`` checks the bench's pulse with a second
        deck, in which a pulse 10 ps shorter fails to toggle and one 10 ps longer toggles. Y of DIV3_WN
-       now comes from Q1b, high for 1.58 to 1.65 input periods, and Y of DIV23 is high for 0.70 to
-       0.73 of an input period at f_rated.
+       now comes from Q1b. The high times of Y are given in "DIV3_WN Hardened Divide-by-3: Design
+       Study", section 3, and "DIV23 State Sequence", section 5.
    * - R12
      - In state 11 with CLK high, FF1's ratioed output stage fights itself, so Q1b fell to 0.695 VDD at
        fs whatever P_WIR was, and the ratioed stages drew about 120 uA at any clock.
@@ -288,8 +288,14 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - High
      - Tables over both pins' transitions, 5 by 2 for MC and 5 by 5 for RN.
      - Rows constraint_div23_mc and constraint_tff_r_rn.
+   * - D1
+     - Divider fmax in the datasheets and DIV23's Y-high time in its study lacked their bench
+       conditions, and the leakage was called a bound.
+     - Medium
+     - Both conditions are stated, and the leakage is one state's operating point.
+     - ``tests/test_datasheet.py``.
 
-R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19, R21 and C1 are covered now, and R4 and R13 are covered
-but for the speed fault entry that misses. R3 and S2 are covered for the cells drawn so far. R6 is covered
-on the cells, their abutted pairs and the first routed block, and R7, R9 and R15 are not built
-yet.
+R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19, R21, C1 and D1 are covered now, and R4 and
+R13 are covered but for the speed fault entry that misses. R3 and S2 are covered for the cells drawn
+so far. R6 is covered on the cells, their abutted pairs and the first routed block, and R7, R9 and
+R15 are not built yet.

@@ -123,9 +123,11 @@ Q2b falls at the rising edge that enters a state whose left bit is 0, and
 always rises again in the CLK-low phase that follows, because P21 then pulls
 X2 up. Y is therefore high from that rising edge until soon after the next
 falling edge, for about half an input period plus the stage delays, once in
-every output period. On the extracted cell at f_rated it is high for 0.73
-(typical) and 0.70 (slow) of an input period, the shortest of both modes
-(``y_high_periods`` of the div23 bench, ``signoff run signoff/fulcrum.toml``).
+every output period. On the extracted cell at f_rated, with 20 ps clock edges
+at CLK and Y into one INV_X1 input, it is high for 0.73 (typical) and 0.72
+(slow) of an input period, the shortest of both modes (``y_high_periods`` of
+the div23 bench, ``signoff run signoff/fulcrum.toml``). Slower clock edges
+shorten it.
 
 In the divide-by-2 mode, Q1b reads 0 at every CLK-high phase. In the CLK-low
 phase after Q2b falls, X2 rises through P21 and P_WIR charges Q1b, which

@@ -12,8 +12,9 @@ from pathlib import Path
 import klayout.lay as lay
 import numpy as np
 
+from fulcrum import bench as div3_wn_bench
 from fulcrum import cell as description
-from fulcrum import liberty, rst, spec_record, template, verilog
+from fulcrum import div23_bench, liberty, rst, spec_record, template, verilog
 from fulcrum.verilog import point
 
 # ----------------------------------------------------------------------------
@@ -56,6 +57,11 @@ UNSHOWN_STATE = ("latch", "ff_bank", "latch_bank")
 # figure name, as BENCH.lowest_mhz.
 LOWEST      = "lowest_mhz"
 LOWEST_UNIT = "MHz"
+
+# fmax rows that the limits leave undescribed take their bench's clock edge
+FMAX       = "fmax_ghz"
+FMAX_EDGES = {"div3_wn": div3_wn_bench.EDGE,
+              "div23":   div23_bench.EDGE}
 
 #                 unit  pW a unit  below
 LEAKAGE_UNITS = (("pW", 1.0,       1e4),
@@ -439,8 +445,9 @@ def liberty_figures(cell, corners):
     if cell.statetable:
         text += paragraph("The leakage is the operating point with the clock held at each "
                           "level. The dynamic nodes do not hold without a clock, and the "
-                          "ratioed first and second stages then conduct, so this figure "
-                          "bounds the static current rather than a device leakage.")
+                          "ratioed first and second stages then conduct, so this figure is "
+                          "the operating point of one state and not a bound: a clock stopped "
+                          "in another state can leave the cell drawing more.")
     return text
 
 
@@ -604,13 +611,55 @@ def specification(cell, corners, limits, limits_path, run, values, values_path):
         text += f"No value of these rows is recorded in ``{values_path}`` yet."
     text = paragraph(text) + rst.simple_table(rows) + "\n"
 
-    described = [spec for spec in specs if "about" in spec]
+    described = descriptions(cell, specs)
     if described:
         text += paragraph("The rows measure the following.")
-        for spec in described:
-            text += spec["name"] + "\n" + paragraph(spec["about"], "   ")[:-1]
+        for names, about in described:
+            text += ", ".join(names) + "\n" + paragraph(about, "   ")[:-1]
         text += "\n"
     return text
+
+
+def fmax_about(cell):
+    """What a divider's fmax rows measure, with the conditions of its bench."""
+    bench = cell.cell.lower()
+    if cell.divider is None or bench not in FMAX_EDGES:
+        raise DatasheetError(f"{cell.cell}: its {FMAX} rows have no description and no "
+                             "divider bench to describe them")
+    outputs = [port.name for port in cell.ports if port.direction == "output"]
+    if len(outputs) != 1:
+        raise DatasheetError(f"{cell.cell}: a divider needs one output, not {outputs}")
+    output = outputs[0]
+    if cell.divider.modes:
+        pin = cell.divider.mode_pin()
+        ratios = " and ".join(f"{ratio} with {pin} {level}"
+                              for level, ratio in cell.divider.modes[pin].items())
+    else:
+        ratios = str(cell.divider.ratio)
+    return (f"highest input frequency at which {output} divides by exactly {ratios}, with "
+            f"{FMAX_EDGES[bench] * 1e12:g} ps clock edges at {cell.clock()} and {output} into "
+            f"one INV_X1 input. A heavier load on {output} or slower clock edges lower it.")
+
+
+def descriptions(cell, specs):
+    """(row names, description) of the rows, in their order.  A row without
+    a description of its own joins the first described row of its figure;
+    the fmax rows of a divider with none are described from the divider and
+    its bench."""
+    entries = {}
+    for spec in specs:
+        described = [other for other in specs
+                     if other["figure"] == spec["figure"] and "about" in other]
+        if "about" in spec:
+            key, about = spec["name"], spec["about"]
+        elif described:
+            key, about = described[0]["name"], described[0]["about"]
+        elif spec["figure"].split(".")[1] == FMAX:
+            key, about = spec["figure"], fmax_about(cell)
+        else:
+            continue
+        entries.setdefault(key, ([], about))[0].append(spec["name"])
+    return list(entries.values())
 
 
 def lowest_frequency(cell, corners, limits, run, values, values_path):

@@ -298,6 +298,97 @@ def test_constraint_grid_over_another_variable_fails(gds, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Row descriptions and the leakage sentence
+# ----------------------------------------------------------------------------
+
+def description_of(text, names):
+    """The description under the row list entry names, on one line."""
+    lines = text.splitlines()
+    start = lines.index(names) + 1
+    found = []
+    for line in lines[start:]:
+        if not line.startswith("   "):
+            break
+        found.append(line.strip())
+    return " ".join(found)
+
+
+def load_cell(name):
+    return cell_description.load(ROOT / "cells" / name / f"{name}.toml")
+
+
+def test_divider_fmax_rows_with_their_conditions(pages, sequential_pages):
+    single = description_of(pages["DIV3_WN"], "div3_wn_fmax_typ, div3_wn_fmax_slow")
+    assert single == ("highest input frequency at which Y divides by exactly 3, with 20 ps "
+                      "clock edges at CLK and Y into one INV_X1 input. A heavier load on Y or "
+                      "slower clock edges lower it.")
+    modes = description_of(sequential_pages["DIV23"], "div23_fmax_typ, div23_fmax_slow")
+    assert modes.startswith("highest input frequency at which Y divides by exactly 2 with MC "
+                            "high and 3 with MC low, with 20 ps clock edges at CLK")
+
+
+def test_fmax_edge_is_the_bench_edge(monkeypatch):
+    cell = load_cell("DIV23")
+    monkeypatch.setitem(datasheet.FMAX_EDGES, "div23", 35e-12)
+    assert "with 35 ps clock edges at CLK" in datasheet.fmax_about(cell)
+    monkeypatch.setitem(datasheet.FMAX_EDGES, "div23", 20e-12)
+    assert "with 20 ps clock edges at CLK" in datasheet.fmax_about(cell)
+
+
+def test_undescribed_row_joins_its_figure(sequential_pages):
+    text = sequential_pages["TFF_R"]
+    assert description_of(text, "tff_r_fmax_typ, tff_r_fmax_slow").startswith(
+        "highest toggle frequency with a 50% duty clock")
+    assert "div23_fmax_typ\n" not in sequential_pages["DIV23"]
+
+
+@pytest.mark.parametrize("described_first", [True, False], ids=["described-first",
+                                                                 "described-last"])
+def test_descriptions_keep_the_row_order(described_first):
+    cell = load_cell("DIV3_WN")
+    hold = [{"name": "hold_a", "figure": "div3_wn.hold", "about": "first"},
+            {"name": "hold_b", "figure": "div3_wn.hold"}]
+    fmax = [{"name": "fmax_a", "figure": "div3_wn.fmax_ghz"},
+            {"name": "fmax_b", "figure": "div3_wn.fmax_ghz"}]
+    other = [{"name": "start", "figure": "div3_wn.start_cycles", "about": "second"},
+             {"name": "bare", "figure": "div3_wn.bare"}]
+    specs = (hold if described_first else hold[::-1]) + fmax + other
+    found = datasheet.descriptions(cell, specs)
+    names = [names for names, _ in found]
+    assert names == [["hold_a", "hold_b"] if described_first else ["hold_b", "hold_a"],
+                     ["fmax_a", "fmax_b"], ["start"]]
+    assert [about for _, about in found][::2] == ["first", "second"]
+
+
+def test_fmax_of_a_cell_without_its_bench_fails(monkeypatch):
+    monkeypatch.delitem(datasheet.FMAX_EDGES, "div3_wn")
+    with pytest.raises(datasheet.DatasheetError, match="DIV3_WN: its fmax_ghz rows"):
+        datasheet.fmax_about(load_cell("DIV3_WN"))
+
+
+def test_fmax_of_a_cell_that_divides_nothing_fails():
+    with pytest.raises(datasheet.DatasheetError, match="INV_X1: its fmax_ghz rows"):
+        datasheet.descriptions(load_cell("INV_X1"),
+                               [{"name": "fmax", "figure": "inv_x1.fmax_ghz"}])
+
+
+def test_fmax_of_a_divider_with_two_outputs_fails():
+    cell = load_cell("DIV3_WN")
+    cell.ports = cell.ports + [cell_description.Port("YB", "output", "signal")]
+    with pytest.raises(datasheet.DatasheetError, match="needs one output"):
+        datasheet.fmax_about(cell)
+
+
+def test_leakage_of_a_dynamic_divider_is_no_bound(pages, sequential_pages):
+    for text in (pages["DIV3_WN"], sequential_pages["DIV23"]):
+        flat = " ".join(text.split())
+        assert ("so this figure is the operating point of one state and not a bound: a clock "
+                "stopped in another state can leave the cell drawing more.") in flat
+        assert "bounds the static current" not in flat
+    assert "operating point of one state" not in sequential_pages["TFF_R"]
+
+
+# ----------------------------------------------------------------------------
 # Lowest working frequency
 # ----------------------------------------------------------------------------
 
