@@ -61,10 +61,10 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - Constraint searches are bisections of at most 7 steps with a 1 ps stop
        (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
        ``tests/test_characterise.py``). The MC setup and hold of DIV23 are 5 by 2 tables and the RN
-       recovery and removal of TFF_R 5 by 5 tables (C1); the minimum pulse widths are scalars. The QA deck checks each hardened cell
-       and all 54 abutted pairs in one KLayout run, which took 7 s as a stage of ``.ci/run`` on a
-       fresh clone of commit 9dcca18 on two cores, where the first block took 13 s to place, route and
-       stream. The stage times are in the pending row ``own:ci_budget``, where the critical-charge
+       recovery and removal of TFF_R 5 by 5 tables (C1), and the minimum pulse widths are scalars.
+       The QA deck checks each hardened cell and all 54 abutted pairs in one KLayout run, which took
+       7 s as a stage of ``.ci/run`` on a fresh clone of commit 9dcca18 on two cores, where the first
+       block took 13 s to place, route and stream. The stage times are in the pending row ``own:ci_budget``, where the critical-charge
        stage and the cells not drawn yet are listed as missing.
    * - R4
      - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,

@@ -646,14 +646,16 @@ def descriptions(cell, specs):
     a description of its own joins the first described row of its figure;
     the fmax rows of a divider with none are described from the divider and
     its bench."""
+    first = {}
+    for spec in specs:
+        if "about" in spec:
+            first.setdefault(spec["figure"], spec)
     entries = {}
     for spec in specs:
-        described = [other for other in specs
-                     if other["figure"] == spec["figure"] and "about" in other]
         if "about" in spec:
             key, about = spec["name"], spec["about"]
-        elif described:
-            key, about = described[0]["name"], described[0]["about"]
+        elif spec["figure"] in first:
+            key, about = first[spec["figure"]]["name"], first[spec["figure"]]["about"]
         elif spec["figure"].split(".")[1] == FMAX:
             key, about = spec["figure"], fmax_about(cell)
         else:
