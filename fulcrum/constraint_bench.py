@@ -1,5 +1,6 @@
 # ============================================================================
-# constraint_bench.py    published MC and RN constraints at their slew ends
+# constraint_bench.py    published MC and RN constraints and TFF_R's pulse
+#                        widths at their slew ends
 # ============================================================================
 
 import argparse
@@ -17,6 +18,7 @@ ROOT      = spice.ROOT
 LIBERTY   = "views/lib/fulcrum_rh_{corner}.lib"
 TEMPLATES = {"DIV23": ROOT / "benches" / "constraint_div23.sp",
              "TFF_R": ROOT / "benches" / "constraint_tff_r.sp"}
+PULSE_DECK = ROOT / "benches" / "pulse_tff_r.sp"
 CELLS     = {"DIV23": ROOT / "cells" / "DIV23" / "DIV23.toml",
              "TFF_R": ROOT / "cells" / "TFF_R" / "TFF_R.toml"}
 
@@ -43,6 +45,13 @@ SLACK      = 1e-9                 # relative: a slew this close to an index end 
 
 DIV23_PROBES = ["time", "v(clk)", "v(mc)", "v(y)"]
 TFF_R_PROBES = ["time", "v(clk)", "v(rn)", "v(q)"]
+
+# TFF_R pulse widths
+PULSE_SLEW   = 100e-12            # pin slew between the ends
+CLOCK_PULSES = 6                  # CLK pulses of one run
+RAIL_SHARE   = 0.1                # Q this close to a rail, as a share of VDD, is there
+LEVELS       = {"high": "rise", "low": "fall"}     # a high pulse begins with a rise
+POINTS       = {"c": 28, "r": 8}  # PWL points of CLK and RN in the pulse deck
 
 
 # ----------------------------------------------------------------------------
@@ -362,6 +371,193 @@ def tff_r_constraint(description):
 
 
 # ----------------------------------------------------------------------------
+# Pulse cases
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PulseCase:
+    cell:        str
+    pin:         str
+    level:       str              # high or low
+    clock_level: object           # CLK held at 0 or 1 through a clear pulse; None on CLK
+    slew:        float
+    value:       float            # the published min_pulse_width
+
+    @property
+    def width(self):
+        """50 % to 50 % width applied: one tolerance longer than the value."""
+        return self.value + tolerance(self.value)
+
+    @property
+    def name(self):
+        held = "" if self.clock_level is None else f"_clk{self.clock_level}"
+        return (f"{self.cell.lower()}_{self.pin.lower()}_{self.level}_pulse{held}"
+                f"_{f'{self.slew * 1e12:.4g}'.replace('.', 'p')}")
+
+    def line(self, happened, ok):
+        held = "" if self.clock_level is None else f", CLK held {self.clock_level}"
+        return (f"# {self.cell} {self.pin} {self.level} pulse{held}: "
+                f"{self.pin} {self.slew * 1e12:.1f} ps, Liberty {self.value * 1e12:.2f} ps, "
+                f"width {self.width * 1e12:.2f} ps, {happened}, {'ok' if ok else 'miss'}")
+
+
+def pulse_value(library, cell, pin, level, slew):
+    """Published min_pulse_width of a high or low pulse on pin at slew, in seconds."""
+    if level not in LEVELS:
+        raise ValueError(f"a pulse is high or low, not {level!r}")
+    return constraint_value(library, cell, pin, pin, "min_pulse_width", LEVELS[level],
+                            slew, slew)
+
+
+def pulse_cases(library, description):
+    """Every pulse of a flip-flop's description at FIRST_SLEW, PULSE_SLEW and
+    the pin's max_transition; a clear pulse with CLK held high and held low."""
+    flop = description.ff
+    if flop is None:
+        raise ValueError(f"{description.cell} has no [ff] to pulse")
+    clear = flop.clear.replace(" ", "")
+    found = []
+    for entry in description.pulses:
+        for level in entry.levels:
+            if entry.pin == flop.clocked_on:
+                held = (None,)
+            elif clear == f"!{entry.pin}" and level == "low":
+                held = (1, 0)
+            else:
+                raise ValueError(f"{description.cell}: the bench has no {level} pulse on "
+                                 f"{entry.pin}")
+            for slew in slews(library, description.cell, entry.pin, (PULSE_SLEW,)):
+                value = pulse_value(library, description.cell, entry.pin, level, slew)
+                found += [PulseCase(description.cell, entry.pin, level, clock_level, slew,
+                                    value) for clock_level in held]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Pulse waveforms
+# ----------------------------------------------------------------------------
+
+def pulse_points(begin, width, ramp, base, peak):
+    """Four PWL points of one pulse from base towards peak whose straight
+    ramps last ramp each and cross halfway width apart, the first beginning
+    at begin.  A pulse shorter than its ramp turns back where its two ramps
+    meet, at the height it reached, so its two middle points coincide."""
+    if not width > 0 or not ramp > 0:
+        raise ValueError(f"a pulse of {width * 1e12:.1f} ps with a {ramp * 1e12:.1f} ps ramp")
+    if width >= ramp:
+        return [(begin, base), (begin + ramp, peak), (begin + width, peak),
+                (begin + width + ramp, base)]
+    turn = begin + (ramp + width) / 2
+    reached = base + (peak - base) * (0.5 + width / (2 * ramp))
+    return [(begin, base), (turn, reached), (turn, reached), (begin + width + ramp, base)]
+
+
+def edge_points(begin, ramp, base, peak):
+    return [(begin, base), (begin + ramp, peak)]
+
+
+def padded(points, count, after):
+    """count points: points, then the last level held at points past after."""
+    if len(points) > count:
+        raise ValueError(f"{len(points)} waveform points, and the deck holds {count}")
+    times = [time for time, _ in points]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the waveform's points go back in time")
+    if times[-1] > after:
+        raise ValueError(f"a waveform point at {times[-1]:.4g} s lies past the run's end")
+    level = points[-1][1]
+    return points + [(after + k * 1e-12, level) for k in range(1, count - len(points) + 1)]
+
+
+@dataclass(frozen=True)
+class PulseRun:
+    clock:   tuple                # (time, volts) points
+    clear:   tuple
+    reads:   tuple                # times at which Q is read
+    levels:  tuple                # Q wanted at each read, 0 or 1
+    changes: int                  # crossings of VDD/2 that Q makes, both ways
+    stop:    float
+
+
+def pulse_run(case, vdd):
+    """Waveforms, reads and wanted levels of one pulse case.  RN is released
+    first; a clock pulse train then toggles Q once a pulse, and a clear pulse
+    is applied after one CLK rise set Q, and must leave Q clear until the
+    next CLK rise sets it again."""
+    ramp = case.slew * RAMP_PER_SLEW
+    fast = FIRST_SLEW * RAMP_PER_SLEW
+    low, high = 0.0, vdd
+    reads, levels = [], []
+
+    def read(after, level):
+        reads.append(after + READ_AFTER)
+        levels.append(level)
+        return after + READ_AFTER + STOP_AFTER_READ
+
+    if case.clock_level is None:
+        clear = [(0.0, low), *edge_points(LEAD, fast, low, high)]
+        clock = [(0.0, low)]
+        q = 0
+        at = read(clear[-1][0], q)
+        if case.level == "low":
+            clock += edge_points(at, ramp, low, high)
+            q = 1
+            at = read(at + ramp, q)
+        base, peak = (low, high) if case.level == "high" else (high, low)
+        for _ in range(CLOCK_PULSES):
+            clock += pulse_points(at, case.width, ramp, base, peak)
+            q = 1 - q
+            at = read(clock[-1][0], q)
+        changes = CLOCK_PULSES + (case.level == "low")
+    else:
+        clear = [(0.0, low), *edge_points(LEAD, ramp, low, high)]
+        at = read(clear[-1][0], 0)
+        clock = [(0.0, low), *edge_points(at, fast, low, high)]
+        at = read(clock[-1][0], 1)
+        if case.clock_level == 0:
+            clock += edge_points(at, fast, high, low)
+            at = read(clock[-1][0], 1)
+        clear += pulse_points(at, case.width, ramp, high, low)
+        at = read(clear[-1][0], 0)
+        if case.clock_level == 1:
+            clock += edge_points(at, fast, high, low)
+            at = clock[-1][0] + READ_AFTER
+        clock += edge_points(at, fast, low, high)
+        read(clock[-1][0], 1)
+        changes = 3
+    stop = reads[-1] + STOP_AFTER_READ
+    return PulseRun(tuple(clock), tuple(clear), tuple(reads), tuple(levels), changes, stop)
+
+
+def pulse_params(run, vdd):
+    """Deck parameters of one pulse run."""
+    params = {"vdd": vdd}
+    for prefix, points in (("c", run.clock), ("r", run.clear)):
+        for k, (time, volts) in enumerate(padded(list(points), POINTS[prefix], run.stop)):
+            params[f"{prefix}t{k}"] = time
+            params[f"{prefix}v{k}"] = volts
+    return params
+
+
+def judge_pulses(time, q, vdd, reads, levels, changes):
+    """(ok, what happened) of one pulse run: Q within RAIL_SHARE of the wanted
+    rail at every read, and through VDD/2 exactly changes times up to the last."""
+    if not reads or len(reads) != len(levels):
+        raise dv.JudgeError(f"{len(reads)} reads for {len(levels)} wanted levels")
+    time, q = checked_wave(time, q, reads[-1])
+    seen = [float(np.interp(at, time, q)) / vdd for at in reads]
+    held = [share > 1 - RAIL_SHARE if want else share < RAIL_SHARE
+            for share, want in zip(seen, levels)]
+    kept = time <= reads[-1]
+    crossed = sum(len(dv.crossings(time[kept], q[kept], vdd / 2, rising))
+                  for rising in (True, False))
+    ok = all(held) and crossed == changes
+    shown = " ".join(f"{share:.2f}" for share in seen)
+    return ok, (f"Q {shown} VDD at the reads, {sum(held)} of {len(held)} at their rail, "
+                f"{crossed} of {changes} changes")
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -454,6 +650,17 @@ def tff_r_run(setup, case):
     return f"{outcome} (Q {level:.2f} VDD at the read)", verdict(case.kind, outcome)
 
 
+def pulse_tff_r_run(setup, case):
+    """(what happened, ok) of one TFF_R pulse case."""
+    vdd = setup.vdd
+    run = pulse_run(case, vdd)
+    wave = simulate(setup, case.name, PULSE_DECK, pulse_params(run, vdd), {}, run.stop,
+                    TFF_R_PROBES)
+    ok, happened = judge_pulses(wave["time"], wave["v(q)"], vdd, run.reads, run.levels,
+                                run.changes)
+    return happened, ok
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -466,9 +673,12 @@ def figures(setup, library):
     start = characterise.start_states().get("DIV23", {})
     cases = (cases_of(library, "DIV23", div23_constraint(div23), ("rise", "fall"))
              + cases_of(library, "TFF_R", tff_r_constraint(tff_r), ("rise",),
-                        (FLOP_CLOCK_SLEW,)))
+                        (FLOP_CLOCK_SLEW,))
+             + pulse_cases(library, tff_r))
 
     def call(case):
+        if isinstance(case, PulseCase):
+            return lambda: pulse_tff_r_run(setup, case)
         if case.cell == "DIV23":
             return lambda: div23_run(setup, case, div23, start)
         return lambda: tff_r_run(setup, case)
@@ -499,12 +709,15 @@ def main(argv=None):
         print(f"constraint_bench: {error}", file=sys.stderr)
         return 1
 
-    misses = {"DIV23": 0, "TFF_R": 0}
+    misses = {"div23_misses": 0, "tff_r_misses": 0, "tff_r_pulse_misses": 0}
     for case, (happened, ok) in found:
         print(case.line(happened, ok))
-        misses[case.cell] += not ok
-    print(f"div23_misses = {misses['DIV23']}")
-    print(f"tff_r_misses = {misses['TFF_R']}")
+        if isinstance(case, PulseCase):
+            misses["tff_r_pulse_misses"] += not ok
+        else:
+            misses[f"{case.cell.lower()}_misses"] += not ok
+    for name, count in misses.items():
+        print(f"{name} = {count}")
     return 0
 
 

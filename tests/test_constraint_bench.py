@@ -2,6 +2,7 @@
 # test_constraint_bench.py    constraint bench: tables, rules, judges, driver
 # ============================================================================
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -391,6 +392,203 @@ def test_start_state_sets_inner_nodes_only(descriptions):
     assert nodes == {"xdut.q1b": VDD, "xdut.x1": 0.0}
     with pytest.raises(ValueError, match="clock low"):
         c.start_nodes(description, {"Q1B": "vdd", "CLK": "vdd"}, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Pulse widths
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pin, level, slew, expected", [
+    ("CLK", "high", 10 * PS, 100 * PS), ("CLK", "high", 300 * PS, 250 * PS),
+    ("CLK", "low", 100 * PS, 180 * PS), ("CLK", "low", 500 * PS, 400 * PS),
+    ("RN", "low", 10 * PS, 213.6 * PS), ("RN", "low", 500 * PS, 213.6 * PS)])
+def test_pulse_value_at_the_pins_slew(cells_library, pin, level, slew, expected):
+    assert c.pulse_value(cells_library, "TFF_R", pin, level, slew) == \
+        pytest.approx(expected, rel=1e-9)
+
+
+def test_pulse_value_that_is_not_published_fails(cells_library):
+    with pytest.raises(liberty.LibertyError, match="no rise_constraint"):
+        c.pulse_value(cells_library, "TFF_R", "RN", "high", 10 * PS)
+    with pytest.raises(liberty.LibertyError, match="no timing group"):
+        c.pulse_value(cells_library, "DIV23", "CLK", "high", 10 * PS)
+    with pytest.raises(ValueError, match="high or low"):
+        c.pulse_value(cells_library, "TFF_R", "CLK", "middle", 10 * PS)
+    with pytest.raises(liberty.LibertyError, match="outside the index"):
+        c.pulse_value(cells_library, "TFF_R", "CLK", "high", 501 * PS)
+
+
+def test_pulse_cases_of_tff_r(cells_library, descriptions):
+    cases = c.pulse_cases(cells_library, descriptions["TFF_R"])
+    assert [(case.pin, case.level, case.clock_level) for case in cases[:8:3]] == \
+        [("CLK", "high", None), ("CLK", "low", None), ("RN", "low", 1)]
+    assert len(cases) == 12
+    assert sorted({case.slew for case in cases}) == pytest.approx([10 * PS, 100 * PS, 500 * PS])
+    clear = [case for case in cases if case.pin == "RN"]
+    assert sorted(case.clock_level for case in clear) == [0, 0, 0, 1, 1, 1]
+    assert len({case.name for case in cases}) == 12
+    high = cases[1]
+    assert (high.slew, high.value) == (pytest.approx(100 * PS), pytest.approx(150 * PS))
+    assert high.width == pytest.approx(157.5 * PS)
+
+
+def test_pulse_the_bench_cannot_apply_fails(cells_library, descriptions):
+    description = descriptions["TFF_R"]
+    odd = dataclasses.replace(description, pulses=[cell_description.Pulse("RN", ("high",))])
+    with pytest.raises(ValueError, match="no high pulse on RN"):
+        c.pulse_cases(cells_library, odd)
+    with pytest.raises(ValueError, match="no \\[ff\\]"):
+        c.pulse_cases(cells_library, dataclasses.replace(description, ff=None))
+
+
+def crossings_of(points, level):
+    """Times, in order, at which the straight lines through points cross level."""
+    at, volts = zip(*points)
+    time = np.linspace(at[0], at[-1], 200001)
+    value = np.interp(time, at, volts)
+    return sorted(np.concatenate([dv.crossings(time, value, level, rising)
+                                  for rising in (True, False)]))
+
+
+@pytest.mark.parametrize("width, ramp, reached", [
+    (200 * PS, 100 * PS, VDD), (100 * PS, 100 * PS, VDD), (200 * PS, 800 * PS, 0.625 * VDD)],
+    ids=["wider-than-ramp", "equal-to-ramp", "turned-back"])
+def test_pulse_points_cross_halfway_width_apart(width, ramp, reached):
+    points = c.pulse_points(1 * NS, width, ramp, 0.0, VDD)
+    assert len(points) == 4 and points[0] == (1 * NS, 0.0)
+    assert max(volts for _, volts in points) == pytest.approx(reached)
+    assert points[-1] == pytest.approx((1 * NS + width + ramp, 0.0))
+    first, second = crossings_of(points, VDD / 2)
+    assert second - first == pytest.approx(width)
+    assert first == pytest.approx(1 * NS + ramp / 2)
+
+
+def test_low_pulse_points_turn_back_from_vdd():
+    points = c.pulse_points(1 * NS, 200 * PS, 800 * PS, VDD, 0.0)
+    assert min(volts for _, volts in points) == pytest.approx(0.375 * VDD)
+    first, second = crossings_of(points, VDD / 2)
+    assert second - first == pytest.approx(200 * PS)
+
+
+@pytest.mark.parametrize("width, ramp", [(0.0, 100 * PS), (-5 * PS, 100 * PS), (100 * PS, 0.0)])
+def test_pulse_points_need_a_width_and_a_ramp(width, ramp):
+    with pytest.raises(ValueError, match="pulse of"):
+        c.pulse_points(1 * NS, width, ramp, 0.0, VDD)
+
+
+def test_padded_holds_the_last_level_past_the_end():
+    points = c.padded([(0.0, 0.0), (1 * NS, VDD)], 4, 2 * NS)
+    assert points[2:] == [(2 * NS + 1 * PS, VDD), (2 * NS + 2 * PS, VDD)]
+    with pytest.raises(ValueError, match="holds 1"):
+        c.padded([(0.0, 0.0), (1 * NS, VDD)], 1, 2 * NS)
+    with pytest.raises(ValueError, match="back in time"):
+        c.padded([(0.0, 0.0), (1 * NS, VDD), (0.5 * NS, 0.0)], 4, 2 * NS)
+    with pytest.raises(ValueError, match="past the run's end"):
+        c.padded([(0.0, 0.0), (3 * NS, VDD)], 4, 2 * NS)
+
+
+def pulse_case(pin="CLK", level="high", clock_level=None, slew=500 * PS, value=300 * PS):
+    return c.PulseCase("TFF_R", pin, level, clock_level, slew, value)
+
+
+PULSE_KINDS = [("CLK", "high", None), ("CLK", "low", None), ("RN", "low", 1), ("RN", "low", 0)]
+
+
+@pytest.mark.parametrize("pin, level, clock_level", PULSE_KINDS,
+                         ids=["clk-high", "clk-low", "rn-clk-high", "rn-clk-low"])
+@pytest.mark.parametrize("slew", [10 * PS, 500 * PS], ids=["10ps", "500ps"])
+def test_pulse_run_applies_the_width_and_reads_between_edges(pin, level, clock_level, slew):
+    case = pulse_case(pin, level, clock_level, slew)
+    run = c.pulse_run(case, VDD)
+    pulsed = run.clock if pin == "CLK" else run.clear
+    count = c.CLOCK_PULSES if pin == "CLK" else 1
+    middles = crossings_of(list(pulsed), VDD / 2)
+    first = 1 if (pin, level) == ("CLK", "low") or pin == "RN" else 0
+    widths = np.diff(middles[first:])[::2]
+    assert len(widths) == count
+    assert widths == pytest.approx([case.width] * count)
+    assert list(run.reads) == sorted(run.reads) and run.stop > run.reads[-1]
+    edges = [t for points in (run.clock, run.clear) for t, _ in points[1:]]
+    for read in run.reads:
+        assert min(abs(read - t) for t in edges) >= c.STOP_AFTER_READ - 1e-15
+    assert len(run.clock) <= c.POINTS["c"] and len(run.clear) <= c.POINTS["r"]
+    if pin == "CLK":
+        toggles = c.CLOCK_PULSES + (level == "low")
+        assert run.changes == toggles
+        assert run.levels[-1] == toggles % 2
+    else:
+        assert run.levels[-2:] == (0, 1) and run.changes == 3
+
+
+def test_pulse_params_fill_the_deck():
+    body = Path(c.PULSE_DECK).read_text()
+    names = {name for braces in re.findall(r"\{([^}]*)\}", body)
+             for name in re.findall(r"[A-Za-z_]\w*", braces)}
+    for kind in PULSE_KINDS:
+        run = c.pulse_run(pulse_case(*kind), VDD)
+        assert set(c.pulse_params(run, VDD)) == names
+
+
+def q_wave(levels, reads, stop=None, glitch=None):
+    """Q that moves between reads to each level, with a glitch at glitch."""
+    stop = stop or reads[-1] + 50 * PS
+    at, share = [0.0], [0.0]
+    previous = 0.0
+    for read, level in zip(reads, levels):
+        at += [read - 0.6 * NS, read - 0.5 * NS]
+        share += [previous, level]
+        previous = level
+    at.append(stop)
+    share.append(previous)
+    time = np.arange(0.0, stop, PS)
+    q = VDD * np.interp(time, at, share)
+    if glitch is not None:
+        q[(time > glitch) & (time < glitch + 50 * PS)] = VDD - q[time > glitch][0]
+    return time, q
+
+
+READS = (1 * NS, 2 * NS, 3 * NS, 4 * NS)
+
+
+def test_pulse_judge_passes_every_change():
+    time, q = q_wave((0, 1, 0, 1), READS)
+    ok, happened = c.judge_pulses(time, q, VDD, READS, (0, 1, 0, 1), 3)
+    assert ok and "4 of 4 at their rail, 3 of 3 changes" in happened
+
+
+def test_pulse_judge_misses_a_toggle():
+    time, q = q_wave((0, 1, 1, 0), READS)
+    ok, happened = c.judge_pulses(time, q, VDD, READS, (0, 1, 0, 1), 3)
+    assert not ok and "2 of 4 at their rail" in happened
+
+
+def test_pulse_judge_misses_a_glitch_between_reads():
+    time, q = q_wave((0, 1, 0, 1), READS, glitch=3.2 * NS)
+    ok, happened = c.judge_pulses(time, q, VDD, READS, (0, 1, 0, 1), 3)
+    assert not ok and "4 of 4 at their rail, 5 of 3 changes" in happened
+
+
+@pytest.mark.parametrize("last, want, ok", [(0.89, 1, False), (0.91, 1, True),
+                                             (0.11, 0, False), (0.09, 0, True)],
+                         ids=["high-short", "high-at-rail", "low-short", "low-at-rail"])
+def test_pulse_judge_needs_each_level_within_a_tenth_of_its_rail(last, want, ok):
+    levels = (0, 1, 1 - want, last)
+    time, q = q_wave(levels, READS)
+    changes = sum(1 for a, b in zip((0,) + levels, levels) if (a > 0.5) != (b > 0.5))
+    assert c.judge_pulses(time, q, VDD, READS, (0, 1, 1 - want, want), changes)[0] is ok
+
+
+def test_pulse_judge_of_garbled_input_fails():
+    time, q = q_wave((0, 1, 0, 1), READS)
+    with pytest.raises(dv.JudgeError, match="ends"):
+        c.judge_pulses(time[:2000], q[:2000], VDD, READS, (0, 1, 0, 1), 3)
+    with pytest.raises(dv.JudgeError, match="wanted levels"):
+        c.judge_pulses(time, q, VDD, READS, (0, 1, 0), 3)
+    with pytest.raises(dv.JudgeError, match="wanted levels"):
+        c.judge_pulses(time, q, VDD, (), (), 0)
+    q[100] = np.nan
+    with pytest.raises(dv.JudgeError, match="not a number"):
+        c.judge_pulses(time, q, VDD, READS, (0, 1, 0, 1), 3)
 
 
 # ----------------------------------------------------------------------------

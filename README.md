@@ -100,9 +100,14 @@ and falling, is judged against the falling CLK edge that samples it at
 1 GHz, and the Y period that this edge starts must show the new ratio inside
 setup_falling and the old one past hold_falling. RN of TFF_R is released
 against one rising CLK edge, and Q must be set inside recovery_rising and
-must stay below VDD/2 past removal_rising. Every case is printed with its
-outcome, and the rows `constraint_div23_mc` and `constraint_tff_r_rn` hold
-the number of failing cases to zero.
+must stay below VDD/2 past removal_rising. The same bench applies each pulse
+of TFF_R one tolerance longer than its min_pulse_width, looked up at pin
+transitions of 10 ps, 100 ps and the pin's max_transition, both edges of a
+pulse at that transition. Each of six CLK high or low pulses must toggle Q,
+and one RN low pulse, with CLK held high and held low, must hold Q below 10 %
+of VDD until the next CLK rise sets it again. Every case is printed with its
+outcome, and the rows `constraint_div23_mc`, `constraint_tff_r_rn` and
+`constraint_tff_r_pulse` hold the number of failing cases to zero.
 
 The library's own hardening rules are checked by the QA deck `rules/qa.drc`, a
 KLayout DRC script that `fulcrum/qa.py` runs and judges (`make qa`). In each
