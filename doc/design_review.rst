@@ -4,8 +4,8 @@ Design Review
 The findings below come from the design review of the architecture plan (R1 to R10), from a second
 review of the plan (S1 and S2), from the review of the changed plan after the first drawing (R11 to
 R15), from the third review of the landed library (R16, R17 and R19), from the constraint bench
-(C1) and from a read of the datasheets (D1). Each row names the test or run that covers the finding
-or, where that part is not built yet, the row of ``signoff/pending`` that stands for it.
+(C1 and C2) and from a read of the datasheets (D1). Each row names the test or run that covers the
+finding or, where that part is not built yet, the row of ``signoff/pending`` that stands for it.
 
 1. Findings
 -----------
@@ -61,7 +61,8 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - Constraint searches are bisections of at most 7 steps with a 1 ps stop
        (``bisect_constraint`` in ``fulcrum/characterise.py``, tested in
        ``tests/test_characterise.py``). The MC setup and hold of DIV23 are 5 by 2 tables and the RN
-       recovery and removal of TFF_R 5 by 5 tables (C1), and the minimum pulse widths are scalars.
+       recovery and removal of TFF_R 5 by 5 tables (C1), and the minimum pulse widths are tables
+       over the pin's own transition (C2).
        The QA deck checks each hardened cell and all 54 abutted pairs in one KLayout run, which took
        7 s as a stage of ``.ci/run`` on a fresh clone of commit 9dcca18 on two cores, where the first
        block took 13 s to place, route and stream. The stage times are in the pending row ``own:ci_budget``, where the critical-charge
@@ -288,6 +289,12 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - High
      - Tables over both pins' transitions, 5 by 2 for MC and 5 by 5 for RN.
      - Rows constraint_div23_mc and constraint_tff_r_rn.
+   * - C2
+     - TFF_R's scalar minimum pulse widths, taken with 30 ps edges, were short at slower CLK and
+       RN edges that its Liberty allows.
+     - High
+     - Tables over the pin's own transition, read by OpenSTA at that slew.
+     - Row constraint_tff_r_pulse and ``tests/test_sta_pulse.py``.
    * - D1
      - Divider fmax in the datasheets and DIV23's Y-high time in its study lacked their bench
        conditions, and the leakage was called a bound.
@@ -295,7 +302,7 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
      - Both conditions are stated, and the leakage is one state's operating point.
      - ``tests/test_datasheet.py``.
 
-R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19, R21, C1 and D1 are covered now, and R4 and
+R1, R2, R5, R8, R10, R11, R12, S1, R14, R16, R17, R19, R21, C1, C2 and D1 are covered now, and R4 and
 R13 are covered but for the speed fault entry that misses. R3 and S2 are covered for the cells drawn
 so far. R6 is covered on the cells, their abutted pairs and the first routed block, and R7, R9 and
 R15 are not built yet.

@@ -1043,6 +1043,24 @@ class ConstraintTable:
         return self.values[row, column]
 
 
+@dataclass
+class WidthTable:
+    """A minimum pulse width over the pin's own transition (index_1)."""
+
+    slews:  tuple
+    values: dict = field(default_factory=dict)     # index -> s
+
+    @property
+    def shape(self):
+        return (len(self.slews),)
+
+    def at(self, index):
+        if index not in self.values:
+            raise CharacteriseError(f"a pulse width table of {len(self.slews)} transitions "
+                                    f"has no entry {index + 1}")
+        return self.values[index]
+
+
 def pin_axis(limit):
     """Transitions of a constrained pin: the library's slews below its
     max_transition, and the max_transition itself."""
@@ -1110,20 +1128,37 @@ def constraint_tables(related, constrained, find):
 # Divider constraints
 # ----------------------------------------------------------------------------
 
-def toggles(start, middles, slew, vdd):
+def toggles(start, middles, slew, vdd, turn_back=False):
     """PWL points of a pin that starts at level start (0 or 1) and changes at
     each of the 50 % times middles; a middle given as (time, slew) has an
-    edge of its own."""
+    edge of its own.
+
+    Edges may not overlap, unless turn_back is set: then an edge that begins
+    before the one before it has ended turns that one back where their
+    straight ramps meet, so the pulse between them stops at the height it
+    reached and still crosses 50 % at both middles.  Only a whole edge can
+    be turned back."""
     value = start * vdd
     points = [(0.0, value)]
+    whole = None                  # (begin, ramp) of the last edge, if not turned back
     for middle in middles:
         middle, edge = middle if isinstance(middle, tuple) else (middle, slew)
         ramp = edge * SLEW_TO_RAMP
         begin = middle - ramp / 2
         if begin < points[-1][0] - 1e-15:
-            raise CharacteriseError(f"the edge at {middle * 1e12:.1f} ps overlaps the one "
-                                    f"before it")
-        points.append((begin, value))
+            if not turn_back or whole is None or middle <= whole[0] + whole[1] / 2:
+                raise CharacteriseError(f"the edge at {middle * 1e12:.1f} ps overlaps the one "
+                                        f"before it")
+            # both ramps as shares of the swing from their starts, equal where they meet
+            before, length = whole
+            meet = (1 + before / length + begin / ramp) / (1 / length + 1 / ramp)
+            share = (meet - before) / length
+            points[-1] = (meet, (vdd - value) + (2 * value - vdd) * share)
+            points.append((meet, points[-1][1]))
+            whole = None
+        else:
+            points.append((begin, value))
+            whole = (begin, ramp)
         value = vdd - value
         points.append((begin + ramp, value))
     return points
@@ -1291,16 +1326,18 @@ def flop_pins(description):
     return FlopPins(flop.clocked_on, clears[0], outputs[0])
 
 
-def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None, clear_slew=None):
+def flop_run(corner, fixture, clock, clear, stop, load, clock_slew=None, clear_slew=None,
+             turn_back=False):
     """A flip-flop run: clock and clear as (start level, 50 % times), every
-    edge at the stated slew unless given."""
+    edge at the stated slew unless given; turn_back lets a pulse shorter
+    than its ramps turn back (toggles)."""
     vdd = corner.vdd
     pins = flop_pins(fixture.description)
     stated = SLEWS[STATED[0]]
     setup = [f"alter @{fixture.source(pins.clock)}[pwl] = "
-             f"{pwl(toggles(*clock, clock_slew or stated, vdd))}",
+             f"{pwl(toggles(*clock, clock_slew or stated, vdd, turn_back))}",
              f"alter @{fixture.source(pins.clear)}[pwl] = "
-             f"{pwl(toggles(*clear, clear_slew or stated, vdd))}",
+             f"{pwl(toggles(*clear, clear_slew or stated, vdd, turn_back))}",
              f"alter {fixture.load(pins.out)} = {load:.6g}"]
     probes = [f"v({fixture.node(pins.clock)})", f"v({fixture.node(pins.clear)})",
               f"v({fixture.node(pins.out)})", f"i({fixture.supply})",
@@ -1513,36 +1550,42 @@ def clear_constraints(corner, fixture, entry, clock_slew, clear_slew, guess=0.0,
                        corner.session.note)
 
 
-def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0):
-    """A pulse of width (50 % to 50 %) on pin: a clock pulse must toggle the
-    output and a clear pulse must clear it; either way the next clock edge
-    must toggle it back, so the flip-flop is left in a whole state."""
+def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0, slew=None):
+    """A pulse of width (50 % to 50 %) on pin, both its edges of slew (the
+    stated one unless given): a clock pulse must toggle the output and a
+    clear pulse must clear it; either way the next clock edge must toggle
+    it back, so the flip-flop is left in a whole state.  A pulse shorter
+    than its ramps turns back at the height it reached.  Every other edge
+    has the stated slew and lies a judging phase clear of the pulse's ramps."""
     pins = flop_pins(fixture.description)
     vdd = corner.vdd
-    slew = min(SLEWS[STATED[0]], 0.6 * width)
+    slew = SLEWS[STATED[0]] if slew is None else slew
+    half = slew * SLEW_TO_RAMP / 2
+    before = SLEWS[STATED[0]] * SLEW_TO_RAMP     # the check's lead on the edge after it
     set_at = FLOP_START
     phase = JUDGE_PHASE
     if pin == pins.clock and pulse_level == "high":
-        clock = [set_at, set_at + phase, set_at + 2 * phase, set_at + 2 * phase + width,
-                 set_at + 3 * phase + width]
-        check = clock[4] - slew * SLEW_TO_RAMP
+        opens = set_at + 2 * phase + half
+        clock = [set_at, set_at + phase, (opens, slew), (opens + width, slew),
+                 opens + width + half + phase]
+        check = clock[4] - before
         clear = [FLOP_RELEASE]
     elif pin == pins.clock:
-        clock = [set_at, set_at + phase, set_at + phase + width, set_at + 2 * phase + width,
-                 set_at + 3 * phase + width]
-        check = clock[3] - slew * SLEW_TO_RAMP
+        opens = set_at + phase + half
+        clock = [set_at, (opens, slew), (opens + width, slew), opens + width + half + phase,
+                 opens + width + half + 2 * phase]
+        check = clock[3] - before
         clear = [FLOP_RELEASE]
     else:
-        start = set_at + (1 if clock_level else 2) * phase
-        clear = [FLOP_RELEASE, (start, slew), (start + width, slew)]
+        opens = set_at + (1 if clock_level else 2) * phase + half
+        clear = [FLOP_RELEASE, (opens, slew), (opens + width, slew)]
         clock = [set_at] if clock_level else [set_at, set_at + phase]
-        resume = start + width + phase
+        resume = opens + width + half + phase
         clock += [resume, resume + phase] if clock_level else [resume]
-        check = resume - slew * SLEW_TO_RAMP
+        check = resume - before
     stop = clock[-1] + phase
     time, clk, clr, out, *_ = flop_run(corner, fixture, (0, clock), (0, clear), stop,
-                                       corner.unit_load,
-                                       clock_slew=slew if pin == pins.clock else None)
+                                       corner.unit_load, turn_back=True)
     return flop_judge(time, out, vdd, check, 0) and flop_judge(time, out, vdd, stop, 1)
 
 
@@ -1595,9 +1638,12 @@ def characterise_flop(corner, fixture, load_axis):
         for kind, table in tables.items():
             constraints[entry.pin, kind] = {"rise": table}
 
-    # pulse widths; a clear pulse must work in either clock phase
+    # pulse widths over the pin's own transition up to its max_transition,
+    # each slew's search about the width found at the one before; a clear
+    # pulse must work in either clock phase
     pulses = {}
     for entry in description.pulses:
+        axis = pin_axis(max_transition[entry.pin])
         for pulse_level in entry.levels:
             what = f"{description.cell} {entry.pin} {pulse_level} pulse"
             if entry.pin == pins.clock:
@@ -1606,12 +1652,17 @@ def characterise_flop(corner, fixture, load_axis):
                 sides = (0, 1)
             else:
                 raise CharacteriseError(f"{what}: no such pulse is defined")
-            found = {side: search_constraint(
-                lambda width, side=side, pulse_level=pulse_level, pin=entry.pin:
-                pulse_passes(corner, fixture, pin, pulse_level, width, side),
-                unit, floor=PULSE_FLOOR, what=f"{what} ({pins.clock} {side})",
-                note=corner.session.note) for side in sides}
-            pulses[entry.pin, pulse_level] = worst_constraint(found)
+            table = WidthTable(axis)
+            guess = unit
+            for index, slew in enumerate(axis):
+                found = {side: search_constraint(
+                    lambda width, side=side, pulse_level=pulse_level, pin=entry.pin, slew=slew:
+                    pulse_passes(corner, fixture, pin, pulse_level, width, side, slew),
+                    guess, floor=PULSE_FLOOR,
+                    what=f"{what} ({pins.clock} {side}, {slew * 1e12:.1f} ps {entry.pin})",
+                    note=corner.session.note) for side in sides}
+                table.values[index] = guess = worst_constraint(found)
+            pulses[entry.pin, pulse_level] = table
 
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage,
             "constraints": constraints, "pulses": pulses, "max_transition": max_transition}
@@ -1663,6 +1714,9 @@ def scalar(kind, value):
 
 
 def template_name(shape):
+    """A constraint template by its shape; one index is a pulse width's."""
+    if len(shape) == 1:
+        return f"width_{shape[0]}"
     return f"constraint_{shape[0]}x{shape[1]}"
 
 
@@ -1677,13 +1731,16 @@ def constraint_table(kind, table):
 
 
 def constraint_shapes(results):
-    """Shapes of every constraint table of the results, each once, sorted."""
+    """Shapes of every constraint and pulse width table of the results, each
+    once, sorted."""
     shapes = []
     for result in results:
-        for tables in result.get("constraints", {}).values():
-            for table in tables.values():
-                if isinstance(table, ConstraintTable) and table.shape not in shapes:
-                    shapes.append(table.shape)
+        tables = [table for by_edge in result.get("constraints", {}).values()
+                  for table in by_edge.values()]
+        tables += list(result.get("pulses", {}).values())
+        for table in tables:
+            if isinstance(table, (ConstraintTable, WidthTable)) and table.shape not in shapes:
+                shapes.append(table.shape)
     return sorted(shapes)
 
 
@@ -1693,15 +1750,29 @@ def template_axis(count):
 
 
 def constraint_templates(shapes):
+    """A template of each shape; a pulse width's one index is the pin's own
+    transition, which Liberty names related_pin_transition."""
     lines = []
-    for rows, columns in shapes:
-        lines += [f"  lu_table_template ({template_name((rows, columns))}) {{",
-                  "    variable_1 : related_pin_transition;",
-                  "    variable_2 : constrained_pin_transition;",
-                  f'    index_1 ("{numbers(template_axis(rows), 1e9)}");',
-                  f'    index_2 ("{numbers(template_axis(columns), 1e9)}");',
-                  "  }"]
+    for shape in shapes:
+        lines += [f"  lu_table_template ({template_name(shape)}) {{",
+                  "    variable_1 : related_pin_transition;"]
+        if len(shape) == 2:
+            lines.append("    variable_2 : constrained_pin_transition;")
+        lines += [f'    index_{k} ("{numbers(template_axis(count), 1e9)}");'
+                  for k, count in enumerate(shape, start=1)]
+        lines.append("  }")
     return lines
+
+
+def width_table(kind, table):
+    """A pulse width as a scalar or as a table over the pin's transition."""
+    if not isinstance(table, WidthTable):
+        return scalar(kind, table)
+    values = [table.at(index) * 1e9 for index in range(len(table.slews))]
+    return [f"        {kind} ({template_name(table.shape)}) {{",
+            f'          index_1 ("{numbers(table.slews, 1e9)}");',
+            f'          values ("{numbers(values, 1)}");',
+            "        }"]
 
 
 def constraint_groups(description, result, pin):
@@ -1730,7 +1801,7 @@ def constraint_groups(description, result, pin):
         # a pulse that begins with a rising edge is a high pulse
         for pulse_level, edge in (("high", "rise"), ("low", "fall")):
             if pulse_level in entry.levels:
-                lines += scalar(f"{edge}_constraint", pulses[pin, pulse_level])
+                lines += width_table(f"{edge}_constraint", pulses[pin, pulse_level])
         lines.append("      }")
     return lines
 

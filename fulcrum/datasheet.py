@@ -489,9 +489,13 @@ def constraint_figures(cell, corners):
     text = ("The timing constraints of the cell are listed below. Each is the value of its "
             "table where the table is scalar, or else the entry at the second transition "
             "of each of its pins.")
+    # a point of one pin alone (a pulse width's) is named with a pair that holds it
     indexed = []
     for corner, _ in corners:
-        for taken in sorted({taken for _, taken in by_corner[corner].values() if taken}):
+        points = sorted({taken for _, taken in by_corner[corner].values() if taken})
+        for taken in points:
+            if any(set(taken) < set(other) for other in points):
+                continue
             at = " and ".join(f"{pin} at {transition * 1000:g} ps" for pin, transition in taken)
             indexed.append(f"{at} in {corner}")
     if indexed:
@@ -553,6 +557,50 @@ def constraint_grids(cell, corners):
                               f"the transition of {words(reference)} in ps across the columns "
                               f"and that of the constrained pin down the rows. OpenSTA "
                               f"interpolates between the entries.")
+            text += rst.simple_table(rows) + "\n"
+    return text
+
+
+def pulse_tables(library, cell_group):
+    """((pin, pulse), transitions, widths) of every minimum pulse width table
+    with an index, which must be the pin's own transition."""
+    found = []
+    for pin in liberty.pins(cell_group, "input"):
+        for group in liberty.timing(pin):
+            if not group.has("timing_type") or group.attr("timing_type") != "min_pulse_width":
+                continue
+            for table_kind, edge in verilog.CONSTRAINT_EDGES.items():
+                for table_group in group.subgroups(table_kind):
+                    table = library.table(table_group)
+                    if not table.index_1:
+                        continue
+                    template = library.template(table_group.name)
+                    variables = [template.attr(key) for key in ("variable_1", "variable_2")
+                                 if template.has(key)]
+                    if table.index_2 or variables != ["related_pin_transition"]:
+                        raise DatasheetError(f"{template.where()}: a pulse width table over "
+                                             f"{' and '.join(variables) or 'nothing'} can't "
+                                             f"be shown")
+                    key = (pin.name, CONSTRAINTS["width"][1][edge])
+                    found.append((key, tuple(table.index_1), tuple(table.values[0])))
+    return found
+
+
+def pulse_grids(cell, corners):
+    """Every minimum pulse width table of each corner, over the pin's transition."""
+    text = ""
+    for corner, library in corners:
+        found = pulse_tables(library, library.cell(cell.cell))
+        for axis in dict.fromkeys(axis for _, axis, _ in found):
+            rows = [["Pin", "Pulse"] + [FORMATS["ps"].format(value * 1000.0) for value in axis]]
+            rows += [list(key) + [FORMATS["ps"].format(value * 1000.0) for value in widths]
+                     for key, shared, widths in found if shared == axis]
+            text += paragraph(f"The minimum pulse widths at {corner} are listed below in ps, "
+                              f"with the transition of the pulsed pin in ps across the "
+                              f"columns. Both edges of the pulse have that transition, and a "
+                              f"pulse shorter than its ramps turns back at the height it "
+                              f"reached. OpenSTA reads the table at the pin's own transition "
+                              f"and interpolates between the entries.")
             text += rst.simple_table(rows) + "\n"
     return text
 
@@ -857,7 +905,8 @@ def page(cell, corners, limits, limits_path, run, values, values_path, gds_path,
                 ("Area",             area(cell, corners)),
                 ("Timing and power", liberty_figures(cell, corners)
                                      + constraint_figures(cell, corners)
-                                     + constraint_grids(cell, corners)),
+                                     + constraint_grids(cell, corners)
+                                     + pulse_grids(cell, corners)),
                 ("Specification",    specification(cell, corners, limits, limits_path,
                                                     run, values, values_path)))
     if cell.divider:

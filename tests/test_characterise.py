@@ -568,6 +568,47 @@ def test_constraint_tables_fill_every_point_and_guide_each_search():
     assert calls[4][2] == pytest.approx(flip_of(10e-12, 30e-12), rel=1e-9, abs=0)
 
 
+def written_library(tmp_path, shapes, pin, lines):
+    """A library of the templates of shapes and one cell C whose input pin
+    holds lines, written and read back."""
+    text = ("library (case) {\n" + "\n".join(ch.constraint_templates(shapes)) +
+            f'\n  cell (C) {{\n    pin ({pin}) {{\n      direction : input;\n' +
+            "\n".join(lines) + "\n    }\n  }\n}\n")
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return liberty.read(path)
+
+
+def test_pulse_width_table_is_written_over_the_pins_transition(tmp_path):
+    description = ch.cell_description.load(CASES / "cell_flop.toml")
+    high = ch.WidthTable(ch.SLEWS, {k: (100 + 40 * k) * 1e-12 for k in range(5)})
+    low = ch.WidthTable(ch.SLEWS, {k: (120 + 50 * k) * 1e-12 for k in range(5)})
+    result = {"pulses": {("CLK", "high"): high, ("CLK", "low"): low}}
+    lines = ch.constraint_groups(description, result, "CLK")
+    shapes = ch.constraint_shapes([{"constraints": {("RN", "recovery_rising"): {
+        "rise": ch.ConstraintTable((1e-11, 2e-11), (1e-11, 2e-11))}}}, result])
+    assert shapes == [(2, 2), (5,)]
+    library = written_library(tmp_path, shapes, "CLK", lines)
+    template = library.template("width_5")
+    assert template.attr("variable_1") == "related_pin_transition"
+    assert not template.has("variable_2")
+    group, = liberty.timing(liberty.pin(library.cell("C"), "CLK"), "CLK")
+    assert group.attr("timing_type") == "min_pulse_width"
+    tables = {table.type: library.table(table) for table in group.groups}
+    assert tables["rise_constraint"].index_1 == pytest.approx([0.01, 0.03, 0.08, 0.2, 0.5],
+                                                              rel=1e-9, abs=0)
+    assert tables["rise_constraint"].values[0] == pytest.approx([0.1, 0.14, 0.18, 0.22, 0.26],
+                                                                rel=1e-9, abs=0)
+    assert tables["fall_constraint"].interpolate(0.35) == pytest.approx(0.295, rel=1e-9, abs=0)
+
+
+def test_pulse_width_table_without_an_entry_fails():
+    table = ch.WidthTable((10e-12, 30e-12), {0: 100e-12})
+    assert table.at(0) == 100e-12
+    with pytest.raises(ch.CharacteriseError, match="no entry 2"):
+        table.at(1)
+
+
 def test_constraint_table_without_an_entry_fails():
     table = ch.ConstraintTable((10e-12, 48e-12), (10e-12, 30e-12), {(0, 0): 1e-12})
     with pytest.raises(ch.CharacteriseError, match="no entry \\(2, 1\\)"):
@@ -607,12 +648,7 @@ def test_constraint_table_is_written_over_both_transitions(tmp_path):
     lines = ch.constraint_groups(description, result, "MC")
     shapes = ch.constraint_shapes([result, {"constraints": {}}])
     assert shapes == [(3, 2)]
-    text = ("library (case) {\n" + "\n".join(ch.constraint_templates(shapes)) +
-            '\n  cell (C) {\n    pin (MC) {\n      direction : input;\n' + "\n".join(lines) +
-            "\n    }\n  }\n}\n")
-    path = tmp_path / "table.lib"
-    path.write_text(text)
-    library = liberty.read(path)
+    library = written_library(tmp_path, shapes, "MC", lines)
     template = library.template("constraint_3x2")
     assert template.attr("variable_1") == "related_pin_transition"
     assert template.attr("variable_2") == "constrained_pin_transition"
@@ -671,6 +707,53 @@ def test_toggles_with_an_edge_of_its_own():
 def test_overlapping_toggles_fail():
     with pytest.raises(ch.CharacteriseError, match="overlaps"):
         ch.toggles(1, [1e-9, 1.04e-9], 30e-12, VDD)
+
+
+def crossings_of(points, level):
+    """Times at which the straight lines through points cross level."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+# a 200 ps pulse with 500 ps edges (833 ps ramps) reaches 0.5 + 200 / 1667 of the swing
+# after a first edge from start
+@pytest.mark.parametrize("start, reached", [(0, 0.38 * VDD), (1, 0.62 * VDD)],
+                         ids=["low-pulse", "high-pulse"])
+def test_short_pulse_turns_back_at_the_height_it_reached(start, reached):
+    points = ch.toggles(start, [0.5e-9, (1.2e-9, 500e-12), (1.4e-9, 500e-12)], 30e-12, VDD,
+                        turn_back=True)
+    assert points[4] == pytest.approx((1.3e-9, reached), rel=1e-9, abs=1e-18)
+    assert points[5] == points[4]
+    assert points[6] == pytest.approx((1.4e-9 + 500e-12 / 0.6 / 2, (1 - start) * VDD),
+                                      abs=1e-15)
+    assert crossings_of(points, VDD / 2) == pytest.approx([0.5e-9, 1.2e-9, 1.4e-9], abs=1e-15)
+
+
+def test_pulse_with_unequal_ramps_turns_where_they_meet():
+    # 100 ps and 400 ps ramps (60 ps and 240 ps edges), middles 100 ps apart:
+    # the rise begins at 950 ps and the fall's line at 900 ps, and they meet
+    # at 1020 ps, 0.7 of the way up the rise and 0.3 of the way down the fall
+    points = ch.toggles(0, [(1e-9, 60e-12), (1.1e-9, 240e-12)], 30e-12, VDD, turn_back=True)
+    assert points[2] == pytest.approx((1.02e-9, 0.7 * VDD), rel=1e-9, abs=1e-18)
+    assert crossings_of(points, VDD / 2) == pytest.approx([1e-9, 1.1e-9], abs=1e-15)
+
+
+def test_pulse_at_least_its_ramp_is_not_turned():
+    points = ch.toggles(0, [(1e-9, 60e-12), (1.1e-9, 60e-12)], 30e-12, VDD, turn_back=True)
+    assert [volts for _, volts in points] == [0.0, 0.0, VDD, VDD, 0.0]
+
+
+@pytest.mark.parametrize("middles", [
+    [(1.0e-9, 500e-12), (1.2e-9, 500e-12), (1.3e-9, 500e-12)],
+    [(1.0e-9, 500e-12), (1.0e-9, 500e-12)],
+    [(1.0e-9, 500e-12), (0.9e-9, 30e-12)]],
+    ids=["edge-already-turned", "same-middle", "middle-before"])
+def test_turning_back_needs_a_whole_edge_before_it(middles):
+    with pytest.raises(ch.CharacteriseError, match="overlaps"):
+        ch.toggles(0, middles, 30e-12, VDD, turn_back=True)
 
 
 def periods_wave(rises, stop=10e-9):
@@ -749,7 +832,10 @@ def flop_result(loads):
                         "RN": {"rise": 3.5e-15, "fall": 3.4e-15}},
         "constraints": {("RN", "recovery_rising"): {"rise": 33.8e-12},
                         ("RN", "removal_rising"): {"rise": -24.1e-12}},
-        "pulses": {("CLK", "high"): 94.1e-12, ("CLK", "low"): 93.2e-12,
+        "pulses": {("CLK", "high"): ch.WidthTable(ch.SLEWS, {k: (94.1 + 30 * k) * 1e-12
+                                                             for k in range(5)}),
+                   ("CLK", "low"): ch.WidthTable(ch.SLEWS, {k: (93.2 + 35 * k) * 1e-12
+                                                            for k in range(5)}),
                    ("RN", "low"): 183.8e-12},
         "max_transition": {"CLK": ch.SLEWS[-1], "RN": ch.SLEWS[-1]}}
 
@@ -759,7 +845,7 @@ def flop_library(tmp_path_factory):
     loads = tuple(step * 3.2e-15 for step in ch.LOAD_STEPS)
     description, result = flop_result(loads)
     text = ch.library_text(ch.corners.corner(TYP), [ch.cell_group(description, result, 45.0)],
-                           loads)
+                           loads, ch.constraint_shapes([result]))
     path = tmp_path_factory.mktemp("lib") / "flop.lib"
     path.write_text(text)
     return liberty.read(path)
@@ -787,12 +873,18 @@ def test_pulse_width_groups(flop_library):
     cell_group = flop_library.cell("TFF_T")
     clock = liberty.timing(liberty.pin(cell_group, "CLK"), "CLK")
     assert [group.attr("timing_type") for group in clock] == ["min_pulse_width"]
-    high, low = (flop_library.table(table).at(0, 0) for table in clock[0].groups)
+    high, low = (flop_library.table(table) for table in clock[0].groups)
     assert [table.type for table in clock[0].groups] == ["rise_constraint", "fall_constraint"]
-    assert (high, low) == (pytest.approx(0.0941, rel=1e-6, abs=0),
-                           pytest.approx(0.0932, rel=1e-6, abs=0))
+    assert [group.name for group in clock[0].groups] == ["width_5", "width_5"]
+    assert high.index_1 == low.index_1 == pytest.approx([0.01, 0.03, 0.08, 0.2, 0.5],
+                                                        rel=1e-9, abs=0)
+    assert (high.at(0, 0), high.at(0, 4)) == (pytest.approx(0.0941, rel=1e-6, abs=0),
+                                              pytest.approx(0.2141, rel=1e-6, abs=0))
+    assert (low.at(0, 0), low.at(0, 4)) == (pytest.approx(0.0932, rel=1e-6, abs=0),
+                                            pytest.approx(0.2332, rel=1e-6, abs=0))
     clear = [group for group in liberty.timing(liberty.pin(cell_group, "RN"), "RN")]
     assert [table.type for table in clear[0].groups] == ["fall_constraint"]
+    assert [group.name for group in clear[0].groups] == ["scalar"]
 
 
 def test_clear_arc_group(flop_library):

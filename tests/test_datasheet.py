@@ -297,6 +297,77 @@ def test_constraint_grid_over_another_variable_fails(gds, tmp_path):
         build(tmp_path / "out", gds, libs=libs, names=["DIV23"])
 
 
+def width_libs(folder, variables, values_high, values_low, index="0.01, 0.1, 0.5"):
+    """The sequential test libraries with TFF_R's CLK pulse widths made tables
+    over one template."""
+    lines = [f"    variable_{k} : {variable};" for k, variable in enumerate(variables, 1)]
+    template = ("  lu_table_template (width_3) {\n" + "\n".join(lines) +
+                f'\n    index_1 ("{index}");\n  }}\n  cell (TFF_R) {{')
+    libs = edited_libs(folder, "  cell (TFF_R) {", template)
+    for path in libs:
+        text = path.read_text()
+        text = re.sub(r'(min_pulse_width;\n\s*)'
+                      r'rise_constraint \(scalar\) \{ values \("[\d.]+"\); \}'
+                      r'(\n\s*fall_constraint) \(scalar\) \{ values \("[\d.]+"\); \}',
+                      f'\\1rise_constraint (width_3) {{ values ("{values_high}"); }}\\2 '
+                      f'(width_3) {{ values ("{values_low}"); }}', text, count=1)
+        assert "width_3) { values" in text
+        path.write_text(text)
+    return libs
+
+
+def test_pulse_width_grid_over_the_pins_transition(gds, tmp_path):
+    libs = width_libs(tmp_path, ["related_pin_transition"], "0.1, 0.15, 0.35", "0.12, 0.18, 0.4")
+    text = build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])["TFF_R"]
+    grid = text[text.index("The minimum pulse widths at"):]
+    assert row(grid, "Pin", "Pulse") == ["10.0", "100.0", "500.0"]
+    assert row(grid, "CLK", "high pulse") == ["100.0", "150.0", "350.0"]
+    assert row(grid, "CLK", "low pulse") == ["120.0", "180.0", "400.0"]
+    flat = " ".join(text.split())
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        assert f"The minimum pulse widths at {corner} are listed below" in flat
+    assert "OpenSTA reads the table at the pin's own transition" in flat
+    # the first constraint table gives each width at the table's second transition
+    assert row(text, "CLK", "high pulse", "minimum pulse width") == \
+        ["n/a", "ps", "150.0", "150.0"]
+
+
+@pytest.mark.parametrize("clock_index, named", [
+    ("0.01, 0.1", "CLK at 100 ps and RN at 40 ps"),
+    ("0.01, 0.2", "CLK at 100 ps in typ_1p20V_25C, CLK at 200 ps and RN at 40 ps")],
+    ids=["pulse-point-in-the-pair", "pulse-point-apart"])
+def test_pulse_point_is_named_once_with_its_pair(gds, tmp_path, clock_index, named):
+    libs = width_libs(tmp_path, ["related_pin_transition"], "0.1, 0.15, 0.35", "0.12, 0.18, 0.4")
+    for path in libs:
+        text = path.read_text().replace(
+            "  cell (TFF_R) {",
+            "  lu_table_template (constraint_2x2) {\n"
+            "    variable_1 : related_pin_transition;\n"
+            "    variable_2 : constrained_pin_transition;\n"
+            f'    index_1 ("{clock_index}");\n    index_2 ("0.02, 0.04");\n  }}\n'
+            "  cell (TFF_R) {")
+        text, count = re.subn(r'(recovery_rising;\n\s*rise_constraint) \(scalar\) [^\n]*',
+                              r'\1 (constraint_2x2) { values ("0.01, 0.02", "0.03, 0.04"); }',
+                              text)
+        assert count == 1
+        path.write_text(text)
+    text = " ".join(build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])["TFF_R"].split())
+    assert f"That entry lies at {named} in typ_1p20V_25C" in text
+
+
+def test_scalar_pulse_widths_have_no_grid(sequential_pages):
+    assert "The minimum pulse widths at" not in sequential_pages["TFF_R"]
+
+
+@pytest.mark.parametrize("variables", [["constrained_pin_transition"],
+                                       ["related_pin_transition", "total_output_net_capacitance"]],
+                         ids=["other-variable", "two-variables"])
+def test_pulse_width_grid_over_another_variable_fails(gds, tmp_path, variables):
+    libs = width_libs(tmp_path, variables, "0.1, 0.15, 0.35", "0.12, 0.18, 0.4")
+    with pytest.raises(datasheet.DatasheetError, match="a pulse width table over"):
+        build(tmp_path / "out", gds, libs=libs, names=["TFF_R"])
+
+
 # ----------------------------------------------------------------------------
 # Row descriptions and the leakage sentence
 # ----------------------------------------------------------------------------

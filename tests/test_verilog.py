@@ -189,6 +189,21 @@ def test_pulse_width_must_be_positive(tmp_path, width, ok):
             sequential_view(tmp_path, "TFF_R", text)
 
 
+def test_pulse_width_table_is_checked_at_its_second_transition(tmp_path):
+    text = SEQUENTIAL_TYP.read_text()
+    head = ('        timing_type : min_pulse_width;\n'
+            '        rise_constraint (scalar) { values ("0.0600"); }')
+    assert head in text
+    text = text.replace("  cell (TFF_R) {", '  lu_table_template (width_3) {\n'
+                        '    variable_1 : related_pin_transition;\n'
+                        '    index_1 ("0.01, 0.1, 0.5");\n  }\n  cell (TFF_R) {')
+    text = text.replace(head, '        timing_type : min_pulse_width;\n'
+                              '        rise_constraint (width_3) { values ("0.1, 0.15, 0.35"); }')
+    view = sequential_view(tmp_path, "TFF_R", text)
+    assert "$width(posedge CLK, 0.15);  // 0.100 ns at CLK" in view
+    assert "$width(negedge CLK, 0.05);" in specify_checks(view)
+
+
 # ----------------------------------------------------------------------------
 # Stated point of a constraint table
 # ----------------------------------------------------------------------------

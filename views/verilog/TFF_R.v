@@ -30,9 +30,9 @@ module TFF_R (Q, CLK, RN);
 
         // timing checks, typical corner
         $recrem(posedge RN, posedge CLK, 0.0209951, -0.0146572);  // 0.030 ns at CLK, 0.030 ns at RN
-        $width(posedge CLK, 0.116921);
-        $width(negedge CLK, 0.134392);
-        $width(negedge RN, 0.213592);
+        $width(posedge CLK, 0.116521);  // 0.030 ns at CLK
+        $width(negedge CLK, 0.134403);  // 0.030 ns at CLK
+        $width(negedge RN, 0.213329);  // 0.030 ns at RN
     endspecify
 
 endmodule

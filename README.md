@@ -78,9 +78,17 @@ both edges and not in proportion to them. Each entry is bisected to 1 ps. The
 value written lies as far past the limit as its 30 %-short point lies short of
 it, and that point must fail. Where the limit lies within 6.67 ps of zero that
 point cannot be resolved, so the value is written 1 ps past the limit instead.
-The minimum pulse widths are scalars. The Verilog views add to each functional model a
-`specify` block with the typical delays and with each constraint at its
-table's second transition on both pins.
+Each minimum pulse width is a table over the pulsed pin's own transition (the
+library's slews up to its max_transition), with both edges of the pulse at
+that transition. A pulse shorter than its ramps turns back at the height it
+reached, so its width is still read between its 50 % points. The OpenSTA on
+this machine reads such a table at the slew that reaches the pin, that of a
+propagated clock or the set_clock_transition of an ideal one, as
+`tests/test_sta_pulse.py` shows at two slews. An ideal clock without a
+transition is read at 0 ps, below the table's first entry. The Verilog views
+add to each functional model a `specify` block with the typical delays and
+with each constraint and pulse width at its table's second transition on each
+of its pins.
 
 `fulcrum/drive.py` writes `doc/cells/drive.rst` from the same Liberty: every
 net of the first block that clocks a TFF_R, with its driver's
