@@ -14,13 +14,13 @@ import numpy as np
 from fulcrum import bench, characterise, divider as dv, liberty, runs, spice
 from fulcrum import cell as cell_description
 
-ROOT      = spice.ROOT
-LIBERTY   = "views/lib/fulcrum_rh_{corner}.lib"
-TEMPLATES = {"DIV23": ROOT / "benches" / "constraint_div23.sp",
-             "TFF_R": ROOT / "benches" / "constraint_tff_r.sp"}
+ROOT       = spice.ROOT
+LIBERTY    = "views/lib/fulcrum_rh_{corner}.lib"
+TEMPLATES  = {"DIV23": ROOT / "benches" / "constraint_div23.sp",
+              "TFF_R": ROOT / "benches" / "constraint_tff_r.sp"}
 PULSE_DECK = ROOT / "benches" / "pulse_tff_r.sp"
-CELLS     = {"DIV23": ROOT / "cells" / "DIV23" / "DIV23.toml",
-             "TFF_R": ROOT / "cells" / "TFF_R" / "TFF_R.toml"}
+CELLS      = {"DIV23": ROOT / "cells" / "DIV23" / "DIV23.toml",
+              "TFF_R": ROOT / "cells" / "TFF_R" / "TFF_R.toml"}
 
 RAMP_PER_SLEW   = 1 / 0.6         # 0-100 % ramp over the 20-80 % slew
 FIRST_SLEW      = 10e-12          # first point of every characteriser axis
