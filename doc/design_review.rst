@@ -65,8 +65,9 @@ abutment, logic, Liberty and arcs, the committed views and the specification row
        over the pin's own transition (C2).
        The QA deck checks each hardened cell and all 54 abutted pairs in one KLayout run, which took
        7 s as a stage of ``.ci/run`` on a fresh clone of commit 9dcca18 on two cores, where the first
-       block took 13 s to place, route and stream. The stage times are in the pending row ``own:ci_budget``, where the critical-charge
-       stage and the cells not drawn yet are listed as missing.
+       block took 13 s to place, route and stream. The stage times are in the pending row
+       ``own:ci_budget``, where the critical-charge stage and the cells not drawn yet are listed as
+       missing.
    * - R4
      - With the short in both schematic and layout, LVS matched. With no build the old GDS was judged,
        and a full ``make`` crashed in the characteriser, which is no catch.

@@ -1550,16 +1550,16 @@ def clear_constraints(corner, fixture, entry, clock_slew, clear_slew, guess=0.0,
                        corner.session.note)
 
 
-def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level=0, slew=None):
-    """A pulse of width (50 % to 50 %) on pin, both its edges of slew (the
-    stated one unless given): a clock pulse must toggle the output and a
-    clear pulse must clear it; either way the next clock edge must toggle
-    it back, so the flip-flop is left in a whole state.  A pulse shorter
-    than its ramps turns back at the height it reached.  Every other edge
-    has the stated slew and lies a judging phase clear of the pulse's ramps."""
+def pulse_passes(corner, fixture, pin, pulse_level, width, clock_level, slew):
+    """A pulse of width (50 % to 50 %) on pin, both its edges of slew, with
+    the clock at clock_level through a clear pulse: a clock pulse must toggle
+    the output and a clear pulse must clear it; either way the next clock
+    edge must toggle it back, so the flip-flop is left in a whole state.  A
+    pulse shorter than its ramps turns back at the height it reached.  Every
+    other edge has the stated slew and lies a judging phase clear of the
+    pulse's ramps."""
     pins = flop_pins(fixture.description)
     vdd = corner.vdd
-    slew = SLEWS[STATED[0]] if slew is None else slew
     half = slew * SLEW_TO_RAMP / 2
     before = SLEWS[STATED[0]] * SLEW_TO_RAMP     # the check's lead on the edge after it
     set_at = FLOP_START
